@@ -1,0 +1,47 @@
+LatchTrim RingClock start-up from rest, core supply ramped with the control domain already up
+
+.include ../cells/rc_vtoi.spice
+.include ../cells/rc_dac.spice
+.include ../cells/rc_mirror.spice
+.include ../cells/rc_ring.spice
+.include ../cells/rc_core.spice
+.include ../cells/rc_buffer.spice
+.include ../top/ringclock.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param vdd=1.2 vdd33=3.3
+
+* control domain and bias first, then the core ramp
+vsup33 vdd33 0 pwl(0 0 100n {vdd33})
+ibias vdd33 ibias pwl(0 0 100n 10u)
+rbias vdd33 ibias 100meg
+vsup vdd 0 pwl(0 0 400n 0 500n {vdd})
+vpins vpins 0 pwl(0 0 400n 0 500n {vdd})
+
+* control through its source impedance
+vctrl csrc 0 1.0
+rctrl csrc vctrl 1k
+
+* code 0 through kit drivers
+xtrim0 trim0 0 vpins 0 sg13g2_buf_1
+xtrim1 trim1 0 vpins 0 sg13g2_buf_1
+xtrim2 trim2 0 vpins 0 sg13g2_buf_1
+xtrim3 trim3 0 vpins 0 sg13g2_buf_1
+xtrim4 trim4 0 vpins 0 sg13g2_buf_1
+xtrim5 trim5 0 vpins 0 sg13g2_buf_1
+
+* macro, output load and the logic's clock pin
+xtop vdd vdd33 0 vctrl ibias trim0 trim1 trim2 trim3 trim4 trim5 clk_out ringclock
+cload clk_out 0 50f
+xclockpin ring_pin clk_out vpins 0 sg13g2_buf_1
+
+* no initial condition on the ring, which must leave rest by itself
+.option method=gear
+.save v(clk_out) v(vdd)
+.tran 25p 800n
+.control
+run
+write startup.raw v(clk_out) v(vdd)
+.endc
+
+.end

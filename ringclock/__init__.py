@@ -1,0 +1,1 @@
+"""Measurement and characterisation code of the LatchTrim RingClock macro."""

@@ -1,0 +1,82 @@
+"""Decks of the whole macro at one trim code and control voltage, for the command benches."""
+
+import os
+from pathlib import Path
+
+from . import measure, ngspice, raw
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ["rc_vtoi", "rc_dac", "rc_mirror", "rc_ring", "rc_core", "rc_buffer"]
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def supplies():
+    """(vdd, vdd33, temp) of the corner this command runs at."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD33"]), float(os.environ["SIGNOFF_TEMP"])
+    corner = ngspice.CORNERS[corner_name()]
+    return corner["vdd"], corner["vdd33"], corner["temp"]
+
+
+def preamble(temp=None):
+    """Models and cells: signoff's header and netlist when it runs the bench, else the kit and cells/."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        lines = [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    else:
+        corner = ngspice.CORNERS[corner_name()]
+        vdd, vdd33, base_temp = supplies()
+        lines = ngspice.model_lines(corner["process"], corner["res"], corner["cap"])
+        lines += [f".include {ROOT}/cells/{cell}.spice" for cell in CELLS]
+        lines += [f".include {ngspice.STDCELL}", f".temp {base_temp}", f".param vdd={vdd} vdd33={vdd33}"]
+    lines.append(f".include {ROOT}/top/ringclock.spice")
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    return "\n".join(lines)
+
+
+def point_deck(code, vctrl, stop=110e-9, temp=None):
+    vdd, _, _ = supplies()
+    bits = "\n".join(f"vt{k} tsrc{k} 0 {vdd if code >> k & 1 else 0}\n"
+                     f"xdrive{k} trim{k} tsrc{k} vdd 0 sg13g2_buf_1" for k in range(6))
+    return f"""* ringclock at code {code}, {vctrl} V control
+{preamble(temp)}
+
+* supplies and bench bias
+vsup vdd 0 {{vdd}}
+vsup33 vdd33 0 {{vdd33}}
+ibias vdd33 ibias 10u
+rbias vdd33 ibias 100meg
+
+* control through its source impedance
+vctrl csrc 0 {vctrl}
+rctrl csrc vctrl 1k
+
+* trim code through kit drivers
+{bits}
+
+xtop vdd vdd33 0 vctrl ibias trim0 trim1 trim2 trim3 trim4 trim5 clk_out ringclock
+
+* 50 fF and the logic's clock input
+cload clk_out 0 50f
+xclock clock_in clk_out vdd 0 sg13g2_buf_1
+
+.ic v(xtop.n1)=0
+.option method=gear
+.save v(clk_out)
+.control
+tran 25p {stop:.4g}
+write point.raw v(clk_out)
+.endc
+"""
+
+
+def frequency(code, vctrl, folder, temp=None, stop=110e-9, settle=30e-9):
+    """Output frequency in Hz at a trim code and control voltage, from a short transient."""
+    folder = Path(folder)
+    ngspice.run(point_deck(code, vctrl, stop, temp), folder)
+    wave = raw.read(folder / "point.raw")
+    vdd, _, _ = supplies()
+    return measure.frequency(wave["time"], wave["v(clk_out)"], vdd / 2, start=settle)

@@ -1,0 +1,135 @@
+`timescale 1ns / 1ps
+
+module rc_cal (
+  input  logic       ref_clk,
+  input  logic       ring_clk,
+  input  logic       rst_n,
+  output logic [5:0] trim,
+  output logic       done
+);
+
+  localparam logic [5:0] TRIM_RESET = 6'b100000;
+  localparam logic [7:0] COUNT_ALIVE = 8'd16;
+  localparam logic [7:0] COUNT_TARGET = 8'd100;
+
+  localparam logic [3:0] PHASE_WINDOW_LAST = 4'd7;
+  localparam logic [3:0] PHASE_READ = 4'd8;
+  localparam logic [3:0] PHASE_SETTLE = 4'd9;
+
+  logic [1:0] ref_reset_sync;
+  logic       ref_rst_n;
+  logic [1:0] ring_reset_sync;
+  logic       ring_rst_n;
+
+  logic [3:0] phase;
+  logic       window;
+  logic       searching;
+  logic [5:0] trial_bit;
+  logic       count_clear;
+
+  logic [1:0] done_sync;
+  logic       count_clk;
+  logic [1:0] window_sync;
+  logic       window_last;
+  logic [7:0] count;
+
+  // reset synchronisers
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) ref_reset_sync <= 2'b00;
+    else        ref_reset_sync <= {ref_reset_sync[0], 1'b1};
+
+  assign ref_rst_n = ref_reset_sync[1];
+
+  always_ff @(posedge ring_clk or negedge rst_n)
+    if (!rst_n) ring_reset_sync <= 2'b00;
+    else        ring_reset_sync <= {ring_reset_sync[0], 1'b1};
+
+  assign ring_rst_n = ring_reset_sync[1];
+
+  // search sequencer
+  // A trial lasts ten reference cycles. The window is open for eight, the window
+  // synchroniser drains in the ninth, and the DAC settles on the new code in the
+  // tenth. The count is sampled as the ninth ends. A ring slower than about
+  // 45 MHz can still be counting then, but such a count is below 20, so a
+  // misread stays below 32 and never passes COUNT_TARGET. The counter is held
+  // clear through the tenth cycle, which leaves a stopped ring with a count of zero.
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      phase       <= PHASE_SETTLE;
+      window      <= 1'b0;
+      count_clear <= 1'b1;
+      searching   <= 1'b0;
+      trial_bit   <= TRIM_RESET;
+      trim        <= TRIM_RESET;
+      done        <= 1'b0;
+    end else if (!done) begin
+      case (phase)
+        PHASE_SETTLE: begin
+          phase       <= 4'd0;
+          window      <= 1'b1;
+          count_clear <= 1'b0;
+        end
+
+        PHASE_WINDOW_LAST: begin
+          phase  <= PHASE_READ;
+          window <= 1'b0;
+        end
+
+        PHASE_READ: begin
+          phase       <= PHASE_SETTLE;
+          count_clear <= 1'b1;
+
+          // A dead trial takes back the decision before it, whose window the ring
+          // may have left early, and the next live trial is discarded like the first.
+          if (count < COUNT_ALIVE) begin
+            searching <= 1'b0;
+            if (searching && trial_bit != TRIM_RESET) begin
+              trim      <= (trim & ~trial_bit) | (trial_bit << 1);
+              trial_bit <= trial_bit << 1;
+            end
+          end else if (!searching) begin
+            searching <= 1'b1;
+          end else begin
+            trim      <= (count > COUNT_TARGET ? trim & ~trial_bit : trim) | (trial_bit >> 1);
+            trial_bit <= trial_bit >> 1;
+            done      <= trial_bit[0];
+          end
+        end
+
+        default: phase <= phase + 4'd1;
+      endcase
+    end
+
+  // counter clock gate
+
+  always_ff @(posedge ring_clk or negedge ring_rst_n)
+    if (!ring_rst_n) done_sync <= 2'b00;
+    else             done_sync <= {done_sync[0], done};
+
+  rc_clock_gate count_gate (
+    .clk      (ring_clk),
+    .enable   (!done_sync[1]),
+    .gated_clk(count_clk)
+  );
+
+  // ring cycle counter
+  // count is read by the ref_clk domain only while static (bounded-delay crossing)
+  // count_clear is a reset from the ref_clk domain, released with the window's rising
+  // edge. Only window_sync[0] can change at once then, and it is a synchroniser stage.
+
+  always_ff @(posedge count_clk or posedge count_clear)
+    if (count_clear) begin
+      window_sync <= 2'b00;
+      window_last <= 1'b0;
+      count       <= 8'd0;
+    end else begin
+      window_sync <= {window_sync[0], window};
+      window_last <= window_sync[1];
+
+      if (window_sync[1] && !window_last) count <= 8'd1;
+      else if (window_sync[1] && count != 8'hff) count <= count + 8'd1;
+    end
+
+endmodule

@@ -1,0 +1,430 @@
+`timescale 1ns / 1fs
+
+module tb_rc_cal;
+
+  localparam real REF_HALF_PERIOD = 25.0;
+  localparam real WINDOW_NS = 400.0;
+  localparam real DONE_LIMIT_NS = 4000.0;
+  localparam int SEQUENCE_EDGES = 72;
+  localparam int FREEZE_EDGES = 40;
+  localparam int FIRST_WINDOW_EDGE = 3;
+  localparam int TRIAL_EDGES = 10;
+
+  logic       ref_clk = 1'b0;
+  logic       ring_clk = 1'b0;
+  logic       rst_n;
+  logic [5:0] trim;
+  logic       done;
+
+  rc_cal dut (
+    .ref_clk (ref_clk),
+    .ring_clk(ring_clk),
+    .rst_n   (rst_n),
+    .trim    (trim),
+    .done    (done)
+  );
+
+  // reference clock, offset from the ring's time grid
+
+  initial begin
+    #7.3;
+    forever #(REF_HALF_PERIOD) ref_clk = ~ref_clk;
+  end
+
+  // behavioural ring, f = f0 + code * step
+
+  real ring_f0_mhz = 250.0;
+  real ring_step_mhz = 3.6;
+  logic ring_on = 1'b0;
+
+  always begin
+    if (ring_on) begin
+      #(500.0 / (ring_f0_mhz + ring_step_mhz * trim));
+      if (ring_on) ring_clk = ~ring_clk;
+    end else begin
+      ring_clk = 1'b0;
+      @(posedge ring_on);
+    end
+  end
+
+  // edge and change records
+
+  int  ref_edges = 0;
+  int  gated_edges = 0;
+  int  trim_changes = 0;
+  int  done_changes = 0;
+  int  unknown_samples = 0;
+  int  done_edge = 0;
+  real done_time = -1.0;
+  int  windows_opened = 0;
+
+  // Icarus 13 reports a concatenation as unknown, so each output is tested alone
+  always @(posedge ref_clk) begin
+    ref_edges++;
+    if ($isunknown(trim) || $isunknown(done)) unknown_samples++;
+  end
+
+  always @(posedge dut.count_clk) gated_edges++;
+  always @(posedge dut.window) windows_opened++;
+  always @(trim) trim_changes++;
+  always @(done) done_changes++;
+  always @(posedge done) begin
+    done_time = $realtime;
+    done_edge = ref_edges;
+  end
+
+  // expected result
+
+  function automatic real nominal_count(real f0_mhz, real step_mhz, int code);
+    return (f0_mhz + step_mhz * code) * WINDOW_NS / 1000.0;
+  endfunction
+
+  // largest code with a nominal count of at most 100, or 0 when every code is fast
+  function automatic int best_code(real f0_mhz, real step_mhz);
+    int code;
+    best_code = 0;
+    for (code = 0; code < 64; code++)
+      if (nominal_count(f0_mhz, step_mhz, code) <= 100.0) best_code = code;
+  endfunction
+
+  // A code above best_code whose nominal count lies strictly between 100 and 101
+  // can count 100 or 101 depending on the clock phases, so it is accepted too.
+  function automatic bit code_accepted(real f0_mhz, real step_mhz, int code);
+    int best;
+    best = best_code(f0_mhz, step_mhz);
+    code_accepted = (code == best)
+                  || (code > best && nominal_count(f0_mhz, step_mhz, code) < 101.0);
+  endfunction
+
+  function automatic string expected_text(real f0_mhz, real step_mhz);
+    int best;
+    int top;
+    best = best_code(f0_mhz, step_mhz);
+    top = best;
+    while (top < 63 && code_accepted(f0_mhz, step_mhz, top + 1)) top++;
+    if (top == best) return $sformatf("expected %0d", best);
+    return $sformatf("expected %0d to %0d", best, top);
+  endfunction
+
+  // reference edge after release on which the window for a trim bit opens,
+  // after the discarded first trial
+  function automatic int window_edge(int bit_index);
+    return FIRST_WINDOW_EDGE + TRIAL_EDGES * (6 - bit_index);
+  endfunction
+
+  // case bookkeeping
+
+  int    passed = 0;
+  int    failed = 0;
+  string faults;
+
+  task automatic fail(input string message);
+    faults = {faults, (faults.len() > 0) ? "; " : "", message};
+  endtask
+
+  task automatic close_case(input string name, input string summary);
+    if (faults.len() == 0) begin
+      passed++;
+      $display("PASS %-14s %s", name, summary);
+    end else begin
+      failed++;
+      $display("FAIL %-14s %s: %s", name, summary, faults);
+    end
+    faults = "";
+  endtask
+
+  // stimulus steps
+
+  task automatic set_ring(input real f0_mhz, input real step_mhz);
+    ring_f0_mhz = f0_mhz;
+    ring_step_mhz = step_mhz;
+  endtask
+
+  task automatic assert_reset(input real hold_ns);
+    rst_n = 1'b0;
+    #1.0;
+    if (trim !== 6'b100000 || done !== 1'b0)
+      fail($sformatf("reset gave trim %b done %b", trim, done));
+    #(hold_ns - 1.0);
+  endtask
+
+  // release a given time after a reference edge, return the edge count at release
+  task automatic release_reset(input real delay_ns, output int release_edge,
+                               output real release_time);
+    @(posedge ref_clk);
+    #(delay_ns);
+    rst_n = 1'b1;
+    release_edge = ref_edges;
+    release_time = $realtime;
+    done_time = -1.0;
+  endtask
+
+  task automatic wait_done(input int max_edges);
+    int edge_index;
+    for (edge_index = 0; edge_index < max_edges && !done; edge_index++)
+      @(posedge ref_clk);
+    #1.0;
+  endtask
+
+  task automatic check_done(input real release_time, input int release_edge, input int edges);
+    if (done !== 1'b1) begin
+      fail("done did not rise");
+    end else begin
+      if (done_time - release_time > DONE_LIMIT_NS)
+        fail($sformatf("done took %.1f ns", done_time - release_time));
+      if (edges > 0 && done_edge - release_edge != edges)
+        fail($sformatf("done on reference edge %0d", done_edge - release_edge));
+    end
+  endtask
+
+  task automatic check_code(input real f0_mhz, input real step_mhz);
+    if (!code_accepted(f0_mhz, step_mhz, trim))
+      fail($sformatf("code %0d, expected %0d", trim, best_code(f0_mhz, step_mhz)));
+  endtask
+
+  // trim and done must hold, and the counter clock must stop, once done is seen
+  task automatic check_frozen();
+    int trim_before;
+    int done_before;
+    int gated_before;
+    trim_before = trim_changes;
+    done_before = done_changes;
+    repeat (2) @(posedge ref_clk);
+    gated_before = gated_edges;
+    repeat (FREEZE_EDGES) @(posedge ref_clk);
+    if (trim_changes != trim_before) fail("trim moved after done");
+    if (done_changes != done_before) fail("done moved");
+    if (gated_edges != gated_before)
+      fail($sformatf("counter clock ran %0d edges after done", gated_edges - gated_before));
+  endtask
+
+  task automatic check_known();
+    if (unknown_samples != 0) fail($sformatf("%0d unknown samples", unknown_samples));
+    unknown_samples = 0;
+  endtask
+
+  // cases
+
+  task automatic fixed_ring(input string name, input int intended, input real f0_mhz,
+                            input real step_mhz, input real release_delay_ns);
+    int  release_edge;
+    real release_time;
+    if (best_code(f0_mhz, step_mhz) != intended)
+      fail($sformatf("case table gives %0d, not %0d", best_code(f0_mhz, step_mhz), intended));
+    set_ring(f0_mhz, step_mhz);
+    ring_on = 1'b1;
+    assert_reset(137.0);
+    release_reset(release_delay_ns, release_edge, release_time);
+    wait_done(SEQUENCE_EDGES + 10);
+    check_done(release_time, release_edge, SEQUENCE_EDGES);
+    check_code(f0_mhz, step_mhz);
+    check_frozen();
+    check_known();
+    close_case(name, $sformatf("code %0d (%s), done %.1f ns after release",
+                               trim, expected_text(f0_mhz, step_mhz),
+                               done_time - release_time));
+  endtask
+
+  task automatic late_ring(input string name, input real delay_ns, input real f0_mhz,
+                           input real step_mhz);
+    int  release_edge;
+    real release_time;
+    real start_time;
+    set_ring(f0_mhz, step_mhz);
+    ring_on = 1'b0;
+    assert_reset(137.0);
+    release_reset(38.1, release_edge, release_time);
+    #(delay_ns);
+    if (done !== 1'b0) fail("done rose before the ring started");
+    ring_on = 1'b1;
+    start_time = $realtime;
+    wait_done(SEQUENCE_EDGES + 20);
+    check_done(start_time, release_edge, 0);
+    check_code(f0_mhz, step_mhz);
+    check_frozen();
+    check_known();
+    close_case(name, $sformatf("code %0d (%s), done %.1f ns after release, %.1f ns after ring start",
+                               trim, expected_text(f0_mhz, step_mhz),
+                               done_time - release_time, done_time - start_time));
+  endtask
+
+  task automatic dead_ring(input string name, input int edges);
+    int  release_edge;
+    real release_time;
+    int  trim_before;
+    int  done_before;
+    ring_on = 1'b0;
+    assert_reset(137.0);
+    release_reset(38.1, release_edge, release_time);
+    trim_before = trim_changes;
+    done_before = done_changes;
+    repeat (edges) @(posedge ref_clk);
+    if (done !== 1'b0 || done_changes != done_before) fail("done rose with no ring");
+    if (trim !== 6'b100000 || trim_changes != trim_before)
+      fail($sformatf("trim moved to %b with no ring", trim));
+    check_known();
+    close_case(name, $sformatf("done %b, trim %0d after %0d reference cycles",
+                               done, trim, edges));
+  endtask
+
+  task automatic partial_window(input string name, input real into_window_ns,
+                                input real f0_mhz, input real step_mhz);
+    int  release_edge;
+    real release_time;
+    set_ring(f0_mhz, step_mhz);
+    ring_on = 1'b0;
+    assert_reset(137.0);
+    release_reset(38.1, release_edge, release_time);
+
+    // the first window opens on the third reference edge after release
+    repeat (3) @(posedge ref_clk);
+    #(into_window_ns);
+    ring_on = 1'b1;
+    wait_done(SEQUENCE_EDGES + 10);
+    check_done(release_time, release_edge, SEQUENCE_EDGES);
+    check_code(f0_mhz, step_mhz);
+    check_frozen();
+    check_known();
+    close_case(name, $sformatf("code %0d (%s), done %.1f ns after release",
+                               trim, expected_text(f0_mhz, step_mhz),
+                               done_time - release_time));
+  endtask
+
+  task automatic reset_mid_search(input string name, input real after_ns, input real f0_mhz,
+                                  input real step_mhz);
+    int  release_edge;
+    real release_time;
+    int  trim_before;
+    set_ring(f0_mhz, step_mhz);
+    ring_on = 1'b1;
+    assert_reset(137.0);
+    release_reset(38.1, release_edge, release_time);
+    #(after_ns);
+    trim_before = trim;
+    if (done !== 1'b0) fail("done already high");
+    if (trim_before == 32) fail("trim still at 32, so the reset check proves nothing");
+
+    // no reference edge falls inside the 1 ns check of assert_reset
+    assert_reset(211.0);
+    release_reset(38.1, release_edge, release_time);
+    wait_done(SEQUENCE_EDGES + 10);
+    check_done(release_time, release_edge, SEQUENCE_EDGES);
+    check_code(f0_mhz, step_mhz);
+    check_frozen();
+    check_known();
+    close_case(name, $sformatf("reset at code %0d, then code %0d (%s), done %.1f ns after release",
+                               trim_before, trim, expected_text(f0_mhz, step_mhz),
+                               done_time - release_time));
+  endtask
+
+  task automatic stopped_ring(input string name, input real f0_mhz, input real step_mhz,
+                              input int trial_code, input real into_window_ns,
+                              input int edges);
+    int  release_edge;
+    real release_time;
+    int  trim_before;
+    int  done_before;
+    int  windows_before;
+    set_ring(f0_mhz, step_mhz);
+    ring_on = 1'b1;
+    assert_reset(137.0);
+    release_reset(38.1, release_edge, release_time);
+
+    // stop inside the bit-3 window, long enough in for a count above 16
+    repeat (window_edge(3)) @(posedge ref_clk);
+    if (trim !== trial_code[5:0])
+      fail($sformatf("bit-3 trial at code %0d, not %0d", trim, trial_code));
+    #(into_window_ns);
+    ring_on = 1'b0;
+
+    // two trials for the take-back, then every trial must repeat
+    done_before = done_changes;
+    repeat (2 * TRIAL_EDGES) @(posedge ref_clk);
+    trim_before = trim_changes;
+    windows_before = windows_opened;
+    repeat (edges) @(posedge ref_clk);
+    if (done !== 1'b0 || done_changes != done_before) fail("done rose after the ring stopped");
+    if (trim !== trial_code[5:0])
+      fail($sformatf("trim at %0d, not back at the bit-3 trial code %0d", trim, trial_code));
+    if (trim_changes != trim_before) fail("trim moved with the ring stopped");
+    if (windows_opened - windows_before < edges / TRIAL_EDGES)
+      fail($sformatf("only %0d windows in %0d reference cycles",
+                     windows_opened - windows_before, edges));
+    check_known();
+    close_case(name, $sformatf("done %b, trim %0d held over %0d reference cycles, %0d trials",
+                               done, trim, edges, windows_opened - windows_before));
+  endtask
+
+  task automatic paused_ring(input string name, input real f0_mhz, input real step_mhz,
+                             input int stop_bit, input real into_window_ns,
+                             input real pause_ns);
+    int  release_edge;
+    real release_time;
+    real start_time;
+    set_ring(f0_mhz, step_mhz);
+    ring_on = 1'b1;
+    assert_reset(137.0);
+    release_reset(38.1, release_edge, release_time);
+    repeat (window_edge(stop_bit)) @(posedge ref_clk);
+    #(into_window_ns);
+    ring_on = 1'b0;
+    #(pause_ns);
+    if (done !== 1'b0) fail("done rose with the ring stopped");
+    ring_on = 1'b1;
+    start_time = $realtime;
+    wait_done(SEQUENCE_EDGES + 100);
+    check_done(start_time, release_edge, 0);
+    if (done === 1'b1 && done_edge - release_edge <= SEQUENCE_EDGES)
+      fail($sformatf("done on reference edge %0d, no later than an unbroken search",
+                     done_edge - release_edge));
+    check_code(f0_mhz, step_mhz);
+    check_frozen();
+    check_known();
+    close_case(name, $sformatf("code %0d (%s), done on reference edge %0d, %.1f ns after release",
+                               trim, expected_text(f0_mhz, step_mhz),
+                               done_edge - release_edge, done_time - release_time));
+  endtask
+
+  initial begin
+    faults = "";
+    #1.0;
+    rst_n = 1'b0;
+    #40.0;
+
+    // release late and early in the reference cycle as well
+    fixed_ring("a1_code8",       8, 220.4,  3.6, 38.1);
+    fixed_ring("a2_code31",     31, 137.6,  3.6, 0.1);
+    fixed_ring("a3_code32",     32, 134.0,  3.6, 49.9);
+    fixed_ring("a4_code50",     50,  69.2,  3.6, 38.1);
+    fixed_ring("a5_code63",     63,  72.8,  2.8, 0.1);
+    fixed_ring("a6_code0",       0, 249.2,  3.6, 38.1);
+    fixed_ring("a7_all_fast",    0, 260.0,  3.6, 17.0);
+    fixed_ring("a8_boundary",   19, 179.25, 3.6, 38.1);
+    fixed_ring("a9_fine_step",  50, 200.0,  1.0, 26.3);
+
+    // above 637.5 MHz the counter saturates rather than wrapping to a slow count
+    fixed_ring("a10_saturate",   0, 650.0,  3.6, 38.1);
+
+    late_ring("b_late_ring", 1000.0, 220.4, 3.6);
+
+    dead_ring("c_no_ring", 400);
+
+    partial_window("d_partial", 100.0, 220.4, 3.6);
+
+    reset_mid_search("e_reset", 2013.7, 69.2, 3.6);
+
+    // The bit-3 trial of code 50 is code 56, which counts 108, so a window that
+    // the ring leaves early would keep bit 3 by mistake.
+    stopped_ring("f_stopped", 69.2, 3.6, 56, 213.7, 600);
+
+    // the first stop cuts the bit-3 window at about 54 counts, the second leaves
+    // the bit-2 window with about 5, and each restart falls inside a window
+    paused_ring("g1_paused",  69.2, 3.6, 3, 213.7, 2000.0);
+    paused_ring("g2_paused",  69.2, 3.6, 2, 20.0,  1500.0);
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "calibration logic bench failed");
+    $finish;
+  end
+
+endmodule
