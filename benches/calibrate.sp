@@ -13,8 +13,12 @@ LatchTrim RingClock calibration from reset release, whole circuit with the logic
 
 * supplies, control domain and bias first
 vsup33 vdd33 0 pwl(0 0 100n {vdd33})
-ibias vdd33 ibias pwl(0 0 100n 10u)
-rbias vdd33 ibias 100meg
+* the bench bias is a thick-oxide PMOS mirror, so it cannot drive ibias above vdd33
+* its reference branch has a supply of its own, to keep it out of the power figure
+vbench vbench 0 pwl(0 0 100n {vdd33})
+ibench bref 0 pwl(0 0 100n 10u)
+xbref bref bref vbench vbench sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xbout ibias bref vdd33 vdd33 sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 vsup vdd 0 pwl(0 0 100n 0 200n {vdd})
 vpins vpins 0 pwl(0 0 100n 0 200n {vdd})
 

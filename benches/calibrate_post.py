@@ -28,13 +28,14 @@ if time[-1] - start < PERIODS / 200e6:
 clock = wave["v(clk_out)"]
 frequency = measure.frequency(time, clock, vdd / 2, start=start, periods=PERIODS)
 duty = measure.duty_cycle(time, clock, vdd / 2, start=start, periods=PERIODS)
-rises = measure.crossings(time, clock, vdd / 2, "rise")
-window = rises[rises >= start][-PERIODS - 1:]
-power = (measure.average_power(time, vdd, wave["i(vsup)"], window[0], window[-1])
-         + measure.average_power(time, vdd33, wave["i(vsup33)"], window[0], window[-1]))
+first, last = measure.period_span(time, clock, vdd / 2, start=start, periods=PERIODS)
+power = (measure.average_power(time, vdd, wave["i(vsup)"], first, last)
+         + measure.average_power(time, vdd33, wave["i(vsup33)"], first, last))
 
-bits = [wave[f"v(trim{bit})"][-1] > vdd / 2 for bit in range(6)]
-code = sum(1 << bit for bit, high in enumerate(bits) if high)
+try:
+    code = measure.trim_code([wave[f"v(trim{bit})"][-1] for bit in range(6)], vdd)
+except measure.MeasurementError as error:
+    sys.exit(str(error))
 
 print(f"code = {code}")
 print(f"freq_mhz = {frequency / 1e6:.4f}")

@@ -13,8 +13,11 @@ LatchTrim RingClock DAC settling, trim code stepped from 31 to 32 with the ring 
 
 * supplies, control domain and bias first
 vsup33 vdd33 0 pwl(0 0 100n {vdd33})
-ibias vdd33 ibias pwl(0 0 100n 10u)
-rbias vdd33 ibias 100meg
+* bench bias through a thick-oxide PMOS mirror, which cannot lift ibias above vdd33
+vbench vbench 0 pwl(0 0 100n {vdd33})
+ibench bref 0 pwl(0 0 100n 10u)
+xbref bref bref vbench vbench sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xbout ibias bref vdd33 vdd33 sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 vsup vdd 0 pwl(0 0 100n 0 200n {vdd})
 vpins vpins 0 pwl(0 0 100n 0 200n {vdd})
 

@@ -22,7 +22,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ringclock import bench, measure, ngspice, raw
+from ringclock import bench, measure, ngspice, noise, raw
 
 CODE = 32
 VCTRL = 1.5
@@ -139,33 +139,6 @@ def spectrum(name):
     return wave["frequency"], np.real(wave["onoise_spectrum"]) ** 2
 
 
-def edges(time, nodes, trip, start):
-    """Mean slew (V/s) and swing from the rail (V) of rising and falling edges at the trip level."""
-    found = {"rise": ([], []), "fall": ([], [])}
-    window = time >= start
-    for value in nodes:
-        slope = np.gradient(value, time)
-        low, high = value[window].min(), value[window].max()
-        for edge, swing in (("rise", trip - low), ("fall", high - trip)):
-            moments = measure.crossings(time, value, trip, edge)
-            moments = moments[moments >= start]
-            if len(moments) < 3:
-                sys.exit(f"{len(moments)} {edge} crossings of the trip point on a ring node after {start * 1e9:.0f} ns")
-            found[edge][0].extend(abs(np.interp(moments, time, slope)))
-            found[edge][1].append(swing)
-    return {edge: (float(np.mean(slews)), float(np.mean(swings))) for edge, (slews, swings) in found.items()}
-
-
-def window(frequency, tau, offsets):
-    """Transform of windows of length tau that end at each offset, summed."""
-    single = tau * np.sinc(frequency * tau) * np.exp(1j * np.pi * frequency * tau)
-    return single * np.sum(np.exp(-2j * np.pi * np.outer(frequency, offsets)), axis=1)
-
-
-def integrate(frequency, density):
-    return float(np.trapezoid(density, frequency))
-
-
 def spot_lists(log):
     """{spot frequency: {noise source: density}} from the device-by-device prints."""
     lists = {}
@@ -246,26 +219,30 @@ try:
     period = 1 / measure.frequency(time, nodes[0], trip, start=SETTLE)
 except measure.MeasurementError as error:
     sys.exit(f"jitter: the ring does not run ({error})")
-slopes = edges(time, nodes, trip, SETTLE)
+try:
+    slopes = noise.edges(time, nodes, trip, SETTLE)
+except measure.MeasurementError as error:
+    sys.exit(str(error))
 tau = {edge: swing / slew for edge, (slew, swing) in slopes.items()}
 
 # spectra of the held currents
-frequency, rise_sum = spectrum("rise_sum")
-own, common = {}, {}
-for case in ("rise", "fall"):
-    total, difference = spectrum(f"{case}_sum")[1], spectrum(f"{case}_diff")[1]
-    own[case] = difference / 2
-    common[case] = (total - difference) / 4
-cross = (spectrum("mixed_sum")[1] - spectrum("mixed_diff")[1]) / 4
+spectra = {f"{case}_{output}": spectrum(f"{case}_{output}") for case in CASES for output in ("sum", "diff")}
+frequency = spectra["rise_sum"][0]
+if any(len(grid) != len(frequency) or not np.allclose(grid, frequency) for grid, _ in spectra.values()):
+    sys.exit("jitter: the noise runs do not share one frequency grid")
+density = {name: value for name, (_, value) in spectra.items()}
+own = {case: density[f"{case}_diff"] / 2 for case in ("rise", "fall")}
+common = {case: (density[f"{case}_sum"] - density[f"{case}_diff"]) / 4 for case in ("rise", "fall")}
+cross = (density["mixed_sum"] - density["mixed_diff"]) / 4
 
 # rising edges every fifth of a period, falling ones between them
 offsets = {"rise": np.arange(STAGES) * period / STAGES, "fall": (np.arange(STAGES) + 0.5) * period / STAGES}
-single = {edge: np.abs(window(frequency, tau[edge], [0.0])) ** 2 for edge in tau}
-summed = {edge: window(frequency, tau[edge], offsets[edge]) for edge in tau}
+single = {edge: np.abs(noise.window(frequency, tau[edge], [0.0])) ** 2 for edge in tau}
+summed = {edge: noise.window(frequency, tau[edge], offsets[edge]) for edge in tau}
 
-edge_own = {edge: integrate(frequency, own[edge] * single[edge]) / current[edge] ** 2 for edge in tau}
-edge_common = {edge: integrate(frequency, common[edge] * np.abs(summed[edge]) ** 2) / current[edge] ** 2 for edge in tau}
-coupled = integrate(frequency, cross * np.real(summed["rise"] * np.conj(summed["fall"]))) / (current["rise"] * current["fall"])
+edge_own = {edge: noise.integrate(frequency, own[edge] * single[edge]) / current[edge] ** 2 for edge in tau}
+edge_common = {edge: noise.integrate(frequency, common[edge] * np.abs(summed[edge]) ** 2) / current[edge] ** 2 for edge in tau}
+coupled = noise.integrate(frequency, cross * np.real(summed["rise"] * np.conj(summed["fall"]))) / (current["rise"] * current["fall"])
 
 own_variance = STAGES * (edge_own["rise"] + edge_own["fall"])
 common_variance = edge_common["rise"] + edge_common["fall"] + 2 * coupled

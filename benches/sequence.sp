@@ -11,40 +11,45 @@ LatchTrim RingClock supply order, vdd33 first and vdd first, code 32 at 1.5 V co
 
 .param vdd=1.2 vdd33=3.3
 
-* one macro for each case, each on its own supplies and bias
-* a: vdd33 and bias at 0, vdd 1 us later
-* b: vdd at 0, vdd33 and bias 1 us later
+* one macro for each case, each on its own supplies and bench bias
+* a: vdd33 and bias at the start, vdd 1 us later
+* b: vdd at the start, vdd33 and bias 1 us later
 * c: vdd33 and bias 100 ns before vdd, all at 1 us, the reference frequency
-* d: vdd33 and bias at 0, vdd never, control at 0 V, so vdd33 carries the DAC alone
+* d: vdd33 and bias at the start, vdd never, control at 0 V, so vdd33 carries the DAC and the bias alone
+
 vsup33a vdd33a 0 pwl(0 0 100n {vdd33})
-vbiasa biasa 0 pwl(0 0 100n {vdd33})
+vbencha vbencha 0 pwl(0 0 100n {vdd33})
 vsupa vdda 0 pwl(0 0 1.1u 0 1.2u {vdd})
 vpinsa vpinsa 0 pwl(0 0 1.1u 0 1.2u {vdd})
 
 vsup33b vdd33b 0 pwl(0 0 1.1u 0 1.2u {vdd33})
-vbiasb biasb 0 pwl(0 0 1.1u 0 1.2u {vdd33})
+vbenchb vbenchb 0 pwl(0 0 1.1u 0 1.2u {vdd33})
 vsupb vddb 0 pwl(0 0 100n {vdd})
 vpinsb vpinsb 0 pwl(0 0 100n {vdd})
 
 vsup33c vdd33c 0 pwl(0 0 1.0u 0 1.1u {vdd33})
-vbiasc biasc 0 pwl(0 0 1.0u 0 1.1u {vdd33})
+vbenchc vbenchc 0 pwl(0 0 1.0u 0 1.1u {vdd33})
 vsupc vddc 0 pwl(0 0 1.1u 0 1.2u {vdd})
 vpinsc vpinsc 0 pwl(0 0 1.1u 0 1.2u {vdd})
 
 vsup33d vdd33d 0 pwl(0 0 100n {vdd33})
-vbiasd biasd 0 pwl(0 0 100n {vdd33})
+vbenchd vbenchd 0 pwl(0 0 100n {vdd33})
 vsupd vddd 0 0
 vpinsd vpinsd 0 0
 
-* bench bias, ramped with each vdd33
-ibiasa biasa ibiasa pwl(0 0 100n 10u)
-rbiasa biasa ibiasa 100meg
-ibiasb biasb ibiasb pwl(0 0 1.1u 0 1.2u 10u)
-rbiasb biasb ibiasb 100meg
-ibiasc biasc ibiasc pwl(0 0 1.0u 0 1.1u 10u)
-rbiasc biasc ibiasc 100meg
-ibiasd biasd ibiasd pwl(0 0 100n 10u)
-rbiasd biasd ibiasd 100meg
+* bench bias through thick-oxide PMOS mirrors, ramped with each vdd33
+ibencha brefa 0 pwl(0 0 100n 10u)
+xbrefa brefa brefa vbencha vbencha sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xbouta ibiasa brefa vdd33a vdd33a sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+ibenchb brefb 0 pwl(0 0 1.1u 0 1.2u 10u)
+xbrefb brefb brefb vbenchb vbenchb sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xboutb ibiasb brefb vdd33b vdd33b sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+ibenchc brefc 0 pwl(0 0 1.0u 0 1.1u 10u)
+xbrefc brefc brefc vbenchc vbenchc sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xboutc ibiasc brefc vdd33c vdd33c sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+ibenchd brefd 0 pwl(0 0 100n 10u)
+xbrefd brefd brefd vbenchd vbenchd sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xboutd ibiasd brefd vdd33d vdd33d sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * control through its source impedance
 vctrl csrc 0 1.5
@@ -94,11 +99,11 @@ xclockc pinc clkc vpinsc 0 sg13g2_buf_1
 xclockd pind clkd vpinsd 0 sg13g2_buf_1
 
 .option method=gear
-.save v(clka) v(clkb) v(clkc) v(ibiasa) v(ibiasb) v(ibiasd) i(vsupa) i(vsup33a) i(vsupb) i(vsup33b) i(vsupc) i(vsup33c) i(vsup33d) i(vsupd)
+.save v(clka) v(clkb) v(clkc) v(ibiasa) v(ibiasd) v(xb.n1) v(xb.n2) i(vsupa) i(vsup33a) i(vsupb) i(vsup33b) i(vsupc) i(vsup33c) i(vsup33d)
 .tran 25p 1.8u
 .control
 run
-write sequence.raw v(clka) v(clkb) v(clkc) v(ibiasa) v(ibiasb) v(ibiasd) i(vsupa) i(vsup33a) i(vsupb) i(vsup33b) i(vsupc) i(vsup33c) i(vsup33d) i(vsupd)
+write sequence.raw v(clka) v(clkb) v(clkc) v(ibiasa) v(ibiasd) v(xb.n1) v(xb.n2) i(vsupa) i(vsup33a) i(vsupb) i(vsup33b) i(vsupc) i(vsup33c) i(vsup33d)
 .endc
 
 .end

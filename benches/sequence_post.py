@@ -7,6 +7,7 @@ from pathlib import Path
 from ringclock import measure, raw
 
 ONE_UP = (0.6e-6, 1.1e-6)
+SURGE = (1.1e-6, 1.5e-6)
 BOTH_UP = (1.5e-6, 1.8e-6)
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -17,22 +18,33 @@ time = wave["time"]
 
 def drawn(source, window):
     """Mean current in uA that a supply source delivers over a window."""
-    return 1e6 * measure.average_power(time, 1.0, wave[f"i({source})"], *window)
+    return 1e6 * measure.mean_current(time, wave[f"i({source})"], *window)
+
+
+def peak(source, window):
+    return 1e6 * measure.peak_current(time, wave[f"i({source})"], *window)
 
 
 def level(node, moment):
-    return float(wave[f"v({node})"][time <= moment][-1])
+    return measure.level_at(time, wave[f"v({node})"], moment)
 
 
 # only one supply up
-print(f"a_i33_ua = {drawn('vsup33a', ONE_UP):.4f}")
+for case in "ad":
+    print(f"{case}_i33_ua = {drawn(f'vsup33{case}', ONE_UP):.4f}")
+    print(f"{case}_gate_v = {level(f'ibias{case}', ONE_UP[1]):.4f}")
 print(f"a_idd_ua = {drawn('vsupa', ONE_UP):.4f}")
-print(f"a_gate_v = {level('ibiasa', ONE_UP[1]):.4f}")
 print(f"b_idd_ua = {drawn('vsupb', ONE_UP):.4f}")
 print(f"b_i33_ua = {drawn('vsup33b', ONE_UP):.4f}")
-print(f"b_gate_v = {level('ibiasb', ONE_UP[1]):.4f}")
-print(f"d_i33_ua = {drawn('vsup33d', ONE_UP):.4f}")
-print(f"d_gate_v = {level('ibiasd', ONE_UP[1]):.4f}")
+print(f"b_n1_v = {level('xb.n1', ONE_UP[1]):.4f}")
+print(f"b_n2_v = {level('xb.n2', ONE_UP[1]):.4f}")
+
+# core ramp with vdd33 long up
+periods = measure.periods(time, wave["v(clka)"], vdd / 2, *SURGE)
+print(f"a_i33_peak_ua = {peak('vsup33a', SURGE):.2f}")
+print(f"a_idd_peak_ua = {peak('vsupa', SURGE):.2f}")
+if len(periods):
+    print(f"a_fmax_mhz = {1e-6 / periods.min():.2f}")
 
 # both up
 failures = []

@@ -13,8 +13,11 @@ LatchTrim RingClock start-up from rest, core supply ramped with the control doma
 
 * control domain and bias first, then the core ramp
 vsup33 vdd33 0 pwl(0 0 100n {vdd33})
-ibias vdd33 ibias pwl(0 0 100n 10u)
-rbias vdd33 ibias 100meg
+* bench bias through a thick-oxide PMOS mirror, which cannot lift ibias above vdd33
+vbench vbench 0 pwl(0 0 100n {vdd33})
+ibench bref 0 pwl(0 0 100n 10u)
+xbref bref bref vbench vbench sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xbout ibias bref vdd33 vdd33 sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 vsup vdd 0 pwl(0 0 400n 0 500n {vdd})
 vpins vpins 0 pwl(0 0 400n 0 500n {vdd})
 
@@ -37,11 +40,11 @@ xclockpin ring_pin clk_out vpins 0 sg13g2_buf_1
 
 * no initial condition on the ring, which must leave rest by itself
 .option method=gear
-.save v(clk_out) v(vdd)
+.save v(clk_out) v(vdd) v(ibias)
 .tran 25p 800n
 .control
 run
-write startup.raw v(clk_out) v(vdd)
+write startup.raw v(clk_out) v(vdd) v(ibias)
 .endc
 
 .end

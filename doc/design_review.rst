@@ -38,7 +38,7 @@ Findings
    * - DR5
      - The DAC gate line, charged by the bench bias alone, settles too slowly for one reference cycle of settle and for the startup row.
      - serious
-     - Gate line kept near 1.1 pF (118 units of 0.5/4 um), a time constant near 7 ns at the reference's gm/ID. vdd33 and the bias come up before the core ramp in the startup bench.
+     - Gate line kept to 118 units of 0.5/4 um. The recorded DAC settling run from code 31 to 32 shows a gate-line time constant of 2.2 ns (tt) and 1.8 ns (ss_cold), and 0.24 % of frequency error 50 ns after the step. vdd33 and the bias come up before the core ramp in the startup bench.
      - row startup; recorded DAC settling run from code 31 to 32
    * - DR6
      - Several hundred PSP103 instances over 4.5 us push the calibrate runs past the CI budget.

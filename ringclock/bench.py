@@ -47,8 +47,10 @@ def point_deck(code, vctrl, stop=110e-9, temp=None):
 * supplies and bench bias
 vsup vdd 0 {{vdd}}
 vsup33 vdd33 0 {{vdd33}}
-ibias vdd33 ibias 10u
-rbias vdd33 ibias 100meg
+vbench vbench 0 {{vdd33}}
+ibench bref 0 10u
+xbref bref bref vbench vbench sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xbout ibias bref vdd33 vdd33 sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * control through its source impedance
 vctrl csrc 0 {vctrl}

@@ -1,5 +1,6 @@
 import math
 from collections.abc import Mapping
+from typing import NamedTuple
 
 import numpy as np
 
@@ -115,3 +116,181 @@ def worst(values, lower=None, upper=None):
 
     key, value = min(items, key=margin)
     return value, key
+
+
+def period_span(time, value, level, start=None, stop=None, periods=None):
+    """(first, last) rising crossing of the whole periods that frequency() and duty_cycle() average over."""
+    rises = _rises(time, value, level, start, stop, periods)
+    return float(rises[0]), float(rises[-1])
+
+
+def periods(time, value, level, start, stop):
+    """Periods between rising crossings of level whose ends fall strictly inside start to stop.
+
+    The result is empty when no period ends inside the window.
+    """
+    rises = crossings(time, value, level, "rise")
+    return np.diff(rises)[(rises[1:] > start) & (rises[1:] < stop)]
+
+
+def mean_current(time, current, start=None, stop=None):
+    """Mean current in A that a voltage source delivers from start to stop, from its ngspice current."""
+    return average_power(time, 1.0, current, start, stop)
+
+
+def peak_current(time, current, start, stop):
+    """Largest current in A that a voltage source delivers in any sample from start to stop."""
+    time, current = _waveform(time, current)
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise MeasurementError(f"no sample from {start:.4g} s to {stop:.4g} s")
+    return -float(np.min(current[inside]))
+
+
+def level_at(time, value, moment):
+    """Value of the last sample at or before moment, not interpolated."""
+    time, value = _waveform(time, value)
+    if moment < time[0]:
+        raise ValueError(f"{moment:.4g} s is before the record starts at {time[0]:.4g} s")
+    return float(value[time <= moment][-1])
+
+
+def trim_code(levels, vdd):
+    """Trim code from the levels of trim0, trim1 and upwards, a bit being high above vdd / 2.
+
+    A level between 10 % and 90 % of vdd is refused, because such a bit has no defined value.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or not len(levels) or not np.all(np.isfinite(levels)):
+        raise ValueError(f"trim levels must be a non-empty row of finite numbers, not {levels!r}")
+    undefined = np.flatnonzero((levels > 0.1 * vdd) & (levels < 0.9 * vdd))
+    if len(undefined):
+        raise MeasurementError(f"trim{undefined[0]} is at {levels[undefined[0]]:.4g} V, neither low nor high "
+                               f"against {vdd:g} V")
+    return sum(1 << bit for bit, level in enumerate(levels) if level > vdd / 2)
+
+
+def full_swing_rises(time, value, low, high):
+    """Rising crossings of high, each counted only after the waveform has been below low."""
+    if not low < high:
+        raise ValueError(f"low {low:g} must lie below high {high:g}")
+    time, value = _waveform(time, value)
+    downs = crossings(time, value, low, "fall")
+    ups = crossings(time, value, high, "rise")
+    armed = value[0] < low
+    rises = []
+    events = sorted([(moment, "down") for moment in downs] + [(moment, "up") for moment in ups])
+    for moment, kind in events:
+        if kind == "down":
+            armed = True
+        elif armed:
+            rises.append(moment)
+            armed = False
+    return np.array(rises)
+
+
+def start_time(time, supply, clock, vdd, edges=5):
+    """Time in s from the end of the supply ramp to the given full-swing rising edge of clock.
+
+    The supply must start from zero and reach vdd. A full swing goes below 10 % and above 90 % of vdd. Only
+    edges after the ramp end count, because a ring can already run during the ramp.
+    """
+    time, supply = _waveform(time, supply)
+    _, clock = _waveform(time, clock)
+    if abs(supply[0]) > 1e-3 * vdd:
+        raise MeasurementError(f"the core supply starts at {supply[0]:.4g} V, not from zero")
+    up = np.flatnonzero(supply >= vdd * (1 - 1e-6))
+    if not len(up):
+        raise MeasurementError(f"the core supply never reaches {vdd:g} V")
+    ramp_end = time[up[0]]
+
+    rises = full_swing_rises(time, clock, 0.1 * vdd, 0.9 * vdd)
+    rises = rises[rises >= ramp_end]
+    if len(rises) < edges:
+        raise MeasurementError(f"{len(rises)} full-swing rising edges of the clock in "
+                               f"{(time[-1] - ramp_end) * 1e9:.0f} ns after the core ramp, {edges} needed")
+    return float(rises[edges - 1] - ramp_end)
+
+
+class PeriodStep(NamedTuple):
+    initial: float
+    final: float
+    settle: float
+    cycle_error: float
+
+
+def period_step(time, value, level, step, band=0.002, before=100e-9, end=60e-9, cycle=50e-9, least=10):
+    """Periods of value around a step of its frequency at the moment step.
+
+    initial is the mean period over the before window that ends at the step, final the mean period over the end
+    window of the record. Each period is dated by its rising crossing at its end. settle is the time from the
+    step to the end of the last period outside band of final (zero if none is). cycle_error is final over the
+    period that spans step + cycle, less one. A window with fewer than least periods is refused. The initial
+    periods must lie within band / 2 of their mean, and the means of the two halves of the end window within
+    band / 4 of each other.
+    """
+    time, value = _waveform(time, value)
+    rises = crossings(time, value, level, "rise")
+    durations = np.diff(rises)
+    ends = rises[1:]
+    early = durations[(ends > step - before) & (ends < step)]
+    after = durations[ends > step]
+    after_ends = ends[ends > step]
+    late = after[after_ends > time[-1] - end]
+    if len(early) < least or len(late) < least:
+        raise MeasurementError(f"{len(early)} periods before the step and {len(late)} at the end, "
+                               f"{least} each needed")
+    if time[-1] - rises[-1] > 2 * np.mean(late):
+        raise MeasurementError("the output has stopped before the end of the run")
+
+    initial = np.mean(early)
+    final = np.mean(late)
+    if np.max(np.abs(early / initial - 1)) > band / 2:
+        raise MeasurementError(f"the period moves by {100 * np.max(np.abs(early / initial - 1)):.3f} % before "
+                               f"the step, not settled")
+    halves = np.array_split(late, 2)
+    if abs(np.mean(halves[1]) / np.mean(halves[0]) - 1) > band / 4:
+        raise MeasurementError("the period still drifts at the end of the run, which is too short")
+
+    outside = np.flatnonzero(np.abs(after / final - 1) > band)
+    settle = (after_ends[outside[-1]] - step) if len(outside) else 0.0
+
+    starts = rises[:-1][ends > step]
+    inside = np.flatnonzero((starts <= step + cycle) & (after_ends > step + cycle))
+    if len(inside) != 1:
+        raise MeasurementError("no single period spans the moment one reference cycle after the step")
+    return PeriodStep(float(initial), float(final), float(settle), float(final / after[inside[0]] - 1))
+
+
+class Recovery(NamedTuple):
+    final: float
+    peak: float
+    tau: float
+
+
+def recovery(time, value, after, end=60e-9):
+    """Exponential recovery of value from its largest excursion after the moment after.
+
+    final is the mean over the end window of the record and peak the excursion from it, signed. tau is the
+    time constant of a log-linear fit over the samples after the peak that lie between 10 % and 60 % of it on
+    its side.
+    """
+    time, value = _waveform(time, value)
+    final = np.mean(value[time > time[-1] - end])
+    deviation = value - final
+    late = time > after
+    if not late.any():
+        raise MeasurementError(f"no sample after {after:.4g} s")
+    peak_index = np.flatnonzero(late)[np.argmax(np.abs(deviation[late]))]
+    peak = deviation[peak_index]
+    if peak == 0:
+        raise MeasurementError("no excursion after the step")
+
+    tail = np.flatnonzero((time > time[peak_index]) & (np.abs(deviation) <= 0.6 * abs(peak))
+                          & (np.abs(deviation) >= 0.1 * abs(peak)) & (np.sign(deviation) == np.sign(peak)))
+    if len(tail) < 10:
+        raise MeasurementError(f"no clean recovery after the {peak * 1e3:.2f} mV excursion")
+    slope = np.polyfit(time[tail], np.log(np.abs(deviation[tail])), 1)[0]
+    if not slope < 0:
+        raise MeasurementError("no recovery after the step")
+    return Recovery(float(final), float(peak), float(-1 / slope))

@@ -2,7 +2,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
-build="$root/build/logic"
+build="${SIGNOFF_DIR:-$root/build/logic}"
 mkdir -p "$build"
 
 iverilog -g2012 -Wall -o "$build/tb_rc_cal.vvp" -s tb_rc_cal \
