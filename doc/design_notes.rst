@@ -28,7 +28,7 @@ Bench bias above its supply
 
 The first decks fed ibias from an ideal 10 uA source. With vdd off, the DAC's reference has no path to ground (its dummy switch is driven from vdd), so the source charged the gate line to 12 V within 1 us (recorded supply-order run, case a). A real bias source stops at its supply. Every bench now takes its bias from a thick-oxide PMOS mirror on vdd33, whose reference branch has a supply of its own so that it stays out of the power figure. With that source the line rests at vdd33 while vdd is off, and the DAC draws 14 to 20 nA (case f).
 
-The line at vdd33 still overdrives every DAC unit when vdd comes up. The same run shows a surge of 131 uA on vdd33 at tt and the ring briefly at 349 MHz, gone within about 50 ns of the core ramp. This is inside the ramp and reset, before calibration starts, and the startup row counts edges from the end of the ramp. It is left as it is, because a reference path that does not depend on vdd would bring back the gain error of finding DR8.
+The line at vdd33 still overdrives every DAC unit when vdd comes up. The same run shows a surge of about 140 uA on vdd33 at tt and the ring briefly near 350 MHz, until the reference pulls the line back down 80 to 100 ns after the core ramp. This happens inside the ramp and reset, before calibration starts. The startup row counts edges from the end of the ramp, so the surge shortens its figure somewhat but does not bear on its limit. It is left as it is, because a reference path that does not depend on vdd would bring back the gain error of finding DR8.
 
 With vdd up and vdd33 off, the unbiased ring rests at mid-rail and the buffer's first stage and its four dummies draw 30 uA from vdd at tt (case b). The ring starts normally once vdd33 comes up.
 
