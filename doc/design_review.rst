@@ -23,7 +23,7 @@ Findings
    * - DR2
      - At ss_hot the control range misses 200 MHz at 1.0 V and 300 MHz at 2.0 V by a few MHz.
      - serious
-     - V-to-I degeneration lowered to 60 kOhm of rppd, so each half-volt moves isum by more than a quarter of its value at the slow corners. The DAC step is 0.2 uA and its base 1 uA so that the fast corner still trims.
+     - V-to-I degeneration lowered to 60 kOhm of rppd, so that by hand estimate each half-volt moves isum by more than a quarter of its value at the slow corners. The DAC step is 0.2 uA and its base 1 uA so that the fast corner still trims.
      - rows tune_low, tune_high, tune_monotonic at every corner
    * - DR3
      - The ring speeds up when hot, so a V-to-I biased below its zero-TC point adds to the drift.
