@@ -9,7 +9,7 @@ import matplotlib.pyplot as plt
 
 GMID_LENGTHS = {"sg13_lv_nmos": 1.0, "sg13_lv_pmos": 1.0, "sg13_hv_nmos": 2.0, "sg13_hv_pmos": 2.0}
 STAGE_VDD = 1.2
-STAGE_LOAD_FF = 8
+STAGE_LOAD_FF = 4
 TEMPS = (-40, 27, 125)
 MAX_BYTES = 80_000
 
@@ -72,7 +72,7 @@ def stage(tables, out):
     for axis in (left, right):
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=8)
-    fig.suptitle(f"tt, {STAGE_VDD} V, {STAGE_LOAD_FF} fF a node", fontsize=10)
+    fig.suptitle(f"tt, {STAGE_VDD} V, {STAGE_LOAD_FF} fF of extra load a node", fontsize=10)
     save(fig, out / "table_stage.png")
 
 
