@@ -22,7 +22,8 @@ x5 n5 n1 iring vbp vdd vss rc_ring_stage
 * which leaves the swing room at 1.08 V; at l 1 um the ring stalled near 300 MHz at ss_hot
 xps sp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xns sn vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* switch pair, wp = 2 wn; with 2 fF of wire the node runs 250 MHz near 12.5 uA (stage table, 4 fF column)
+* switch pair, wp = 2 wn; the stage table gives 273 MHz at 12 uA with 4 fF extra and no buffer,
+* and with the buffer's dummy and 2 fF of wire the calibrate bench trims to 248 MHz at code 18 (tt)
 xpi out in sp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xni out in sn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 .ends rc_ring_stage
