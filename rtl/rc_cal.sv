@@ -11,6 +11,7 @@ module rc_cal (
   localparam logic [5:0] TRIM_RESET = 6'b100000;
   localparam logic [7:0] COUNT_ALIVE = 8'd16;
   localparam logic [7:0] COUNT_TARGET = 8'd100;
+  localparam logic [7:0] COUNT_FULL = 8'hff;
 
   localparam logic [3:0] PHASE_WINDOW_LAST = 4'd7;
   localparam logic [3:0] PHASE_READ = 4'd8;
@@ -18,6 +19,7 @@ module rc_cal (
 
   logic [1:0] ref_reset_sync;
   logic       ref_rst_n;
+  logic       search_clk;
   logic [1:0] ring_reset_sync;
   logic       ring_rst_n;
 
@@ -36,15 +38,32 @@ module rc_cal (
   logic [2:0] idle_edges;
   logic       ran_in_settle;
 
+  // clock gates
+  // After done both domains stop, and only the two gates see their clocks. Each
+  // gate's enable comes from behind the gate, so it stays shut until rst_n clears
+  // done and done_sync asynchronously.
+
+  rc_clock_gate search_gate (
+    .clk      (ref_clk),
+    .enable   (!done),
+    .gated_clk(search_clk)
+  );
+
+  rc_clock_gate count_gate (
+    .clk      (ring_clk),
+    .enable   (!done_sync[1]),
+    .gated_clk(count_clk)
+  );
+
   // reset synchronisers
 
-  always_ff @(posedge ref_clk or negedge rst_n)
+  always_ff @(posedge search_clk or negedge rst_n)
     if (!rst_n) ref_reset_sync <= 2'b00;
     else        ref_reset_sync <= {ref_reset_sync[0], 1'b1};
 
   assign ref_rst_n = ref_reset_sync[1];
 
-  always_ff @(posedge ring_clk or negedge rst_n)
+  always_ff @(posedge count_clk or negedge rst_n)
     if (!rst_n) ring_reset_sync <= 2'b00;
     else        ring_reset_sync <= {ring_reset_sync[0], 1'b1};
 
@@ -58,7 +77,7 @@ module rc_cal (
   // misread stays below 32 and never passes COUNT_TARGET. The counter is held
   // clear through the tenth cycle, which leaves a stopped ring with a count of zero.
 
-  always_ff @(posedge ref_clk or negedge ref_rst_n)
+  always_ff @(posedge search_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
       phase       <= PHASE_SETTLE;
       window      <= 1'b0;
@@ -96,6 +115,9 @@ module rc_cal (
               trim      <= (trim & ~trial_bit) | (trial_bit << 1);
               trial_bit <= trial_bit << 1;
             end
+          end else if (count == COUNT_FULL) begin
+            // A full counter is no measurement: a reference that stopped inside the
+            // window stretched it. The trial is run again.
           end else if (!searching && !(first_trial && ran_in_settle)) begin
             searching <= 1'b1;
           end else begin
@@ -110,17 +132,11 @@ module rc_cal (
       endcase
     end
 
-  // counter clock gate
+  // done into the ring domain
 
-  always_ff @(posedge ring_clk or negedge ring_rst_n)
+  always_ff @(posedge count_clk or negedge ring_rst_n)
     if (!ring_rst_n) done_sync <= 2'b00;
     else             done_sync <= {done_sync[0], done};
-
-  rc_clock_gate count_gate (
-    .clk      (ring_clk),
-    .enable   (!done_sync[1]),
-    .gated_clk(count_clk)
-  );
 
   // ring cycle counter
   // count is read by the ref_clk domain only while static (bounded-delay crossing)

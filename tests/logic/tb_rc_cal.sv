@@ -270,6 +270,26 @@ module tb_rc_cal;
                                done, trim, edges));
   endtask
 
+  task automatic full_ring(input string name, input real f0_mhz, input real step_mhz, input int edges);
+    int  release_edge;
+    real release_time;
+    int  trim_before;
+    int  done_before;
+    set_ring(f0_mhz, step_mhz);
+    ring_on = 1'b1;
+    assert_reset(137.0);
+    release_reset(RELEASE_DELAY_NS, release_edge, release_time);
+    trim_before = trim_changes;
+    done_before = done_changes;
+    repeat (edges) @(posedge ref_clk);
+    if (done !== 1'b0 || done_changes != done_before) fail("done rose on full counts");
+    if (trim !== 6'b100000 || trim_changes != trim_before)
+      fail($sformatf("trim moved to %b on full counts", trim));
+    check_known();
+    close_case(name, $sformatf("done %b, trim %0d after %0d reference cycles",
+                               done, trim, edges));
+  endtask
+
   // ring started a given time before release
   task automatic early_ring(input string name, input real before_release_ns, input real f0_mhz,
                             input real step_mhz);
@@ -401,8 +421,8 @@ module tb_rc_cal;
     fixed_ring("a8_boundary",   19, 179.25, 3.6, 38.1);
     fixed_ring("a9_fine_step",  50, 200.0,  1.0, 26.3);
 
-    // above 637.5 MHz the counter saturates rather than wrapping to a slow count
-    fixed_ring("a10_saturate",   0, 650.0,  3.6, 38.1);
+    // above 637.5 MHz every window fills the counter, which is no measurement
+    full_ring("a10_saturate", 650.0, 3.6, 400);
 
     // The ring starts 12 ns before the second window closes, which reads dead,
     // and the third window is discarded.
