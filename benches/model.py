@@ -1,0 +1,235 @@
+"""Block runs for the real-number model, the model at code 32 and 1.5 V, and the whole circuit at the same point.
+
+The V-to-I is run alone over control voltage, the DAC alone over codes, and the core with its buffer over a forced
+summing current. The grids leave out 1.5 V and code 32, so the comparison with the whole circuit at that point
+tests the interpolation rather than repeating a grid value. Supply and temperature terms come from runs a step
+either side of the corner, at the grid points next to the compared point.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from ringclock import bench, measure, ngspice, raw
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL_SOURCES = ["model/tb_model_point.sv", "model/ringclock_model.sv", "rtl/rc_cal.sv", "rtl/rc_clock_gate.sv"]
+
+CONTROLS = [round(0.8 + 0.1 * step, 1) for step in range(15) if step != 7]
+CODES = [code for code in range(64) if code != 32]
+CURRENTS_UA = [4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 18, 20, 22, 25, 28, 32]
+
+# neighbours of the compared point, where the terms are taken
+TERM_CONTROLS = (1.4, 1.6)
+TERM_CODES = (31, 33)
+VDD33_STEP = 0.15
+VDD_STEP = 0.05
+TEMP_STEP = 10.0
+
+# the mirror's design ratio; its own error is inside the core table, which is taken against the summing current
+MIRROR = 1.0
+
+CORE_STOP = 140e-9
+CORE_SETTLE = 40e-9
+
+
+def block_deck(vdd, vdd33, code_bits):
+    """V-to-I and DAC, each into a diode like the mirror's input, and the core with its buffer on a forced current."""
+    trims = "\n".join(f"vtrim{k} trim{k} 0 {vdd if code_bits >> k & 1 else 0}" for k in range(6))
+    return f"""* ringclock blocks for the model
+{bench.preamble()}
+
+* supplies and bench bias
+vsup vdd 0 {vdd}
+vsup33 vdd33 0 {vdd33}
+vbench vbench 0 {vdd33}
+ibench bref 0 10u
+xbref bref bref vbench vbench sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xbout ibias bref vdd33 vdd33 sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+
+* V-to-I alone, into a copy of the mirror's diode
+vcontrol vctrl 0 1.4
+vmeter_vi vdd33 load_vi 0
+xload_vi isum_vi isum_vi load_vi load_vi sg13_hv_pmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=9.52u ps=17.36u
+xvtoi isum_vi vctrl 0 rc_vtoi
+
+* DAC alone, into a copy of the mirror's diode
+{trims}
+vmeter_dac vdd33 load_dac 0
+xload_dac isum_dac isum_dac load_dac load_dac sg13_hv_pmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=9.52u ps=17.36u
+xdac ibias isum_dac trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 rc_dac
+
+* core on a forced summing current, loaded as in the macro
+iforce isum 0 12u
+cwsum isum 0 10f
+xcore isum tap n1 n2 n3 n4 n5 vdd vdd33 0 rc_core
+cwtap tap 0 3f
+xbuffer tap clk_out vdd 0 rc_buffer
+cload clk_out 0 50f
+xclockpin clock_in clk_out vdd 0 sg13g2_buf_1
+
+.ic v(n1)=0
+.option method=gear
+.save v(clk_out) i(vmeter_vi) i(vmeter_dac)
+"""
+
+
+def op_lines(label, changes, meter):
+    lines = [f"alter {source} dc={value}" for source, value in changes]
+    return lines + ["op", f"let reading = i({meter})", f'echo "reading {label} $&reading"']
+
+
+def code_changes(code, vdd):
+    return [(f"vtrim{k}", vdd if code >> k & 1 else 0) for k in range(6)]
+
+
+def tran_lines(name, changes):
+    lines = [f"alter {source} dc={value}" for source, value in changes]
+    return lines + [f"tran 25p {CORE_STOP:.4g}", f"write {name}.raw v(clk_out)"]
+
+
+def readings(log):
+    found = {}
+    for label, number in re.findall(r"(?m)^reading (\S+) ([-+0-9.eE]+)\s*$", log):
+        found[label] = float(number)
+    return found
+
+
+def core_point(folder, name, vdd):
+    wave = raw.read(folder / f"{name}.raw")
+    time, clock = wave["time"], wave["v(clk_out)"]
+    return (measure.frequency(time, clock, vdd / 2, start=CORE_SETTLE),
+            measure.duty_cycle(time, clock, vdd / 2, start=CORE_SETTLE))
+
+
+def block_runs(folder, vdd, vdd33, temp):
+    """Grids at the corner: {control: A}, {code: A}, {current: (Hz, duty)}."""
+    control = []
+    for vctrl in CONTROLS:
+        control += op_lines(f"vtoi:{vctrl:g}", [("vcontrol", vctrl)], "vmeter_vi")
+    for code in CODES:
+        control += op_lines(f"dac:{code}", code_changes(code, vdd), "vmeter_dac")
+    for microamps in CURRENTS_UA:
+        control += tran_lines(f"core_{microamps}u", [("iforce", f"{microamps}u")])
+    deck = block_deck(vdd, vdd33, 0) + ".control\n" + "\n".join(control) + "\n.endc\n"
+    found = readings(ngspice.run(deck, folder, name="blocks"))
+    try:
+        vtoi = {vctrl: found[f"vtoi:{vctrl:g}"] for vctrl in CONTROLS}
+        dac = {code: found[f"dac:{code}"] for code in CODES}
+    except KeyError as missing:
+        raise ngspice.SimulationError(f"{folder}/blocks.log: no reading {missing}") from None
+    core = {microamps * 1e-6: core_point(folder, f"core_{microamps}u", vdd) for microamps in CURRENTS_UA}
+    return vtoi, dac, core
+
+
+def term_runs(folder, vdd, vdd33, temp, core_current):
+    """Relative sensitivities to vdd33, vdd and temperature from central differences."""
+    steps = {"vdd33": [(vdd33 - VDD33_STEP, temp), (vdd33 + VDD33_STEP, temp)],
+             "temp": [(vdd33, temp - TEMP_STEP), (vdd33, temp + TEMP_STEP)]}
+    control = []
+    for kind, pair in steps.items():
+        for side, (supply, die) in zip(("low", "high"), pair):
+            control += [f"option temp={die:g}", f"alter vsup33 dc={supply:g}", f"alter vbench dc={supply:g}"]
+            for vctrl in TERM_CONTROLS:
+                control += op_lines(f"vtoi_{kind}_{side}:{vctrl:g}", [("vcontrol", vctrl)], "vmeter_vi")
+            for code in TERM_CODES:
+                control += op_lines(f"dac_{kind}_{side}:{code}", code_changes(code, vdd), "vmeter_dac")
+    control += [f"option temp={temp:g}", f"alter vsup33 dc={vdd33:g}", f"alter vbench dc={vdd33:g}",
+                f"alter iforce dc={core_current:.6g}"]
+    for side, supply in (("low", vdd - VDD_STEP), ("high", vdd + VDD_STEP)):
+        control += tran_lines(f"core_vdd_{side}", [("vsup", f"{supply:g}")])
+    control += [f"alter vsup dc={vdd:g}"]
+    for side, die in (("low", temp - TEMP_STEP), ("high", temp + TEMP_STEP)):
+        control += [f"option temp={die:g}"] + tran_lines(f"core_temp_{side}", [])
+    deck = block_deck(vdd, vdd33, 0) + ".control\n" + "\n".join(control) + "\n.endc\n"
+    found = readings(ngspice.run(deck, folder, name="terms"))
+
+    def relative(block, kind, points, span):
+        try:
+            return sum((found[f"{block}_{kind}_high:{point:g}"] - found[f"{block}_{kind}_low:{point:g}"])
+                       / (found[f"{block}_{kind}_high:{point:g}"] + found[f"{block}_{kind}_low:{point:g}"]) * 2 / span
+                       for point in points) / len(points)
+        except KeyError as missing:
+            raise ngspice.SimulationError(f"{folder}/terms.log: no reading {missing}") from None
+
+    terms = {"vtoi_vdd33": relative("vtoi", "vdd33", TERM_CONTROLS, 2 * VDD33_STEP),
+             "vtoi_temp": relative("vtoi", "temp", TERM_CONTROLS, 2 * TEMP_STEP),
+             "dac_vdd33": relative("dac", "vdd33", TERM_CODES, 2 * VDD33_STEP),
+             "dac_temp": relative("dac", "temp", TERM_CODES, 2 * TEMP_STEP)}
+    for kind, span, at_vdd in (("vdd", 2 * VDD_STEP, (vdd - VDD_STEP, vdd + VDD_STEP)), ("temp", 2 * TEMP_STEP, (vdd, vdd))):
+        low = core_point(folder, f"core_{kind}_low", at_vdd[0])[0]
+        high = core_point(folder, f"core_{kind}_high", at_vdd[1])[0]
+        terms[f"core_{kind}"] = (high - low) / (high + low) * 2 / span
+    return terms
+
+
+def provenance(netlist):
+    """'rc_core: extracted by Magic; rc_vtoi: schematic' from the comment above each subcircuit of a netlist."""
+    if not netlist:
+        return "cells/ schematics"
+    text = Path(netlist).read_text()
+    found = re.findall(r"(?m)^\* (rc_\w+)(?:, (.+))?\n\.subckt \1\b", text)
+    return "; ".join(f"{cell}: {how or 'schematic'}" for cell, how in found)
+
+
+def write_table(path, corner, vdd, vdd33, temp, vtoi, dac, core, terms):
+    seed = os.environ.get("SIGNOFF_SEED") or "none"
+    lines = [f"# generated by benches/model.py, corner {corner}, mismatch seed {seed}",
+             f"# {provenance(os.environ.get('SIGNOFF_NETLIST'))}",
+             f"corner {corner}", f"at vdd {vdd:g}", f"at vdd33 {vdd33:g}", f"at temp {temp:g}", "at ibias 1e-05",
+             f"mirror {MIRROR:g}"]
+    lines += [f"vtoi {vctrl:g} {current:.6e}" for vctrl, current in sorted(vtoi.items())]
+    lines += [f"dac {code} {current:.6e}" for code, current in sorted(dac.items())]
+    lines += [f"core {MIRROR * current:.6e} {f:.6e} {duty:.5f}" for current, (f, duty) in sorted(core.items())]
+    lines += [f"term {name} {value:.6e}" for name, value in terms.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def model_point(folder, table):
+    """(Hz, duty) that the model gives at code 32 and 1.5 V, from Icarus."""
+    program = folder / "model_point.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program)] + [str(ROOT / source) for source in MODEL_SOURCES],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise ngspice.SimulationError(f"iverilog: {compiled.stderr.strip()}")
+    ran = subprocess.run(["vvp", "-n", str(program), f"+ringclock_table={table}"], cwd=folder, capture_output=True, text=True)
+    (folder / "model_point.log").write_text(ran.stdout + ran.stderr)
+    figures = dict(re.findall(r"(?m)^model: (f_hz|duty) = ([-+0-9.eE]+)\s*$", ran.stdout))
+    if ran.returncode != 0 or set(figures) != {"f_hz", "duty"}:
+        raise ngspice.SimulationError(f"{folder}/model_point.log: the model gave no frequency and duty")
+    return float(figures["f_hz"]), float(figures["duty"])
+
+
+def main():
+    corner = bench.corner_name()
+    folder = Path(os.environ.get("SIGNOFF_DIR", f"build/model/{corner}"))
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd, vdd33, temp = bench.supplies()
+
+    vtoi, dac, core = block_runs(folder, vdd, vdd33, temp)
+    nearest = min(core, key=lambda current: abs(core[current][0] - 250e6))
+    terms = term_runs(folder, vdd, vdd33, temp, nearest)
+    table = folder / "ringclock_table.txt"
+    write_table(table, corner, vdd, vdd33, temp, vtoi, dac, core, terms)
+
+    model_f, model_duty = model_point(folder, table)
+    circuit_f = bench.frequency(32, 1.5, folder / "whole_code32")
+
+    print(f"vtoi_1v4_ua = {vtoi[1.4] * 1e6:.4f}", file=sys.stderr)
+    print(f"dac_31_ua = {dac[31] * 1e6:.4f}", file=sys.stderr)
+    for name, value in terms.items():
+        print(f"{name} = {value:.4g}", file=sys.stderr)
+    print(f"model_f_mhz = {model_f / 1e6:.3f}")
+    print(f"model_duty_pct = {model_duty * 100:.2f}")
+    print(f"circuit_f_mhz = {circuit_f / 1e6:.3f}")
+    print(f"error_pct = {abs(model_f - circuit_f) / circuit_f * 100:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,283 @@
+`timescale 1ns / 1fs
+
+module ringclock_model (
+  input  var real vdd,
+  input  var real vdd33,
+  input  var real vss,
+  input  var real vctrl,
+  input  var real ibias,
+  input  logic    ref_clk,
+  input  logic    rst_n,
+  output logic    clk_out,
+  output logic    done
+);
+
+  localparam int ROWS_MAX = 64;
+  localparam int VTOI = 0;
+  localparam int DAC = 1;
+  localparam int CORE = 2;
+
+  // the ring stops below these
+  localparam real VDD33_MIN = 2.5;
+  localparam real VDD_MIN = 0.8;
+  localparam real F_MIN_HZ = 1.0e6;
+
+  // duty clamp
+  localparam real DUTY_MIN = 0.05;
+  localparam real DUTY_MAX = 0.95;
+
+  // table
+  string table_path;
+  string corner;
+  real   at_vdd;
+  real   at_vdd33;
+  real   at_temp;
+  real   at_ibias;
+  real   mirror;
+  real   vtoi_vdd33;
+  real   vtoi_temp;
+  real   dac_vdd33;
+  real   dac_temp;
+  real   core_vdd;
+  real   core_temp;
+
+  real   row_x[3][ROWS_MAX];
+  real   row_y[3][ROWS_MAX];
+  real   row_duty[ROWS_MAX];
+  int    rows[3];
+
+  real   temp;
+  logic  loaded = 1'b0;
+
+  // present state of the circuit
+  real   i_vi;
+  real   i_dac;
+  real   iring;
+  real   f_hz;
+  real   duty;
+  logic  running = 1'b0;
+
+  logic [5:0] trim;
+
+  rc_cal cal (
+    .ref_clk (ref_clk),
+    .ring_clk(clk_out),
+    .rst_n   (rst_n),
+    .trim    (trim),
+    .done    (done)
+  );
+
+  // table reading
+  // Every named line is required once.
+
+  localparam int NAMED_LINES = 12;
+
+  function automatic string line_name(input int index);
+    string names[NAMED_LINES];
+    names = '{"corner", "mirror", "at vdd", "at vdd33", "at temp", "at ibias", "term vtoi_vdd33",
+              "term vtoi_temp", "term dac_vdd33", "term dac_temp", "term core_vdd", "term core_temp"};
+    return names[index];
+  endfunction
+
+  function automatic int named_line(input string name);
+    int index;
+    for (index = 0; index < NAMED_LINES; index++)
+      if (line_name(index) == name) return index;
+    return -1;
+  endfunction
+
+  function automatic int section_of(input string keyword);
+    if (keyword == "vtoi") return VTOI;
+    if (keyword == "dac") return DAC;
+    if (keyword == "core") return CORE;
+    return -1;
+  endfunction
+
+  task automatic read_table();
+    int    file;
+    int    line_number;
+    int    fields;
+    int    section;
+    string line;
+    string keyword;
+    string name;
+    string extra;
+    real   x;
+    real   y;
+    real   z;
+    int    known;
+    bit    seen[NAMED_LINES];
+
+    if (!$value$plusargs("ringclock_table=%s", table_path))
+      $fatal(1, "model: no +ringclock_table=PATH");
+    file = $fopen(table_path, "r");
+    if (file == 0) $fatal(1, "model: cannot read table %s", table_path);
+
+    rows[VTOI] = 0;
+    rows[DAC] = 0;
+    rows[CORE] = 0;
+    line_number = 0;
+
+    while ($fgets(line, file) > 0) begin
+      line_number++;
+      while (line.len() > 0 && (line[line.len() - 1] == "\n" || line[line.len() - 1] == "\r"))
+        line = line.substr(0, line.len() - 2);
+      if ($sscanf(line, "%s", keyword) < 1) continue;
+      if (keyword.substr(0, 0) == "#") continue;
+
+      section = section_of(keyword);
+      if (section >= 0) begin
+        if (section == CORE) fields = $sscanf(line, "%s %f %f %f %s", keyword, x, y, z, extra);
+        else                 fields = $sscanf(line, "%s %f %f %s", keyword, x, y, extra);
+        if (fields != (section == CORE ? 4 : 3))
+          $fatal(1, "model: %s line %0d not understood: %s", table_path, line_number, line);
+        if (rows[section] == ROWS_MAX)
+          $fatal(1, "model: %s has more than %0d %s rows", table_path, ROWS_MAX, keyword);
+        if (rows[section] > 0 && x <= row_x[section][rows[section] - 1])
+          $fatal(1, "model: %s line %0d, %s rows must ascend", table_path, line_number, keyword);
+        if (section == CORE && (y < 0.0 || z <= 0.0 || z >= 1.0))
+          $fatal(1, "model: %s line %0d, core frequency or duty out of range", table_path,
+                 line_number);
+        row_x[section][rows[section]] = x;
+        row_y[section][rows[section]] = y;
+        if (section == CORE) row_duty[rows[section]] = z;
+        rows[section]++;
+        continue;
+      end
+
+      if (keyword == "corner") begin
+        fields = $sscanf(line, "%s %s %s", keyword, corner, extra) + 1;
+        name = keyword;
+      end else if (keyword == "mirror") begin
+        fields = $sscanf(line, "%s %f %s", keyword, mirror, extra) + 1;
+        name = keyword;
+      end else if (keyword == "at" || keyword == "term") begin
+        fields = $sscanf(line, "%s %s %f %s", keyword, name, x, extra);
+        name = {keyword, " ", name};
+      end else begin
+        $fatal(1, "model: %s line %0d, unknown keyword %s", table_path, line_number, keyword);
+      end
+      if (fields != 3)
+        $fatal(1, "model: %s line %0d not understood: %s", table_path, line_number, line);
+
+      known = named_line(name);
+      if (known < 0) $fatal(1, "model: %s line %0d, unknown %s", table_path, line_number, name);
+      if (seen[known]) $fatal(1, "model: %s line %0d repeats %s", table_path, line_number, name);
+      seen[known] = 1'b1;
+
+      if (name == "at vdd")               at_vdd = x;
+      else if (name == "at vdd33")        at_vdd33 = x;
+      else if (name == "at temp")         at_temp = x;
+      else if (name == "at ibias")        at_ibias = x;
+      else if (name == "term vtoi_vdd33") vtoi_vdd33 = x;
+      else if (name == "term vtoi_temp")  vtoi_temp = x;
+      else if (name == "term dac_vdd33")  dac_vdd33 = x;
+      else if (name == "term dac_temp")   dac_temp = x;
+      else if (name == "term core_vdd")   core_vdd = x;
+      else if (name == "term core_temp")  core_temp = x;
+    end
+    $fclose(file);
+
+    for (known = 0; known < NAMED_LINES; known++)
+      if (!seen[known]) $fatal(1, "model: %s has no %s line", table_path, line_name(known));
+    if (rows[VTOI] == 0) $fatal(1, "model: %s has no vtoi rows", table_path);
+    if (rows[DAC] == 0)  $fatal(1, "model: %s has no dac rows", table_path);
+    if (rows[CORE] == 0) $fatal(1, "model: %s has no core rows", table_path);
+    if (at_ibias <= 0.0) $fatal(1, "model: %s, at ibias must be above zero", table_path);
+
+    temp = at_temp;
+    if ($value$plusargs("temp=%s", name) && $sscanf(name, "%f %s", temp, extra) != 1)
+      $fatal(1, "model: +temp=%s is not a number", name);
+  endtask
+
+  // interpolation
+  // Linear between rows, and off either end along the nearest two rows.
+
+  function automatic int segment(input int section, input real x);
+    int k;
+    k = 1;
+    while (k < rows[section] - 1 && x > row_x[section][k]) k++;
+    return k;
+  endfunction
+
+  function automatic real along(input real x0, input real y0, input real x1, input real y1,
+                                input real x);
+    return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
+  endfunction
+
+  function automatic real lookup(input int section, input real x);
+    int k;
+    if (rows[section] == 1) return row_y[section][0];
+    k = segment(section, x);
+    return along(row_x[section][k - 1], row_y[section][k - 1], row_x[section][k],
+                 row_y[section][k], x);
+  endfunction
+
+  function automatic real lookup_duty(input real x);
+    int k;
+    if (rows[CORE] == 1) return row_duty[0];
+    k = segment(CORE, x);
+    return along(row_x[CORE][k - 1], row_duty[k - 1], row_x[CORE][k], row_duty[k], x);
+  endfunction
+
+  // circuit equations
+  // Neither source can reverse, so an extrapolated current below zero is taken as zero.
+
+  task automatic evaluate();
+    real v12;
+    real v33;
+    real heat;
+    logic was_running;
+
+    v12 = vdd - vss;
+    v33 = vdd33 - vss;
+    heat = temp - at_temp;
+
+    i_vi = lookup(VTOI, vctrl - vss) * (1.0 + vtoi_vdd33 * (v33 - at_vdd33) + vtoi_temp * heat);
+    if (i_vi < 0.0) i_vi = 0.0;
+
+    if ($isunknown(trim)) i_dac = 0.0;
+    else i_dac = lookup(DAC, trim) * (ibias / at_ibias)
+                 * (1.0 + dac_vdd33 * (v33 - at_vdd33) + dac_temp * heat);
+    if (i_dac < 0.0) i_dac = 0.0;
+
+    iring = mirror * (i_vi + i_dac);
+    f_hz = lookup(CORE, iring) * (1.0 + core_vdd * (v12 - at_vdd) + core_temp * heat);
+    duty = lookup_duty(iring);
+    if (duty < DUTY_MIN) duty = DUTY_MIN;
+    if (duty > DUTY_MAX) duty = DUTY_MAX;
+
+    was_running = running;
+    running = v33 >= VDD33_MIN && v12 >= VDD_MIN && iring > 0.0 && f_hz >= F_MIN_HZ
+              && !$isunknown(trim);
+    if (running && !was_running)
+      $display("model: %.3f ns ring runs at %.3f MHz, code %0d", $realtime, f_hz / 1.0e6, trim);
+    if (!running && was_running)
+      $display("model: %.3f ns ring stops, vdd %.3f V, vdd33 %.3f V, iring %.3g A", $realtime,
+               v12, v33, iring);
+  endtask
+
+  // ring clock, each half period set from the code and pins at its opening edge
+
+  initial begin
+    clk_out = 1'b0;
+    read_table();
+    $display("model: table %s, corner %s, %.1f C", table_path, corner, temp);
+    loaded = 1'b1;
+
+    forever begin
+      evaluate();
+      if (!running) begin
+        clk_out = 1'b0;
+        @(vdd or vdd33 or vss or vctrl or ibias or trim);
+      end else begin
+        clk_out = 1'b1;
+        #(duty / f_hz * 1.0e9);
+        clk_out = 1'b0;
+        evaluate();
+        if (running) #((1.0 - duty) / f_hz * 1.0e9);
+      end
+    end
+  end
+
+endmodule
