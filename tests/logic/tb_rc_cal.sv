@@ -251,40 +251,23 @@ module tb_rc_cal;
                        "", $sformatf("ring from %.1f ns after release, ", delay_ns));
   endtask
 
-  task automatic dead_ring(input string name, input int edges);
+  // no measurement in any trial: done stays low and the code at 32
+  task automatic held_at_reset_code(input string name, input bit running, input real f0_mhz,
+                                    input int edges, input string cause);
     int  release_edge;
     real release_time;
     int  trim_before;
     int  done_before;
-    ring_on = 1'b0;
+    set_ring(f0_mhz, 0.0);
+    ring_on = running;
     assert_reset(137.0);
     release_reset(RELEASE_DELAY_NS, release_edge, release_time);
     trim_before = trim_changes;
     done_before = done_changes;
     repeat (edges) @(posedge ref_clk);
-    if (done !== 1'b0 || done_changes != done_before) fail("done rose with no ring");
+    if (done !== 1'b0 || done_changes != done_before) fail({"done rose with ", cause});
     if (trim !== 6'b100000 || trim_changes != trim_before)
-      fail($sformatf("trim moved to %b with no ring", trim));
-    check_known();
-    close_case(name, $sformatf("done %b, trim %0d after %0d reference cycles",
-                               done, trim, edges));
-  endtask
-
-  task automatic full_ring(input string name, input real f0_mhz, input real step_mhz, input int edges);
-    int  release_edge;
-    real release_time;
-    int  trim_before;
-    int  done_before;
-    set_ring(f0_mhz, step_mhz);
-    ring_on = 1'b1;
-    assert_reset(137.0);
-    release_reset(RELEASE_DELAY_NS, release_edge, release_time);
-    trim_before = trim_changes;
-    done_before = done_changes;
-    repeat (edges) @(posedge ref_clk);
-    if (done !== 1'b0 || done_changes != done_before) fail("done rose on full counts");
-    if (trim !== 6'b100000 || trim_changes != trim_before)
-      fail($sformatf("trim moved to %b on full counts", trim));
+      fail($sformatf("trim moved to %b with %s", trim, cause));
     check_known();
     close_case(name, $sformatf("done %b, trim %0d after %0d reference cycles",
                                done, trim, edges));
@@ -422,13 +405,13 @@ module tb_rc_cal;
     fixed_ring("a9_fine_step",  50, 200.0,  1.0, 26.3);
 
     // above 637.5 MHz every window fills the counter, which is no measurement
-    full_ring("a10_saturate", 650.0, 3.6, 400);
+    held_at_reset_code("a10_saturate", 1'b1, 650.0, 400, "full counts");
 
     // The ring starts 12 ns before the second window closes, which reads dead,
     // and the third window is discarded.
     late_ring("b_late_ring", 1000.0, 220.4, 3.6, SEQUENCE_EDGES + 3 * TRIAL_EDGES);
 
-    dead_ring("c_no_ring", 400);
+    held_at_reset_code("c_no_ring", 1'b0, 250.0, 400, "no ring");
 
     // a ring that starts inside the first window costs exactly one trial
     edge_started_ring("d_partial", FIRST_WINDOW_EDGE, 100.0, 220.4, 3.6,
