@@ -73,3 +73,60 @@ $(CROSSING_RUNS): all
 	  $(CROSSING_$(crossing)) --samples 0 -j 1 --out build/crossings/$(crossing)-$(bench) \
 	  > build/crossings/$(crossing)-$(bench).log 2>&1 || { tail -5 build/crossings/$(crossing)-$(bench).log; exit 1; }
 	@tail -n +1 build/crossings/$(crossing)-$(bench).log | grep -E '^(calibrate|tune|startup|core) '
+
+# model tables for the logic bench, each recorded from the model bench at its corner
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+MODEL_TABLES := $(foreach corner,$(MODEL_CORNERS),model-table-$(corner))
+
+.PHONY: model-tables $(MODEL_TABLES)
+model-tables: $(MODEL_TABLES)
+
+$(MODEL_TABLES): all
+	@mkdir -p build/model model/tables
+	$(eval corner := $(@:model-table-%=%))
+	signoff sim signoff/ringclock.toml model --corner $(corner) --samples 0 -j 1 --out build/model/$(corner) \
+	  > build/model/$(corner).log 2>&1 || { tail -5 build/model/$(corner).log; exit 1; }
+	@grep -E '^model ' build/model/$(corner).log
+	{ echo "# recorded by make model-tables from the model bench at $(corner)"; \
+	  cat build/model/$(corner)/spec/model/$(corner)/ringclock_table.txt; } > model/tables/$(corner).txt
+
+# calibration through the model over the corners' tables and 16 mismatch samples' spread at tt
+MODEL_SAMPLES ?= 16
+MODEL_JOBS ?= 2
+
+.PHONY: model-records
+model-records: all
+	@mkdir -p build/model_records
+	signoff sim signoff/ringclock.toml model --corner tt --samples $(MODEL_SAMPLES) -j $(MODEL_JOBS) --out build/model_records/mismatch \
+	  > build/model_records/mismatch.log 2>&1 || { tail -5 build/model_records/mismatch.log; exit 1; }
+	$(PYTHON) model/records.py --corners $(MODEL_CORNERS:%=model/tables/%.txt) \
+	  --nominal build/model_records/mismatch/spec/model/tt/ringclock_table.txt \
+	  --samples build/model_records/mismatch/spec/model/tt_sample_*/ringclock_table.txt \
+	  --run "the model bench's recorded corner tables and $(MODEL_SAMPLES) mismatch samples at tt (make model-records)" \
+	  --out doc/data/model_records.csv
+
+# datasheet curves, from the clean-clone CI run of c29c9d6 and the recorded temperature runs
+CURVES_SPEC ?= build/ci_c29c9d6/spec
+CURVES_RUN ?= the clean-clone CI run of c29c9d6, extracted rc_core, schematic V-to-I, DAC and buffer
+TEMPERATURE_RUN ?= the recorded temperature bench on the c29c9d6 circuit, extracted rc_core, schematic V-to-I, DAC and buffer
+TEMPERATURE_RECORDS := $(foreach corner,$(MODEL_CORNERS),record-temperature-$(corner))
+
+.PHONY: curves curves-data record-temperature $(TEMPERATURE_RECORDS)
+
+curves-data:
+	PYTHONPATH=. $(PYTHON) doc/curves/extract.py spec $(CURVES_SPEC) --run "$(CURVES_RUN)"
+
+# one corner a run (make -j 2 record-temperature)
+record-temperature: $(TEMPERATURE_RECORDS)
+	PYTHONPATH=. $(PYTHON) doc/curves/extract.py temperature \
+	  $(TEMPERATURE_RECORDS:record-%=build/records/%) --run "$(TEMPERATURE_RUN)"
+
+$(TEMPERATURE_RECORDS): all
+	@mkdir -p build/records
+	signoff sim benches/records/ringclock.toml temperature --corner $(@:record-temperature-%=%) --samples 0 -j 1 \
+	  --out build/records/$(@:record-%=%) > build/records/$(@:record-%=%).log 2>&1 \
+	  || { tail -5 build/records/$(@:record-%=%).log; exit 1; }
+	@grep -E '^temperature ' build/records/$(@:record-%=%).log
+
+curves:
+	$(PYTHON) doc/curves/plot.py
