@@ -138,6 +138,60 @@ ff with wcs passives, 1.32 V, -40 C       18         250.44     49.24      268.2
 
 Code, frequency, duty and power come from the calibrate bench (done 3.063 us at every crossing), f(1.0 V) and f(2.0 V) from the tune bench at its calibrated codes, the start-up time from the startup bench and the last column is the core bench's bracket. Every row that these benches carry is met there. The core bench's figure at the fast, hot crossing is from its 8/4 um sink, and its first figure there is the subject of the note on the trim floor above.
 
+Real-number model and its agreement
+-----------------------------------
+
+model/ringclock_model.sv composes the blocks as the circuit does, f = F_core(M (I_vi(vctrl) + I_dac(code))), with first-order vdd, vdd33 and temperature terms, and each function interpolated linearly from a table of that block's own runs. The model bench (benches/model.py) takes the tables at the corner it runs at, in one ngspice run of the V-to-I and the DAC each into a copy of the mirror's diode and of rc_core with its buffer on a forced summing current, and a second run for the terms a step either side (vdd33 0.15 V, vdd 0.05 V, 10 C). The control grid leaves out 1.5 V and the code grid leaves out code 32. M is the mirror's design ratio of 1, because the core is run from isum and its table already holds the mirror's own error. The bench then runs the model in Icarus at code 32 and 1.5 V and the whole circuit at the same point.
+
+================ ============== ============== ==========
+Corner           Model (MHz)    Circuit (MHz)  Error (%)
+================ ============== ============== ==========
+tt               321.36         320.36         0.31
+ss_hot           292.93         292.08         0.29
+ss_cold          248.69         247.91         0.32
+ff_cold          335.53         334.30         0.37
+================ ============== ============== ==========
+
+These are ``make model-tables`` runs (extracted rc_core, schematic V-to-I, DAC and buffer), which also recorded the tables in model/tables that the logic bench reads. Around the model the logic calibrates to codes 14, 19, 32 and 10, against 14, 19, 33 and 11 in the calibrate bench on transistors.
+
+The first term run moved only the vdd33 source and left the bench bias's reference branch on its own supply, so the two halves of the bias mirror sat 0.15 V apart and the DAC's supply term read 4 per volt. The term run now moves both, as the benches' supply parameter does.
+
+Trim error through the model
+----------------------------
+
+``make model-records`` runs the model bench at tt with 16 mismatch samples (``signoff sim signoff/ringclock.toml model --corner tt --samples 16``), divides each sample's block tables by the nominal ones point by point, and applies that spread to each corner's recorded table. model/records.py then calibrates every table through the model in Icarus, the four recorded tables and 64 with a sample's spread, and writes doc/data/model_records.csv.
+
+============ ============ ============== ==============
+Corner       Codes        Error min (%)  Error max (%)
+============ ============ ============== ==============
+tt           9 to 17      -1.51          0.73
+ss_hot       14 to 23     -0.84          0.75
+ss_cold      27 to 37     -0.87          0.92
+ff_cold      6 to 14      -1.59          0.37
+============ ============ ============== ==============
+
+Over all 68 calibrations the error against 250 MHz has a mean of -0.22 % and a standard deviation of 0.57 %, and done rises 3.062 us after release in each. The calibrate bench's 16 samples on transistors lie between -1.26 % and +0.46 %. The model bench's own comparison with the whole circuit is not a test in a mismatch run, because the block decks and the whole-circuit deck draw their mismatch for different instances. In this run it gave 0.43 to 6.6 %, and the row model_agreement is judged at the four corners without mismatch.
+
+Reference clock stopping inside a count window
+----------------------------------------------
+
+The logic bench's case with the reference stopped for 2 us inside the bit-3 window failed at ff_cold on the first model tables: the ring kept counting, the counter filled at 255, and the bit was cleared, so the code fell from 11 to 7 (235 MHz). A full counter is now taken as no measurement and the trial is run again. The logic test's case of a 650 MHz ring, which had expected code 0, now expects done to stay low at code 32, because a count that fills the counter cannot be told from a stopped reference. A stop that leaves the count under 255 (shorter than about 0.6 us at 250 MHz) can still move the code, and the datasheet states it.
+
+Logic power after done
+----------------------
+
+The flow's first power report gave 434 uW for the logic while calibrating and 147 uW after done, where the plan had 15 uW. After done, the ring-domain reset and done synchronisers, the clock gate and the clock tree's branch to them still ran at 250 MHz, and every reference-domain register stayed clocked at 20 MHz. Every ring-domain register now sits behind the counter's clock gate, and the reference domain has its own gate, shut by done. Each gate's enable comes from behind it, so it stays shut until reset clears done and done_sync asynchronously. The flow bench now gives 360 uW while calibrating, for about 3 us, and 4.4 uW after done (typical Liberty, the activities stated in flow/power.tcl). A clock tree of sg13g2_buf_2 rather than the default buf_4 took the first done figure from 178 to 147 uW.
+
+Logic flow
+----------
+
+flow/run.sh takes rc_cal through the kit's stock OpenROAD flow for ihp-sg13g2 in 79 s on two cores: 176 cells, 60 % utilisation on a 110 um die (the stock power ring needs the room). Timing is read back on the final database with one Liberty corner loaded at a time and the SDC's 5 % derate, so the flow bench gives 0.41 ns of setup slack (slow corner, count bus into trim) and 0.062 ns of hold slack (fast corner, the window synchroniser, with 0.05 ns of hold uncertainty). OpenSTA drops every path between asynchronous clock groups, set_max_delay included, so the groups use -allow_paths and each crossing has its own 2.7 ns bound and a hold false path. set_case_analysis on a gate's enable crashed report_power, so the done state is modelled by zero activity on the gated clocks. The platform takes the mapping target from the SDC's first period, which is the 50 ns reference, so ABC_CLOCK_PERIOD_IN_PS is set to 2700.
+
+Model in Icarus
+---------------
+
+Icarus 13 has no associative arrays, and a case statement on strings failed at run time, so the model's table reader uses plain comparisons and a fixed list of required lines. $value$plusargs with %f took a non-number as 0 with a warning only, so +temp and +vctrl are read as text and must parse as one number. Reading done in the time step of its rising edge gave done one reference cycle late, so the logic bench stamps done in its own process.
+
 Sizing tables
 -------------
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, by reading and hand calculation only, against the specification. Each finding below gives the case that fails, its severity, the change made to the plan and the test or run that covers it. Two further cases were found by a second reading of the plan (R1 and R2), and four by a review of the first design, each run or read on that design (R3 to R6). No limit was eased.
+The architecture was reviewed before any design work, by reading and hand calculation only, against the specification. Each finding below gives the case that fails, its severity, the change made to the plan and the test or run that covers it. Two further cases were found by a second reading of the plan (R1 and R2), four by a review of the first design, each run or read on that design (R3 to R6), and two by the logic bench around the model and the logic's flow (R7 and R8). No limit was eased.
 
 Findings
 --------
@@ -110,3 +110,14 @@ Findings
      - minor
      - The jitter bench runs the trim search first and takes the same PMOS-mirror bias and 1 kOhm control source as the other benches, with their noise. The port is removed. The decks hold no supply values, and the project's own runs read the corners from the locked limits file, which signoff reads too.
      - row jitter (stretch); tests of the corner reader
+   * - R7
+     - A reference clock that stops inside a count window stretches the window while the ring keeps counting, so the counter fills and the bit under trial is cleared. At the model tables' ff_cold corner the code fell from 11 to 7, 5.9 % low.
+     - serious
+     - A trial whose count reaches 255 is no measurement and is run again, as a dead trial is. A ring above 637.5 MHz, which this macro cannot reach, now leaves done low at code 32. A stop short enough to leave the count under 255 (about 0.6 us at 250 MHz) can still move the code, which the datasheet states.
+     - logic bench cases reference_stop_settle and reference_stop_window; logic test case a10_saturate
+   * - R8
+     - The flow's power report gave 147 uW for the logic after done, against about 15 uW in the plan, because the ring-domain synchronisers and the clock tree's branch to them ran at 250 MHz and every reference-domain register stayed clocked. Beside the 216 uW of the transistors that is over the 300 uW power limit.
+     - serious
+     - Every ring-domain register sits behind the counter's clock gate, and the reference domain has a gate of its own, shut by done. After done only the two gates see their clocks, 4.4 uW in the flow's estimate.
+     - the flow bench's power figures; row logic_reset on the mapped netlist; logic bench
+

@@ -1,0 +1,155 @@
+LatchTrim RingClock
+===================
+
+LatchTrim RingClock is a self-trimming 250 MHz clock macro on IHP SG13G2, made to clock the PWM counter of a buck-converter controller. A five-stage current-starved ring oscillator runs on the 1.2 V core supply. Its bias current is the sum of a 6-bit trim DAC, fed from a 10 uA bias, and a source-degenerated V-to-I stage driven by the control voltage. Both sit on thick-oxide devices on the 3.3 V control supply, so the control input can run above the core supply. A thick-oxide PMOS mirror carries the sum into the core domain. After reset release the calibration logic counts ring cycles against a 20 MHz reference, sets the trim code by successive approximation and freezes it, so the output lies within 3 % of 250 MHz at 1.5 V control at any corner. The control voltage then tunes the frequency from below 200 MHz to above 300 MHz.
+
+Block diagram
+-------------
+
+::
+
+              vdd33 (3.0 to 3.6 V)                          vdd (1.08 to 1.32 V)
+    ibias ->[ trim DAC ]--+
+    vctrl ->[ V-to-I   ]--+--(isum)--[ mirror ]--(iring)--[ ring x5 ]--[ buffer ]--+--> clk_out
+                          ^                                                        |
+    trim[5:0] ------------+                                                        |
+    ref_clk, rst_n --------[ calibration logic ]<------------- clk_out ------------+
+                              +--> done
+
+The mirror and the ring, with a tap inverter in every stage, form the drawn core rc_core (30.3 by 22.2 um). The logic is synthesised from rtl/rc_cal.sv and is clocked from clk_out.
+
+Pins
+----
+
+========= ========= ========== ===========================================================
+Pin       Domain    Direction  Function
+========= ========= ========== ===========================================================
+vdd       core      supply     1.08 to 1.32 V
+vdd33     control   supply     3.0 to 3.6 V, up before vdd in normal use
+vss       both      ground     one ground and one substrate for both domains
+vctrl     control   analog in  control voltage, 1.0 to 2.0 V, held at 1.5 V from reset release until done
+ibias     control   analog in  10 uA bias, sourced from vdd33 into the DAC reference
+ref_clk   core      input      20 MHz reference, 1.2 V CMOS
+rst_n     core      input      active low, asserted asynchronously; calibration starts at its release
+clk_out   core      output     ring clock into up to 50 fF, also the logic's clock
+done      core      output     high once the trim code is frozen
+========= ========= ========== ===========================================================
+
+Operating conditions
+--------------------
+
+================================= ========= ========= ========= =====
+Parameter                         Min       Typ       Max       Unit
+================================= ========= ========= ========= =====
+core supply vdd                   1.08      1.2       1.32      V
+control supply vdd33              3.0       3.3       3.6       V
+junction temperature              -40       27        125       C
+control voltage vctrl             1.0       1.5       2.0       V
+bias current into ibias                     10                  uA
+reference frequency                         20                  MHz
+load on clk_out                                       50        fF
+================================= ========= ========= ========= =====
+
+Electrical characteristics
+--------------------------
+
+Minimum, typical and maximum are taken over the four corners of the sign-off: tt (1.2 V, 3.3 V, 27 C), ss_hot (1.08 V, 3.0 V, 125 C), ss_cold (1.08 V, 3.0 V, -40 C) and ff_cold (1.32 V, 3.6 V, -40 C). Typical is tt. Unless the source column says otherwise, the figures come from the clean-clone CI run of the circuit at commit c29c9d6, in which rc_core is its extracted layout (capacitance only) and the V-to-I, DAC, buffer and the kit cells on the logic pins are schematics with estimated wire loads. The circuit has not changed since that run. The logic has changed only in its clock gating after done and in repeating a trial whose counter fills, which leave these figures where they were.
+
+=========================================== ========= ========= ========= ===== ============================================
+Parameter                                   Min       Typ       Max       Unit  Source
+=========================================== ========= ========= ========= ===== ============================================
+calibrated frequency, vctrl 1.5 V           248.17    250.44    250.86    MHz   calibrate bench, whole circuit with the logic
+calibrated frequency, 16 mismatch samples   246.84              251.14    MHz   calibrate bench at tt
+trim code found                             11        14        33              calibrate bench
+done after reset release                    3.063     3.063     3.063     us    calibrate bench
+duty cycle into 50 fF                       49.24     49.55     51.76     %     calibrate bench
+duty cycle, 16 mismatch samples             47.62               51.13     %     calibrate bench at tt
+frequency at vctrl 1.0 V                    133.9     146.7     179.4     MHz   tune bench, calibrated codes
+frequency at vctrl 2.0 V                    320.1     350.9     370.5     MHz   tune bench, calibrated codes
+least rise over a 0.1 V control step        13.7      20.0      21.8      MHz   tune bench
+drift, -40 to 125 C, code held from 27 C              2.04                %     drift bench at tt
+drift at the process corners                9.3                 17.1      %     temperature record (below)
+start-up, end of core ramp to fifth edge    47.7      54.0      67.0      ns    startup bench
+period jitter, estimate from .noise         6.2       8.5       8.5       ps    jitter bench
+power, both domains, code frozen            183.2     216.3     267.8     uW    calibrate bench, transistors
+model against the whole circuit, code 32    0.29      0.31      0.37      %     model bench, ``make model-tables``
+=========================================== ========= ========= ========= ===== ============================================
+
+The calibrated frequency lies between one trim step low and one count (1 %) high of 250 MHz, and one trim step moves the output by 1.0 to 1.5 %, so the error is set by the 6-bit step rather than by the analog blocks. At the process corners the code held from 27 C drifts further than at tt, 17.1 % with slow devices at 1.08 V and 9.3 % with fast devices at 1.32 V, because the ring's delay and the V-to-I then move the same way with temperature. The drift limit of the specification is set at tt, and a design that must hold its frequency over temperature at these corners should run the calibration again after a large temperature change. The jitter is not a simulated figure: ngspice has no periodic noise analysis and its devices make no noise in a transient, so the jitter bench estimates the period jitter from .noise at fixed operating points.
+
+.. figure:: datasheet_tune.png
+
+   Output frequency against control voltage at the calibrated code of each corner (tune bench).
+
+.. figure:: datasheet_temperature.png
+
+   Output frequency against temperature at the code found at 27 C and 1.5 V (recorded temperature bench, ``make record-temperature``). ss_hot and ss_cold share one curve, because the bench sets the temperature itself and the two corners differ only in temperature.
+
+.. figure:: datasheet_duty.png
+
+   Duty cycle of clk_out into 50 fF at the four corners and over the 16 mismatch samples (calibrate bench).
+
+Calibration
+-----------
+
+Reset holds the trim code at 32. rst_n is released through a two-flop synchroniser in each clock domain. The logic then runs trials of ten reference cycles. Each trial sets one bit from the top, waits a cycle for the current to settle, counts ring cycles over eight reference cycles (400 ns, 100 cycles at 250 MHz), drains the window's synchroniser for a cycle and clears the bit if the count exceeds 100. The first window counts as the top bit's trial when the ring was already running while the counter was held clear, so done rises on the 62nd reference edge after release, 3.06 us. vctrl must be held at 1.5 V from release until done.
+
+A trial that counts fewer than 16 cycles shows a ring that is not running. It is run again with done held low, and the decision before it is taken back, because that window may have been cut short. A trial whose counter fills (255 counts) is run again too, because a count that fills the counter cannot be told from a reference that stopped inside the window. A ring that starts inside the first window therefore costs one trial (done at 3.56 us), and with no ring at all done stays low and the code stays at 32. Asserting rst_n at any time restarts the calibration. After done both clock domains of the logic are stopped by clock gates, and the code stays frozen while vctrl moves.
+
+A reference that stops for longer than about 0.6 us inside a count window is caught by the full counter. A shorter gap lengthens the window without filling the counter and can move the code, so the reference must run without gaps from reset release until done.
+
+.. figure:: datasheet_sequence.png
+
+   Trim code and output frequency against time after reset release at tt, one point a reference cycle (calibrate bench, whole circuit with the logic in co-simulation).
+
+Power
+-----
+
+At tt with the code frozen, the transistors draw 216.3 uW, of which vdd supplies 87.4 uW and vdd33 128.9 uW, the bias included (calibrate bench, power by domain from the same run by doc/curves/extract.py). The logic draws no current in co-simulation, so that figure leaves it out. The flow's estimate for the logic at typical (sg13g2 typical Liberty, activities stated in flow/power.tcl) is 4.4 uW after done, when only the two clock gates see their clocks, and 360 uW during the 3 us of calibration. The whole macro thus draws about 221 uW at tt once calibrated, against the specification's limit of 300 uW.
+
+========================= ========== =============================================
+Domain                    Power (uW) Source
+========================= ========== =============================================
+vdd, ring and buffer      87.4       calibrate bench, transistors, tt
+vdd33, bias, DAC, V-to-I  128.9      calibrate bench, transistors, tt
+logic after done          4.4        flow's estimate, typical Liberty
+logic while calibrating   360        flow's estimate, typical Liberty, about 3 us
+========================= ========== =============================================
+
+Supply order
+------------
+
+vdd33 and the bias come up first, then vdd, and rst_n is released once both are within their ranges. With vdd off the DAC is off, because its reference and base switches are driven from vdd, and the DAC's gate line rests at vdd33. When vdd then rises, the line overdrives every DAC unit until the reference pulls it back, which shows as a brief surge on vdd33 with the ring running fast, inside the reset. If vdd comes up first, the unbiased ring rests at mid-rail and the buffer's first stage draws current from vdd until vdd33 rises, after which the ring starts normally. Neither order harms the macro, and a calibration that starts before the ring runs is held back by the dead-trial rule.
+
+The recorded supply-order run at tt (``signoff sim signoff/ringclock.toml sequence --corner tt``, extracted rc_core, code 32, 1.5 V control) gives these figures. With vdd33 and the bias up and vdd off, vdd33 draws 20.6 uA (the bias and the V-to-I) and the gate line sits at 3.3 V. When vdd then rises, vdd33 peaks at 151 uA, the largest sample of vdd's current during its ramp is 1.24 mA, and the ring briefly reaches 451 MHz. With vdd up and vdd33 off, vdd draws 32.0 uA and the ring nodes rest near 0.65 V. With vdd33 alone and 0 V of control, vdd33 draws 13 nA. Once both supplies are up, every order gives the same frequency within 0.01 %.
+
+Model
+-----
+
+model/ringclock_model.sv is a real-number SystemVerilog model of the whole macro, with the pins above (the analog pins as reals in volts and amperes), for system simulation. It is not for synthesis. It contains the calibration logic itself and computes
+
+    f = F_core(M (I_vi(vctrl) + I_dac(code) ibias / 10 uA))
+
+with a first-order term in vdd33 for each current, in vdd for the core, and in temperature for all three. Each function is interpolated linearly from a table of that block's own runs at one corner, written by the model bench (benches/model.py). model/tables holds the tables of the four corners, recorded by ``make model-tables``. The table is given by the plusarg +ringclock_table=PATH and the die temperature by +temp=C.
+
+At code 32 and 1.5 V the model lies within 0.37 % of the whole circuit at every corner (model bench), and around the model the logic finds codes 14, 19, 32 and 10 where the whole circuit finds 14, 19, 33 and 11 (logic bench).
+
+Calibration runs too long for transistors go through the model. ``make model-records`` calibrates each corner's recorded table as it is and with the spread of each of 16 mismatch samples at tt applied point by point, 68 calibrations in all. The trim error against 250 MHz has a mean of -0.22 % and a standard deviation of 0.57 %, and lies between -1.59 % and +0.92 %. done rises 3.062 us after release in every one (doc/data/model_records.csv).
+
+The model has these limits:
+
+- The supply and temperature terms are linear about the corner of the table, taken from steps of 0.15 V, 0.05 V and 10 C. Far from that point they are estimates only.
+- Off the ends of a table the functions are extrapolated along the last two rows, and a current below zero is taken as zero.
+- The ring stops when vdd33 is below 2.5 V, vdd below 0.8 V, or the ring current at zero. It restarts at the next change of a pin with no start-up delay.
+- A change of code or pin takes effect at the next clk_out edge. The DAC settles at once, and the logic draws no power.
+- The duty cycle comes from the core table and is held between 5 and 95 %.
+- The model makes no noise or jitter, and it knows no mismatch unless it is given a sample's tables.
+
+Layout
+------
+
+rc_core is drawn by layout/rc_core.py from the kit's PCells, one flat cell of 30.3 by 22.2 um. The ring's eight columns hold the bias, a dummy stage, the five stages in the folded order 1, 5, 2, 4, 3 and a second dummy stage, so every ring node has a track of the same length (4.1 to 4.3 fF extracted). The transfer mirror is an interdigitated thick-oxide PMOS pair with dummies in its own NWell on vdd33. The core passes the kit's DRC and LVS. The logic goes through the kit's stock OpenROAD flow (flow/run.sh): 3,620 um2 of standard cells on a 110 um die whose size is set by the stock power ring, routed with no violation, with 0.41 ns of setup and 0.062 ns of hold slack over the slow and fast corners with a 5 % derate.
+
+.. figure:: rc_core_layout.png
+
+   rc_core as drawn.

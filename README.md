@@ -31,6 +31,9 @@ Every figure here comes from one run of `.ci/run` on a clean clone (26 minutes o
 | drift, drift_stretch: -40 to 125 C at the code held from 27 C (%) | drift | 2.04 | | | | at most 15 (stretch 6) | 66 % of the stretch |
 | startup: core ramp end to the fifth full-swing edge (ns) | startup | 54.0 | 48.2 | 67.0 | 47.7 | at most 200 | 66 % |
 | jitter: period jitter, an estimate from .noise at the calibrated code (ps) | jitter | 8.52 | 8.13 | 6.22 | 7.81 | stretch, no limit | |
+| model_agreement: model against the whole circuit at code 32 and 1.5 V (%) | model | 0.31 | 0.29 | 0.32 | 0.37 | at most 3 | 88 % |
+
+The model_agreement figures come from `make model-tables`, which runs the model bench at each corner and records the tables that the logic bench reads. The logic's own rows, from local runs of their benches on the present logic: logic_bench 0 failures (the logic around the model at every corner's tables), logic_reset 0 unknown outputs (the logic and its kit-mapped netlist in Icarus), flow_routed 0 violations, flow_setup 0.41 ns and flow_hold 0.062 ns (the stock OpenROAD flow, slow and fast Liberty with a 5 % derate). The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the macro's characteristics with the run behind each figure, its calibration sequence, power by domain with the logic's share, the supply order and the model's limits.
 
 Under mismatch (16 fixed-seed samples at tt, calibrate bench) the calibrated frequency ran from 246.84 to 251.14 MHz (cal_mismatch, 1.8 % inside 242.5 MHz) and the duty cycle from 47.62 to 51.13 % (duty_mismatch, 5.8 % inside 45 %). The logic's own cases (logic_cases) gave 0 failures. The jitter figure is not a simulated jitter: ngspice has no periodic noise analysis and its devices make no noise in a transient, so the jitter bench estimates it from .noise at fixed operating points and says so.
 
@@ -53,6 +56,8 @@ The rows that are not met, and the parts not yet built, are listed in signoff/pe
 | Output buffer | cells/rc_buffer.spice | sg13_lv | taper from the n1 tap into 50 fF |
 | Core (drawn leaf) | cells/rc_core.spice, layout/rc_core.py | mirror and ring | drawn by script and extracted |
 | Calibration logic | rtl/rc_cal.sv | SystemVerilog | counter on clk_out, search on ref_clk |
+| Real-number model | model/ringclock_model.sv, model/tables | SystemVerilog, not for synthesis | the whole macro from block tables, [datasheet](doc/datasheet.rst) |
+| Logic flow | flow/run.sh | OpenROAD flow scripts, ihp-sg13g2 | rc_cal placed and routed, timed at slow and fast |
 
 top/ringclock.spice wires the blocks and is included by the benches. Outside the core it keeps estimated wire loads of 3 fF on the tap's route to the taper and 10 fF on isum. Its parameter ring_wire_ff adds load on every ring node, zero unless the margin run raises it. The design's budgets and each failure met while sizing it are in doc/design_notes.rst, and the review of the plan and of the first design in doc/design_review.rst. The sizing tables are described in tables/README.rst.
 
@@ -66,7 +71,7 @@ signoff/rc_core.toml holds the core's own checks: the kit's DRC deck, LVS agains
 
 ## Calibration
 
-Reset holds the code at 32. After a two-flop release the first count window opens at code 32, which is the trial of the top bit. Each trial sets a bit, counts ring cycles over 8 reference cycles (400 ns, 100 cycles at 250 MHz), and clears the bit if the count exceeds 100. A trial lasts 10 reference cycles, so done rises on the 62nd reference edge after release (3.06 us). The first window counts as a trial only when the ring already ran while the counter was held clear before it opened. Otherwise it is discarded and run again, which brings done to 3.56 us. A trial under 16 counts is repeated with done held low, and takes back the decision before it. A synchronised copy of done then stops the counter through a clock gate.
+Reset holds the code at 32. After a two-flop release the first count window opens at code 32, which is the trial of the top bit. Each trial sets a bit, counts ring cycles over 8 reference cycles (400 ns, 100 cycles at 250 MHz), and clears the bit if the count exceeds 100. A trial lasts 10 reference cycles, so done rises on the 62nd reference edge after release (3.06 us). The first window counts as a trial only when the ring already ran while the counter was held clear before it opened. Otherwise it is discarded and run again, which brings done to 3.56 us. A trial under 16 counts is repeated with done held low, and takes back the decision before it. A trial whose counter fills at 255 is repeated too, because a reference that stopped inside the window reads that way. After done a synchronised copy of done shuts the ring domain's clock gate and done shuts the reference domain's, so only the two gates see their clocks.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -90,6 +95,11 @@ The project needs `signoff`, the sign-off command installed on these machines (`
     make crossings    calibrate, tune, startup and core benches at four crossings of the specification's ranges
     make tables       gm/ID and stage-delay tables under build/tables, and their plots in doc/
     make layout       rc_core's GDS under build/layout and its picture in doc/
+    make model-tables the model bench at every corner, recording model/tables
+    make model-records calibration through the model over the corners and 16 mismatch samples' spread
+    make record-temperature   the code held from 27 C over temperature at every corner, into doc/data
+    make curves-data  the datasheet's tables in doc/data from a signoff run folder
+    make curves       the datasheet's plots from doc/data
 
 `make` builds the logic's d_cosim library with Verilator through ngspice's vlnggen and draws rc_core. `.ci/run` installs what these need and runs `make check`. The margin and crossing runs are not part of CI. Their results are recorded in doc/design_notes.rst.
 
@@ -102,6 +112,10 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 | drift | command, trim search at 27 C, code held at -40 and 125 C | drift, drift_stretch | 1.4 min |
 | startup | deck and post script, core ramped from zero after vdd33 and bias, code 0, 1.0 V control, no initial condition | startup | 0.7 min a corner |
 | jitter | command, trim search, then .noise of two held ring stages and the transient of the same circuit | jitter | 1 min a corner |
+| model | command, V-to-I, DAC and extracted core with buffer on their grids, terms a step either side, the model in Icarus and the whole circuit at code 32 and 1.5 V | model_agreement | about 3 min a corner |
+| logic | command, the self-checking Icarus bench of the logic around the model, at every corner's recorded tables | logic_bench | about 10 s |
+| reset | command, the logic and its kit-mapped netlist in Icarus from reset assertion through a calibration, ring clock absent and present | logic_reset | a few seconds |
+| flow | command, rc_cal through the stock OpenROAD flow and timed on the final database at slow and fast Liberty | flow_routed, flow_setup, flow_hold | about 1.5 min |
 | logic_cases | command, the Icarus test of the logic with behavioural rings | logic_cases | under 1 s |
 | core (rc_core.toml) | deck and post script, the extracted core from a thick-oxide current sink at 12 and 26 uA, loaded by the buffer and 50 fF | core_bracket, core_bracket_fast_hot | 13 s for five runs |
 | rules (rc_core.toml) | command, rules/check.py on the drawn GDS | rules_markers | a few seconds |
