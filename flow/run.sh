@@ -1,6 +1,9 @@
 #!/usr/bin/env bash
 set -uo pipefail
 
+# yosys-abc can hang with a long TMPDIR and no terminal
+export TMPDIR=/tmp
+
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 out=${SIGNOFF_DIR:-$root/build/flow}
 work=$out/orfs

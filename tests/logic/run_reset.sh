@@ -1,6 +1,9 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
+# yosys-abc can hang with a long TMPDIR and no terminal
+export TMPDIR=/tmp
+
 root=$(cd "$(dirname "$0")/../.." && pwd)
 build="${SIGNOFF_DIR:-$root/build/logic_reset}"
 liberty="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
