@@ -53,7 +53,7 @@ load on clk_out                                       50        fF
 Electrical characteristics
 --------------------------
 
-Minimum, typical and maximum are taken over the four corners of the sign-off: tt (1.2 V, 3.3 V, 27 C), ss_hot (1.08 V, 3.0 V, 125 C), ss_cold (1.08 V, 3.0 V, -40 C) and ff_cold (1.32 V, 3.6 V, -40 C). Typical is tt. Unless the source column says otherwise, the figures come from the clean-clone CI run of the circuit at commit c29c9d6, in which rc_core is its extracted layout (capacitance only) and the V-to-I, DAC, buffer and the kit cells on the logic pins are schematics with estimated wire loads. The circuit has not changed since that run. The logic has changed only in its clock gating after done and in repeating a trial whose counter fills, which leave these figures where they were.
+Minimum, typical and maximum are taken over the four corners of the sign-off: tt (1.2 V, 3.3 V, 27 C), ss_hot (1.08 V, 3.0 V, 125 C), ss_cold (1.08 V, 3.0 V, -40 C) and ff_cold (1.32 V, 3.6 V, -40 C). Typical is tt. Unless the source column says otherwise, the figures come from the clean-clone CI run of the circuit at commit c29c9d6, in which rc_core is its extracted layout (capacitance only) and the V-to-I, DAC, buffer and the kit cells on the logic pins are schematics with estimated wire loads. The circuit has not changed since that run. The logic has changed since in its clock gating after done and in repeating a trial whose counter fills, and the clean-clone CI run of commit 14edf1b, with that logic, gave every one of these figures again.
 
 =========================================== ========= ========= ========= ===== ============================================
 Parameter                                   Min       Typ       Max       Unit  Source

@@ -42,7 +42,7 @@ Run time
 
 A 200 ns slice of the calibrate deck at the typical corner, from 0.5 to 0.7 us with the ring running and the logic counting, took 33 s of CPU time on one core, measured as the difference of two runs ending at 0.5 and 0.7 us, with other simulations sharing the machine. gear integration at ngspice's default reltol was 1.5 times faster than at reltol 1e-4 on the same deck (32 s against 48 s for the first 0.5 us), so every bench uses it. At that setting the tune bench's frequency at its calibrated code agrees with the calibrate bench's within 0.02 MHz at all four corners.
 
-With the extracted core in place, the whole calibrate run at tt (reset release to 25 periods after done, 4.1 us) took 489 s in the clean-clone CI run, where eight runs shared eight cores, and 355 to 507 s over all 20 calibrate runs there. The larger ring devices and the extracted netlist made it slower than the 6 to 7 minutes of the first design's schematic on a less loaded machine, and the whole CI run still took 26 minutes.
+With the extracted core in place, the whole calibrate run at tt (reset release to 25 periods after done, 4.1 us) took 489 s in the clean-clone CI run, where eight runs shared eight cores, and 355 to 507 s over all 20 calibrate runs there. The larger ring devices and the extracted netlist made it slower than the 6 to 7 minutes of the first design's schematic on a less loaded machine, and the whole CI run still took 26 minutes. With the model, logic, reset and flow benches and two more planted faults, the clean-clone CI run of commit 14edf1b took 30 minutes: 21 for the spec check of signoff/ringclock.toml and 7 for its three faults, the DAC fault rerunning the model bench at every corner.
 
 Tuning margin against the layout
 --------------------------------
@@ -141,7 +141,7 @@ Code, frequency, duty and power come from the calibrate bench (done 3.063 us at 
 Real-number model and its agreement
 -----------------------------------
 
-model/ringclock_model.sv composes the blocks as the circuit does, f = F_core(M (I_vi(vctrl) + I_dac(code))), with first-order vdd, vdd33 and temperature terms, and each function interpolated linearly from a table of that block's own runs. The model bench (benches/model.py) takes the tables at the corner it runs at, in one ngspice run of the V-to-I and the DAC each into a copy of the mirror's diode and of rc_core with its buffer on a forced summing current, and a second run for the terms a step either side (vdd33 0.15 V, vdd 0.05 V, 10 C). The control grid leaves out 1.5 V and the code grid leaves out code 32. M is the mirror's design ratio of 1, because the core is run from isum and its table already holds the mirror's own error. The bench then runs the model in Icarus at code 32 and 1.5 V and the whole circuit at the same point.
+model/ringclock_model.sv composes the blocks as the circuit does, f = F_core(M (I_vi(vctrl) + I_dac(code))), with first-order vdd, vdd33 and temperature terms, and each function interpolated linearly from a table of that block's own runs. The model bench (benches/model.py) takes the tables at the corner it runs at, in one ngspice run of the V-to-I and the DAC each into a copy of the mirror's diode and of rc_core with its buffer on a forced summing current, and a second run for the terms a step either side (vdd33 0.15 V, vdd 0.05 V, 10 C). The control grid leaves out 1.5 V and the code grid leaves out code 32. M is the mirror's design ratio of 1, because the core is run from isum and its table already holds the mirror's own error. The DAC's trim inputs are held at the rails by DC sources there, which is what the kit drivers give them at DC. The bench then runs the model in Icarus at code 32 and 1.5 V and the whole circuit at the same point.
 
 ================ ============== ============== ==========
 Corner           Model (MHz)    Circuit (MHz)  Error (%)

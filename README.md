@@ -16,7 +16,7 @@ The ring's switches are sized so that its frequency still rises as I^0.82 at 1.0
 
 ## Results
 
-Every figure here comes from one run of `.ci/run` on a clean clone (26 minutes on 8 cores), with rc_core as its extracted netlist (Magic, capacitance only) and the V-to-I, DAC, output buffer and kit driver cells as schematics with the estimated wire loads outside the core. signoff calls these rows met "on the schematic", because part of the circuit has no layout. Each figure is the worst that the named bench printed at that corner. The limits are the specification's. The last column is the least distance to the limit over the corners, as a share of the limit.
+Every figure here comes from one run of `.ci/run` on a clean clone of commit 14edf1b (30 minutes on 8 cores), with rc_core as its extracted netlist (Magic, capacitance only) and the V-to-I, DAC, output buffer and kit driver cells as schematics with the estimated wire loads outside the core. signoff calls these rows met "on the schematic", because part of the circuit has no layout. Each figure is the worst that the named bench printed at that corner. The limits are the specification's. The last column is the least distance to the limit over the corners, as a share of the limit.
 
 | Row | Bench | tt | ss_hot | ss_cold | ff_cold | Limit | Least spare |
 |---|---|---|---|---|---|---|---|
@@ -33,17 +33,17 @@ Every figure here comes from one run of `.ci/run` on a clean clone (26 minutes o
 | jitter: period jitter, an estimate from .noise at the calibrated code (ps) | jitter | 8.52 | 8.13 | 6.22 | 7.81 | stretch, no limit | |
 | model_agreement: model against the whole circuit at code 32 and 1.5 V (%) | model | 0.31 | 0.29 | 0.32 | 0.37 | at most 3 | 88 % |
 
-The model_agreement figures come from `make model-tables`, which runs the model bench at each corner and records the tables that the logic bench reads. The logic's own rows, from local runs of their benches on the present logic: logic_bench 0 failures (the logic around the model at every corner's tables), logic_reset 0 unknown outputs (the logic and its kit-mapped netlist in Icarus), flow_routed 0 violations, flow_setup 0.41 ns and flow_hold 0.062 ns (the stock OpenROAD flow, slow and fast Liberty with a 5 % derate). The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the macro's characteristics with the run behind each figure, its calibration sequence, power by domain with the logic's share, the supply order and the model's limits.
+`make model-tables` gave the same model_agreement figures when it recorded the tables that the logic bench reads. The logic's own rows in the same CI run: logic_bench 0 failures (the logic around the model at every corner's tables), logic_reset 0 unknown outputs (the logic and its kit-mapped netlist in Icarus), flow_routed 0 violations, flow_setup 0.41 ns and flow_hold 0.062 ns (the stock OpenROAD flow, slow and fast Liberty with a 5 % derate). The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the macro's characteristics with the run behind each figure, its calibration sequence, power by domain with the logic's share, the supply order and the model's limits.
 
 Under mismatch (16 fixed-seed samples at tt, calibrate bench) the calibrated frequency ran from 246.84 to 251.14 MHz (cal_mismatch, 1.8 % inside 242.5 MHz) and the duty cycle from 47.62 to 51.13 % (duty_mismatch, 5.8 % inside 45 %). The logic's own cases (logic_cases) gave 0 failures. The jitter figure is not a simulated jitter: ngspice has no periodic noise analysis and its devices make no noise in a transient, so the jitter bench estimates it from .noise at fixed operating points and says so.
 
-signoff/rc_core.toml signed off with SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match (35 devices, 10 ports), 0 markers of the project's own rules, and the core alone (row core_bracket, at least 4 %) bracketing 250 MHz between 12 and 26 uA by 14.1 % (tt), 12.6 % (ss_hot), 26.9 % (ss_cold) and 21.0 % (ff_cold), and by 9.0 % with fast devices at 1.08 V and 125 C (row core_bracket_fast_hot). Both planted faults were caught: one ring stage drawn wider fails lvs of rc_core, and the vbp mirror at half ratio fails tune_high.
+signoff/rc_core.toml signed off with SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match (35 devices, 10 ports), 0 markers of the project's own rules, and the core alone (row core_bracket, at least 4 %) bracketing 250 MHz between 12 and 26 uA by 14.1 % (tt), 12.6 % (ss_hot), 26.9 % (ss_cold) and 21.0 % (ff_cold), and by 9.0 % with fast devices at 1.08 V and 125 C (row core_bracket_fast_hot). All four planted faults were caught: one ring stage drawn wider fails lvs of rc_core, the vbp mirror at half ratio fails tune_high (273.5 MHz at ss_cold), the DAC's top bit at half its weight fails model_agreement at every corner (11.8 to 12.5 %), and a count window of 7 reference cycles fails logic_bench (24 failed checks). signoff/ringclock.toml signed off with SIGNOFF PASS as well.
 
 The macro holds tune_low, tune_high and cal_freq at every corner with 1 fF more on each ring node than the extracted core (`make margin`, least margins 5.5 % below 200 MHz and 4.2 % above 300 MHz at ss_cold), and every row at four crossings of the specification's ranges (`make crossings`). Both are recorded in doc/design_notes.rst.
 
 cal_freq, function_tt and cal_mismatch are met with less than 3 % to spare. That is the step of the 6-bit trim (1.0 to 1.5 % an LSB), with the search ending between one LSB low and one count high, and it is a named risk rather than a margin that the layout could take away. Every other row keeps at least 5 %.
 
-The rows that are not met, and the parts not yet built, are listed in signoff/pending.
+signoff/pending, the list of rows not met and parts not built, is empty.
 
 ## Blocks
 
@@ -122,4 +122,4 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 | dac_settle | deck, the DAC stepped from code 31 to 32 with the ring running (recorded run, no row) | | not run in CI |
 | sequence | deck, vdd33 before vdd and vdd before vdd33 (recorded run, no row) | | not run in CI |
 
-The spec check of signoff/ringclock.toml took 21 of the 26 minutes and its planted fault a further 4. Benches start from ramped supplies or from an operating point with one ring node held, never from an operating point alone, because a ring can rest at its metastable point there. Every logic pin reaches the macro through a kit standard cell (sg13g2_buf_1), the reference clock has 0.5 ns edges through 50 ohm, the control has 1 kohm of source impedance, and the bench bias is a thick-oxide PMOS mirror on vdd33. The decks hold no supply values of their own: signoff sets them at each corner, and the project's own scripts read the same corners from signoff/ringclock.limits.toml.
+The spec check of signoff/ringclock.toml took 21 of the 30 minutes and its three planted faults a further 7. Benches start from ramped supplies or from an operating point with one ring node held, never from an operating point alone, because a ring can rest at its metastable point there. Every logic pin reaches the macro through a kit standard cell (sg13g2_buf_1), the reference clock has 0.5 ns edges through 50 ohm, the control has 1 kohm of source impedance, and the bench bias is a thick-oxide PMOS mirror on vdd33. The decks hold no supply values of their own: signoff sets them at each corner, and the project's own scripts read the same corners from signoff/ringclock.limits.toml.
