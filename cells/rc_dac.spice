@@ -7,10 +7,8 @@
 xref ibias ibias sref vss sg13_hv_nmos w=0.5u l=4u ng=1 m=40 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xsref sref vdd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=40 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* base current, 2 units, switched from vdd so the DAC is off without the core supply
-* kept small, because with fast devices at 1.08 V and 125 C the V-to-I alone nearly gives 250 MHz (code 4 there)
-xbase isum ibias sbase vss sg13_hv_nmos w=0.5u l=4u ng=1 m=2 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xsbase sbase vdd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=2 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* no base current: code 0 is the V-to-I alone, which with fast devices at 1.08 V and 125 C already runs the ring
+* near 220 MHz and must stay under 250 MHz to three sigma of mismatch (trim_floor). A 0.5 uA base left 231 MHz.
 
 * bits, one device of 2^k units each, m scaling the kit's mismatch
 * switches 0.5/0.45 um a unit, ratioed like their current sources, so every source sees the same drop

@@ -3,10 +3,23 @@
 .subckt rc_ring iring tap n1 n2 n3 n4 n5 vdd vss
 
 * bias
-* diode and vbp copy equal the starving devices, so each stage sinks and sources iring
-xdn iring iring vss vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xcn vbp iring vss vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xdp vbp vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* each diode and the vbp copy is two series pairs of units equal to the starving devices, so the stages still
+* copy iring 1:1 at the unit's own threshold while these devices, shared by all five stages, get four units'
+* area: 3.2 mV of threshold spread a 3/0.5 um unit (kit 3.9 mV um) becomes 1.6 mV, and 1.3 mV a 6/0.5 um
+* pmos unit (2.2 mV um) becomes 0.6 mV. Single devices gave a sigma of 3.6 % at code 0 on fast devices at
+* 1.08 V and 125 C, the pairs 2.3 % (trim_floor bench, 16 samples, schematic)
+xdn1 iring iring dn1 vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xdn2 dn1 iring vss vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xdn3 iring iring dn3 vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xdn4 dn3 iring vss vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xcn1 vbp iring cn1 vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xcn2 cn1 iring vss vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xcn3 vbp iring cn3 vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xcn4 cn3 iring vss vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xdp1 vbp vbp dp1 vdd sg13_lv_pmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xdp2 dp1 vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xdp3 vbp vbp dp3 vdd sg13_lv_pmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xdp4 dp3 vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 * stages, stage k drives nk
 * only the tap of n1 leaves the core, the other four keep every node's load equal

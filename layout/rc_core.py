@@ -172,28 +172,43 @@ class Core:
             self.label('metal1', tap, centre(pt.right), level[0] - 300)
         return in_x, out_x
 
-    def bias_column(self, x):
+    def series_pair(self, bottom, top, x, pmos):
+        # two equal units in series, the lower one's source on the rail and the link between them on metal1
+        if pmos:
+            low, high = (self.place(name, x + slot, y=self.pmos_bottom) for name, slot in ((bottom, 0), (top, self.pair_step)))
+            self.upright('metal1', low.left, low.y2, self.vdd_rail)
+        else:
+            low, high = (self.place(name, x + slot, top_at=self.nmos_top) for name, slot in ((bottom, 0), (top, self.pair_step)))
+            self.upright('metal1', low.left, low.y1, self.vss_rail)
+        self.rect('metal1', low.right[0], high.y1, high.left[1], high.y2)
+        return low, high
+
+    def bias_block(self, x):
+        # iring diode pairs in the middle, vbp copy pairs outside them, vbp diode pairs over the copies
         level = self.levels
-        dp = self.place('xdp', x, y=self.pmos_bottom)
-        cn = self.place('xcn', x, top_at=self.nmos_top)
-        dn = self.place('xdn', x + self.slots[1], top_at=self.nmos_top)
-        self.upright('metal1', dp.left, dp.y2, self.vdd_rail)
-        for device in (cn, dn):
-            self.upright('metal1', device.left, device.y1, self.vss_rail)
+        step = self.pair_step + self.extent('xdn1').right + COLUMN_GAP
+        cn_a = self.series_pair('xcn2', 'xcn1', x, False)
+        dn_a = self.series_pair('xdn2', 'xdn1', x + step, False)
+        dn_b = self.series_pair('xdn4', 'xdn3', x + 2 * step, False)
+        cn_b = self.series_pair('xcn4', 'xcn3', x + 3 * step, False)
+        dp_a = self.series_pair('xdp2', 'xdp1', x, True)
+        dp_b = self.series_pair('xdp4', 'xdp3', x + 3 * step, True)
 
-        # vbp diode and its copy
-        self.upright('metal1', dp.right, cn.y2, dp.y1)
-        vbp_x = self.gate_contact(dp.gate, level[0], self.pmos_bottom)
-        self.via(vbp_x, level[0])
-        self.rect('metal1', vbp_x, level[0] - 130, dp.right[1], level[0] + 130)
+        # every gate on its bias line
+        gates = {}
+        for device, y, edge in [(device, level[6], self.nmos_top) for device in (*cn_a, *dn_a, *dn_b, *cn_b)] + \
+                [(device, level[0], self.pmos_bottom) for device in (*dp_a, *dp_b)]:
+            gates[id(device)] = self.gate_contact(device.gate, y, edge)
+            self.via(gates[id(device)], y)
 
-        # iring diode
-        self.via(self.gate_contact(cn.gate, level[6], self.nmos_top), level[6])
-        iring_x = self.gate_contact(dn.gate, level[6], self.nmos_top)
-        self.via(iring_x, level[6])
-        self.upright('metal1', dn.right, dn.y2, level[6])
-        self.rect('metal1', iring_x, level[6] - 130, dn.right[1], level[6] + 130)
-        return vbp_x, centre(dn.right)
+        # diode connections, and the vbp copies' drains up to their diodes
+        for pair, copy in ((dp_a, cn_a), (dp_b, cn_b)):
+            self.rect('metal1', gates[id(pair[1])], level[0] - 130, pair[1].right[1], level[0] + 130)
+            self.upright('metal1', pair[1].right, copy[1].y2, pair[1].y1)
+        for pair in (dn_a, dn_b):
+            self.upright('metal1', pair[1].right, pair[1].y2, level[6])
+            self.rect('metal1', gates[id(pair[1])], level[6] - 130, pair[1].right[1], level[6] + 130)
+        return centre(cn_a[0].gate), centre(dn_a[1].right), x + 4 * step - COLUMN_GAP
 
     def mirror(self, output_x, top_edge):
         # one thick-oxide row: drain strips alternate xout, xdiode, xout, with shorted dummies at the ends
@@ -253,10 +268,12 @@ class Core:
         for pmos, nmos in zip(*names):
             if self.devices[pmos][2] != self.devices[nmos][2]:
                 raise SystemExit(f'rc_core layout: {pmos} and {nmos} share a gate and need one length')
-        pmos_row = max(self.devices[name][1] for name in names[0] + ('xdp',))
-        nmos_row = max(self.devices[name][1] for name in names[1] + ('xdn', 'xcn'))
+        bias = [name for name in self.devices if name[:3] in ('xdn', 'xcn', 'xdp')]
+        pmos_row = max(self.devices[name][1] for name in names[0] + tuple(n for n in bias if n.startswith('xdp')))
+        nmos_row = max(self.devices[name][1] for name in names[1] + tuple(n for n in bias if not n.startswith('xdp')))
         widths = [max(self.extent(pmos).right, self.extent(nmos).right) for pmos, nmos in zip(*names)]
         self.slots = [0, widths[0] + DEVICE_GAP, widths[0] + widths[1] + 2 * DEVICE_GAP]
+        self.pair_step = self.extent('xdn1').right + DEVICE_GAP
         pitch = self.slots[2] + widths[2] + COLUMN_GAP
 
         # rows and channel levels, from the substrate tie up
@@ -267,16 +284,17 @@ class Core:
         pmos_top = self.pmos_bottom + pmos_row
         self.vdd_rail = pmos_top + 360
 
-        # columns: bias, dummy, the five stages folded, dummy
-        vbp_x, iring_x = self.bias_column(0)
-        self.stage_column(pitch)
+        # bias block, then columns: dummy, the five stages folded, dummy
+        line_x, iring_x, bias_end = self.bias_block(0)
+        origin = bias_end + COLUMN_GAP - pitch
+        self.stage_column(origin + pitch)
         ends = {}
         for column, number in enumerate(FOLDED, start=2):
             previous = (number - 2) % 5 + 1
-            ends[number] = self.stage_column(pitch * column, NODE_LEVELS[previous][0], NODE_LEVELS[number][0],
+            ends[number] = self.stage_column(origin + pitch * column, NODE_LEVELS[previous][0], NODE_LEVELS[number][0],
                                              'tap' if number == 1 else None)
-        self.stage_column(pitch * 7)
-        right_edge = pitch * 7 + self.slots[2] + widths[2] + 400
+        self.stage_column(origin + pitch * 7)
+        right_edge = origin + pitch * 7 + self.slots[2] + widths[2] + 400
 
         # ring nodes, each as long as the longest
         spans = {number: sorted((ends[number][1], ends[number % 5 + 1][0])) for number in FOLDED}
@@ -291,14 +309,14 @@ class Core:
 
         # vss shields between the node levels, tied down in the last dummy
         bias_x = centre(Device(self.variant('xns'), 0, 0).gate)
-        shield_x = pitch * 7 + bias_x
+        shield_x = origin + pitch * 7 + bias_x
         for level in SHIELD_LEVELS:
             self.rect('metal2', min(starts) - 400, self.levels[level] - 100, shield_x + 100, self.levels[level] + 100)
         self.rect('metal2', shield_x - 100, self.levels[6] - 145, shield_x + 100, self.levels[min(SHIELD_LEVELS)])
         self.via(shield_x, self.levels[6])
 
         for level in (0, 6):
-            self.rect('metal2', vbp_x - 145, self.levels[level] - 100, pitch * 6 + bias_x + 145,
+            self.rect('metal2', line_x - 145, self.levels[level] - 100, origin + pitch * 6 + bias_x + 145,
                       self.levels[level] + 100)
 
         # rails, ties and the core's nwell
