@@ -27,9 +27,9 @@ signoff: all
 
 check: test signoff
 
-# calibration at the typical corner, whole circuit with the logic acting
+# one calibration at the typical corner, whole circuit with the logic acting, without the mismatch samples
 calibrate: all
-	signoff sim signoff/ringclock.toml calibrate --corner tt
+	signoff sim signoff/ringclock.toml calibrate --corner tt --samples 0 -j 1 --out build/calibrate
 
 # trim search and control sweep at every corner with 1 fF more on each ring node than the extracted core
 MARGIN_WIRE_FF ?= 1

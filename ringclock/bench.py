@@ -57,12 +57,26 @@ vctrl csrc 0 dc {vctrl} {ac}
 rctrl csrc vctrl 1k"""
 
 
-def point_deck(code, vctrl, stop=110e-9, temp=None):
-    vdd, _, _ = supplies()
-    bits = "\n".join(f"vt{k} tsrc{k} 0 {vdd if code >> k & 1 else 0}\n"
+def core_supply(vdd=None):
+    """Core supply in V: the corner's, or a moved value given as vdd."""
+    if vdd is None:
+        return supplies()[0]
+    if not isinstance(vdd, (int, float)) or not 0 < vdd < 2:
+        raise ValueError(f"core supply {vdd!r} V is not a supply for the core")
+    return float(vdd)
+
+
+def point_deck(code, vctrl, stop=110e-9, temp=None, vdd=None):
+    """Deck of one point. vdd moves the core supply from the corner's, with the trim drivers on it."""
+    supply = core_supply(vdd)
+    bits = "\n".join(f"vt{k} tsrc{k} 0 {supply if code >> k & 1 else 0}\n"
                      f"xdrive{k} trim{k} tsrc{k} vdd 0 sg13g2_buf_1" for k in range(6))
-    return f"""* ringclock at code {code}, {vctrl} V control
-{preamble(temp)}
+
+    # the last .param of a name holds, so this one overrides the corner's
+    moved = "" if vdd is None else f"\n\n* core supply moved from the corner's\n.param vdd={supply:.6g}"
+    title = "" if vdd is None else f", core supply {supply:.6g} V"
+    return f"""* ringclock at code {code}, {vctrl} V control{title}
+{preamble(temp)}{moved}
 
 {sources(vctrl)}
 
@@ -85,10 +99,12 @@ write point.raw v(clk_out)
 """
 
 
-def frequency(code, vctrl, folder, temp=None, stop=110e-9, settle=30e-9):
-    """Output frequency in Hz at a trim code and control voltage, from a short transient."""
+def frequency(code, vctrl, folder, temp=None, stop=110e-9, settle=30e-9, vdd=None):
+    """Output frequency in Hz at a trim code and control voltage, from a short transient.
+
+    vdd moves the core supply from the corner's. The vdd33 domain and the bench bias stay where they are.
+    """
     folder = Path(folder)
-    ngspice.run(point_deck(code, vctrl, stop, temp), folder)
+    ngspice.run(point_deck(code, vctrl, stop, temp, vdd), folder)
     wave = raw.read(folder / "point.raw")
-    vdd, _, _ = supplies()
-    return measure.frequency(wave["time"], wave["v(clk_out)"], vdd / 2, start=settle)
+    return measure.frequency(wave["time"], wave["v(clk_out)"], core_supply(vdd) / 2, start=settle)
