@@ -81,12 +81,16 @@ MODEL_TABLES := $(foreach corner,$(MODEL_CORNERS),model-table-$(corner))
 .PHONY: model-tables $(MODEL_TABLES)
 model-tables: $(MODEL_TABLES)
 
+# model_tables misses whenever the committed table is stale, so the table that the run wrote is recorded whatever
+# the verdict, and the run's rows are printed to be read
 $(MODEL_TABLES): all
 	@mkdir -p build/model model/tables
 	$(eval corner := $(@:model-table-%=%))
-	signoff sim signoff/ringclock.toml model --corner $(corner) --samples 0 -j 1 --out build/model/$(corner) \
-	  > build/model/$(corner).log 2>&1 || { tail -5 build/model/$(corner).log; exit 1; }
-	@grep -E '^model ' build/model/$(corner).log
+	rm -rf build/model/$(corner)
+	-signoff sim signoff/ringclock.toml model --corner $(corner) --samples 0 -j 1 --out build/model/$(corner) \
+	  > build/model/$(corner).log 2>&1
+	@grep -E '^(model|row) ' build/model/$(corner).log || tail -5 build/model/$(corner).log
+	test -s build/model/$(corner)/spec/model/$(corner)/ringclock_table.txt
 	{ echo "# recorded by make model-tables from the model bench at $(corner)"; \
 	  cat build/model/$(corner)/spec/model/$(corner)/ringclock_table.txt; } > model/tables/$(corner).txt
 

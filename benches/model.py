@@ -3,9 +3,11 @@
 The V-to-I is run alone over control voltage, the DAC alone over codes, and the core with its buffer over a forced
 summing current. The grids leave out 1.5 V and code 32, so the comparison with the whole circuit at that point
 tests the interpolation rather than repeating a grid value. Supply and temperature terms come from runs a step
-either side of the corner, at the grid points next to the compared point.
+either side of the corner, at the grid points next to the compared point. The table built here is then compared
+with the corner's committed table in model/tables, which the logic bench reads, so a stale one shows.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -33,6 +35,10 @@ MIRROR = 1.0
 
 CORE_STOP = 140e-9
 CORE_SETTLE = 40e-9
+
+# key fields and value fields of each kind of data line in a table
+TABLE_FIELDS = {"corner": (1, 0), "at": (1, 1), "mirror": (0, 1), "vtoi": (1, 1), "dac": (1, 1), "core": (1, 2),
+                "term": (1, 1)}
 
 
 def block_deck(vdd, vdd33, code_bits):
@@ -187,6 +193,81 @@ def write_table(path, corner, vdd, vdd33, temp, vtoi, dac, core, terms):
     path.write_text("\n".join(lines) + "\n")
 
 
+def table_entries(text, source):
+    """[(key, values)] of a table's data lines in order, such as ("dac 5", [1.86e-06]); comments are skipped."""
+    entries = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        shape = TABLE_FIELDS.get(fields[0])
+        if shape is None or len(fields) != 1 + sum(shape):
+            raise ValueError(f"{source} line {number}: unreadable '{line.strip()}'")
+        try:
+            values = [float(field) for field in fields[1 + shape[0]:]]
+        except ValueError:
+            values = []
+        if len(values) != shape[1] or not all(math.isfinite(value) for value in values):
+            raise ValueError(f"{source} line {number}: unreadable '{line.strip()}'")
+        entries.append((" ".join(fields[:1 + shape[0]]), values))
+    if not entries:
+        raise ValueError(f"{source}: no data lines")
+    return entries
+
+
+def column(key, index):
+    """Name of the column that a value belongs to: its kind and place, with the terms grouped by what they follow."""
+    kind = key.split()[0]
+    if kind == "term":
+        return "term " + key.rsplit("_", 1)[-1]
+    if kind in ("at", "mirror", "corner"):
+        return key
+    return f"{kind} {index}"
+
+
+def table_change(built, committed):
+    """Largest difference between two tables' values as a share of its column's full scale, and its line's key.
+
+    The full scale is the largest magnitude in the column over both tables (the top DAC current, the highest core
+    frequency, the largest temperature term), so a value near zero, such as the DAC's leakage at code 0, is judged
+    by what it does to the model rather than against itself. The tables must hold the same keys in the same order,
+    else ValueError names the first line that differs. The key is None for equal tables.
+    """
+    for index in range(max(len(built), len(committed))):
+        built_key = built[index][0] if index < len(built) else "no line"
+        committed_key = committed[index][0] if index < len(committed) else "no line"
+        if built_key != committed_key:
+            raise ValueError(f"data line {index + 1} is '{built_key}' built and '{committed_key}' committed")
+
+    scales = {}
+    for key, values in built + committed:
+        for index, value in enumerate(values):
+            name = column(key, index)
+            scales[name] = max(scales.get(name, 0.0), abs(value))
+
+    largest, where = 0.0, None
+    for (key, new), (_, old) in zip(built, committed):
+        for index, (value, recorded) in enumerate(zip(new, old)):
+            scale = scales[column(key, index)]
+            change = abs(value - recorded) / scale if scale > 0 else 0.0
+            if change > largest:
+                largest, where = change, key
+    return largest, where
+
+
+def committed_change(table, committed):
+    """table_change of a built table file against a committed one, which must exist."""
+    table, committed = Path(table), Path(committed)
+    if not committed.is_file():
+        raise ValueError(f"{committed}: no committed table")
+    built_entries = table_entries(table.read_text(), table)
+    committed_entries = table_entries(committed.read_text(), committed)
+    try:
+        return table_change(built_entries, committed_entries)
+    except ValueError as error:
+        raise ValueError(f"{committed} against {table}: {error}") from None
+
+
 def model_point(folder, table):
     """(Hz, duty) that the model gives at code 32 and 1.5 V, from Icarus."""
     program = folder / "model_point.vvp"
@@ -225,6 +306,12 @@ def main():
     print(f"model_duty_pct = {model_duty * 100:.2f}")
     print(f"circuit_f_mhz = {circuit_f / 1e6:.3f}")
     print(f"error_pct = {abs(model_f - circuit_f) / circuit_f * 100:.3f}")
+
+    # against the committed table that the logic bench reads
+    change, where = committed_change(table, ROOT / "model" / "tables" / f"{corner}.txt")
+    if where:
+        print(f"largest table change at '{where}'", file=sys.stderr)
+    print(f"table_change_pct = {change * 100:.4f}")
 
 
 if __name__ == "__main__":
