@@ -1,10 +1,12 @@
 * rc_buffer: taper from the n1 tap into 50 fF and the logic's clock pin
 
 .subckt rc_buffer tap clk_out vdd vss
-* first stage ratioed with wp below wn, because the tap's slow edges set the duty here: 3/1.5 um gave
-* 47.5 % at tt and 1.5/2 um gives 49.5 % (calibrate bench, extracted core), the other corners up to 2 % above
-xp2 b tap vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xn2 b tap vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* first stage small, with wp 1.5 wn. The tap's slow edges set the duty at its trip point, and most of the spread
+* under mismatch is the core's tap inverter, whose load this gate is. 1.5/2 um gave 51.9 % with sigma 1.18 at
+* ss_cold and 50.0 % with 1.01 at tt (nominal code held), 0.6/0.4 um gives 50.6 % with 1.02 and 49.1 % with 0.90
+* (duty bench, 16 samples each, extracted core). Its own threshold spread alone gives a sigma of 0.25 points
+xp2 b tap vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xn2 b tap vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 * last stage near a fanout of 3 into 50 fF and the clock pin
 xp3 clk_out b vdd vdd sg13_lv_pmos w=9u l=0.13u ng=2 ad=1.53p as=2.75p pd=9.68u ps=19.36u
 xn3 clk_out b vss vss sg13_lv_nmos w=4.5u l=0.13u ng=2 ad=0.77p as=1.38p pd=5.18u ps=10.36u
