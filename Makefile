@@ -112,7 +112,7 @@ model-records: all
 # datasheet curves, from the clean-clone CI run of c29c9d6 and the recorded temperature runs
 CURVES_SPEC ?= build/ci_c29c9d6/spec
 CURVES_RUN ?= the clean-clone CI run of c29c9d6, extracted rc_core, schematic V-to-I, DAC and buffer
-TEMPERATURE_RUN ?= the recorded temperature bench on the c29c9d6 circuit, extracted rc_core, schematic V-to-I, DAC and buffer
+TEMPERATURE_RUN ?= the recorded temperature bench on the 60ecd6e circuit, extracted rc_core, schematic V-to-I, DAC and buffer
 TEMPERATURE_RECORDS := $(foreach corner,$(MODEL_CORNERS),record-temperature-$(corner))
 
 .PHONY: curves curves-data record-temperature $(TEMPERATURE_RECORDS)

@@ -1,22 +1,10 @@
-import importlib.util
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CASE = ROOT / "tests" / "cases" / "model_table.txt"
+from test_model import bench_model
 
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, ROOT / path)
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[name] = module
-    spec.loader.exec_module(module)
-    return module
-
-
-bench_model = load("bench_model_tables", "benches/model.py")
+CASE = Path(__file__).resolve().parent / "cases" / "model_table.txt"
 
 
 def entries(text):
