@@ -51,15 +51,15 @@ The first design met tune_low and tune_high at ss_hot with 3.7 MHz to spare on i
 
 The first attempt changed the ring. The stage table (``python3 -m tables.stage --corner ss,125,1.08 --load 2`` with the sizes below) compared stages, each with its tap inverter:
 
-============================================ ================= ==============
+============================================= ================ ==============
 Stage (starving P/N, switch P/N, tap P/N, um) f(I) exponent     MHz at 12 uA
-============================================ ================= ==============
+============================================= ================ ==============
 first cut: 4/2 at l 0.5, 1/0.5, 1/0.5         0.73              232
 wider starving devices: 8/4, 1/0.5, 0.5/0.3   0.68              337
 wider switches: 4/2, 2/1, 0.5/0.3             0.82              192
 both: 8/4, 2/1, 0.5/0.3                       0.80              231
 chosen: 6/3, 2/1, 0.5/0.3                     0.81              212
-============================================ ================= ==============
+============================================= ================ ==============
 
 Wider starving devices give more MHz per uA through charge sharing from their drain nodes, but that charge does not scale with the current, so the exponent falls. Wider switches need less overdrive, which adds less to the swing as the current rises. The chosen stage needs about 12 % more current than the first cut for the same frequency near 12 uA, which the power budget carries.
 
@@ -196,3 +196,80 @@ Sizing tables
 -------------
 
 ``make tables`` sweeps the four devices at -40, 27 and 125 C and the starved stage, each stage with its tap inverter, at the sizes of cells/rc_ring.spice. With 2 fF of extra load a node at 1.2 V, the stage table gives a ring gain at fixed current of 0.978 at -40 C and 0.990 at 125 C against 27 C at 12 uA (0.974 and 1.001 at 16 uA), so the ring alone moves by under 3 % over the range. The first cut moved by 8 % there. f rises as I^0.90 between 8 and 16 uA at tt and 1.2 V, and as I^0.82 and I^0.83 at ss with 1.08 V at 125 and -40 C. The V-to-I device runs near 4.5 uA/um at 1.5 V, just above the zero-TC density of 4.0 uA/um at l = 1 um (ztc_hv_nmos.csv, tt), so its current falls slightly when hot. The drift bench gives 2.04 % from -40 to 125 C at the calibrated code (tt, extracted core, ``signoff sim signoff/ringclock.toml drift --corner tt``).
+
+Trim range under mismatch
+-------------------------
+
+The calibration stays inside the 3 % window only while code 0 runs below 257.5 MHz and code 63 above 242.5 MHz on every die. With fast devices at 1.08 V, vdd33 3.0 V and 125 C, the signed-off design gave 215.5 to 243.9 MHz at code 0 and 1.5 V over 16 mismatch samples (mean 231.0 MHz, sigma 8.09 MHz), so mean plus three sigma was 255.2 MHz and a die about 3.3 sigma fast could not trim down into the window (trim_floor bench, extracted core). The rows trim_floor and trim_ceiling now hold both ends to four sigma: mean plus three sigma at code 0 on that crossing at most 250 MHz, and mean minus three sigma at code 63 at ss_cold with 1 fF more on each ring node at least 250 MHz, each over 16 fixed-seed samples of one short transient at a fixed code (benches/trim.py).
+
+Two causes added up. Most of the spread was shared by all five stages: the ring's diode xdn sets vbn for every starving NMOS, and the copy xcn with the diode xdp sets vbp for every starving PMOS, each a single 3/0.5 or 6/0.5 um device with 3.2 mV (NMOS) and 1.3 mV (PMOS) of threshold spread by the kit's coefficients. Copies of the design on the schematic at that crossing showed it (exploration runs of the trim_floor bench, 16 samples each, not kept): the sigma was 3.6 % of the mean as drawn, 1.8 % with the three bias devices ten times larger in W and L, and 3.4 % with the transfer mirror ten times larger. The second cause was the DAC's 0.5 uA base, which put code 0 about 3.5 % higher than the V-to-I alone.
+
+The bias devices are now each two series pairs of units equal to the starving devices. The pairs give the same W/L as one unit, so the stages still copy iring 1:1 at the unit's own short-channel threshold, while four units' area halves the spread that every stage shares (1.6 mV for the NMOS diodes and 0.6 mV for the PMOS one). A longer single device would cut the spread as well but copy a different threshold into the short starving devices: the exploration copy with ten times the length ran the ring 37 % slower at code 0. The V-to-I device went from 2/1 to 4/2 um, which keeps its W/L and halves its own spread, because at code 0 it carries the whole current. The DAC's base was removed, so every calibrated code rises by about two. rc_core now has a bias block of eight NMOS and four PMOS units left of the ring (37.4 by 22.2 um), drawn by layout/rc_core.py. On the schematic at the crossing the sigma fell from 3.6 to 2.3 % of the mean.
+
+On the extracted core the first attempt met both rows:
+
+============ ================================ ========== =========== ======================
+Row          Point                            Mean (MHz) Sigma (MHz) Mean -/+ 3 sigma (MHz)
+============ ================================ ========== =========== ======================
+trim_floor   code 0, ff, 1.08 V, 3.0 V, 125 C 219.5      5.59        235.6 (limit 250)
+trim_ceiling code 63, ss_cold, 1 fF a node    311.3      6.59        291.5 (limit 250)
+============ ================================ ========== =========== ======================
+
+These are ``signoff sim signoff/ringclock.toml trim_floor --corner ff_cold --at vdd=1.08 --at vdd33=3.0 --at temp=125 --samples 16`` and the same of trim_ceiling at ss_cold with ``--at ring_wire_ff=1``. A sigma from 16 samples is itself uncertain by about a fifth, and with a sigma a fifth larger the floor would still lie 4 % under its limit. The ceiling has more room than the floor, so the window could move further up only by cutting the V-to-I share, which the tune rows need.
+
+Duty cycle spread at ss_cold
+----------------------------
+
+With the taper's first stage at 1.5/2 um, 16 mismatch samples at ss_cold and code 33 gave a duty cycle of 50.6 to 53.9 % (mean 52.0 %, sigma 1.03 points), so mean plus three sigma lay past 55 %. The duty at each node of the path shows the cause (16 samples at the nominal code, extracted core, a probe script that was not kept). n1 itself spreads by 0.36 points and the core's tap inverter by 0.94 points, because its 0.3/0.13 um NMOS has about 20 mV of threshold spread and switches on n1's slow edges. The first stage adds 0.20 points and the last stage 0.07. A larger first stage loads the tap and slows its edges, so 3/4 um raised the sigma to 1.15 points.
+
+The first stage is now 0.6/0.4 um. The smaller gate lowers the tap inverter's share, and the width ratio centres the corners, whose nominal duty is 49.17 % (tt), 49.76 % (ss_hot), 50.61 % (ss_cold) and 48.96 % (ff_cold) in the duty bench. The row duty_spread holds the duty at ss_cold to mean and three sigma inside 45 to 55 % over 16 samples, each at the code of its own trim search (benches/duty.py). It gives a mean of 50.56 % and a sigma of 1.02 points there, 47.49 to 53.63 % at three sigma, and at tt 49.12 % with 0.90 points, 46.41 to 51.83 %, every sample between 47.31 and 50.50 % (``signoff sim signoff/ringclock.toml duty --corner ss_cold --samples 16``, and the same at tt).
+
+The row is met with 1.37 points to spare at ss_cold, 2.5 % of its limit, and the tt spread keeps 1.41 points to 45 %. This is named as a risk. The remaining spread is the core's tap inverter, which the buffer cannot reduce further, and two attempts there cost more than they gained (duty bench at code 32 and ss_cold, 16 samples, and the tune bench at ss_cold with 1 fF more a node, each on an exploration copy of the core):
+
+============================================ =========== ================= ======================
+Tap inverter P/N (um, l 0.13 um)             Duty sigma  Duty mean (%)     f(2.0 V), +1 fF (MHz)
+============================================ =========== ================= ======================
+0.5/0.3, as drawn, first stage 0.6/0.4        1.01        50.58             311.87
+0.5/0.45, first stage 0.6/0.4                 0.88        48.53             309.86
+0.5/0.45, first stage 0.5/0.5                 0.89        50.93
+0.75/0.45, first stage 0.6/0.4                0.86        50.35
+============================================ =========== ================= ======================
+
+A wider tap NMOS cuts the sigma by an eighth, but once the mean is centred again the upper three-sigma bound stays near 53.6 %, and the extra gate on every ring node takes 2 MHz of tune_high's margin at ss_cold. The cure is a tap that takes more area for its threshold without loading the ring node, which belongs with the next change of the drawn core.
+
+Supply pushing
+--------------
+
+At a held code the ring's frequency moves with the core supply, because its stages swing rail to rail and the starving devices' headroom changes with vdd. The tune bench now runs the calibrated codes at 1.5 V control with vdd 60 mV either side of the corner's, and prints the change across the two points in % per 100 mV (stretch row supply_pushing, at most 1 %). On the signed-off circuit it gave -4.10 % at tt, +1.15 % at ss_hot, +6.17 % at ss_cold and -7.56 % at ff_cold (``signoff sim signoff/ringclock.toml tune``, each corner, extracted core), in line with the model tables' supply terms. The curve bends at ss_hot, where the frequency peaks between 1.08 and 1.14 V, so the figure across both points understates the slope below the corner's supply there. The outer points at the slow corners (1.02 V) and at ff_cold (1.38 V) lie outside the core supply range. The stretch row is missed at every corner. A supply of the ring's own, regulated from vdd, is the cure and is not built.
+
+Stale model tables
+------------------
+
+The logic bench and the model records read the committed tables in model/tables, while the model bench built its own at every CI run and compared only the point at code 32 and 1.5 V with the whole circuit. With the DAC's top bit at half weight, model_agreement failed and logic_bench still passed on the old tables. The model bench now compares the table it builds with the committed table of its corner, line by line, and prints the largest change of a value as a share of its column's full scale (the top DAC current, the highest core frequency, the largest temperature or supply term). The row model_tables holds it to 0.1 %. Repeated runs on one machine give exactly zero, the tables print seven significant digits, and one trim step is worth 1.0 to 1.5 % of frequency. A value near zero, such as the DAC's leakage at code 0 now that the base is gone, would otherwise set the figure against itself. The DAC fault fails the row (FAULT_TABLES), and a second [[fault]] entry names it. ``make model-tables`` now records the table whatever the run's verdict, since model_tables misses whenever the tables are stale.
+
+Margin and crossings after the trim-range change
+------------------------------------------------
+
+The bias pairs, the larger V-to-I device, the DAC without its base and the smaller taper stage were run again at the design's margin and at the crossings, on the extracted core with the final sizes. ``make margin`` (tune bench, 1 fF more on each ring node than the extracted core) gives:
+
+========== ====== ============== ============== =================
+Corner     Code   f(1.5 V) (MHz) f(1.0 V) (MHz) f(2.0 V) (MHz)
+========== ====== ============== ============== =================
+tt         22     249.98         157.92         342.71
+ss_hot     27     248.47         183.53         315.13
+ss_cold    39     247.36         187.31         311.58
+ff_cold    21     249.92         145.96         361.72
+========== ====== ============== ============== =================
+
+The least margins are 6.3 % below 200 MHz and 3.9 % above 300 MHz, both at ss_cold, against 5.5 % and 4.2 % before the change. ``make crossings`` gives:
+
+======================================== ========== ========== ========== ========== ========== ========== ========== ===========
+Crossing                                 Code       f (MHz)    Duty (%)   Power (uW) f(1.0 V)   f(2.0 V)   Start (ns) Core (%)
+======================================== ========== ========== ========== ========== ========== ========== ========== ===========
+ss, 1.32 V, vdd33 3.6 V, -40 C            27         252.11     49.24      244.7      167.65     335.20     89.0       18.4
+ff, 1.08 V, vdd33 3.0 V, 125 C            7          249.32     49.03      190.9      128.34     375.29     42.6       10.4
+ss with bcs passives, 1.08 V, 125 C       14         246.96     49.74      177.2      155.41     337.37     51.5       10.7
+ff with wcs passives, 1.32 V, -40 C       22         251.50     48.99      263.1      155.05     351.58     78.0       21.3
+======================================== ========== ========== ========== ========== ========== ========== ========== ===========
+
+done rises 3.063 us after release at every crossing, and every row that these benches carry is met there except the stretch row supply_pushing, which the tune bench now prints as well (1.5 to 9.8 % per 100 mV at the crossings). The fast, hot crossing now calibrates to code 7 rather than 4, which is the trim floor's gain. The calibrated frequency with slow devices and bcs passives lies 1.8 % above its lower limit, the 6-bit step named as a risk above.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, by reading and hand calculation only, against the specification. Each finding below gives the case that fails, its severity, the change made to the plan and the test or run that covers it. Two further cases were found by a second reading of the plan (R1 and R2), four by a review of the first design, each run or read on that design (R3 to R6), and two by the logic bench around the model and the logic's flow (R7 and R8). No limit was eased.
+The architecture was reviewed before any design work, by reading and hand calculation only, against the specification. Each finding below gives the case that fails, its severity, the change made to the plan and the test or run that covers it. Two further cases were found by a second reading of the plan (R1 and R2), four by a review of the first design, each run or read on that design (R3 to R6), two by the logic bench around the model and the logic's flow (R7 and R8), and five by a review of the signed-off design with runs at points that the project did not run (R9 to R13). No limit was eased.
 
 Findings
 --------
@@ -38,7 +38,7 @@ Findings
    * - DR5
      - The DAC gate line, charged by the bench bias alone, settles too slowly for one reference cycle of settle and for the startup row.
      - serious
-     - Gate line kept to 118 units of 0.5/4 um. The recorded DAC settling run from code 31 to 32 shows a gate-line time constant of 2.2 ns (tt) and 1.8 ns (ss_cold), and 0.24 % of frequency error 50 ns after the step. vdd33 and the bias come up before the core ramp in the startup bench.
+     - Gate line kept to 103 units of 0.5/4 um (a 40-unit reference and 63 bit units). The recorded DAC settling run from code 31 to 32 on the present DAC (``signoff sim signoff/ringclock.toml dac_settle``, extracted rc_core) shows a gate-line time constant of 2.13 ns at tt and 2.01 ns at ss_cold, and 0.21 % and 0.19 % of frequency error 50 ns after the step. vdd33 and the bias come up before the core ramp in the startup bench.
      - row startup; recorded DAC settling run from code 31 to 32
    * - DR6
      - Several hundred PSP103 instances over 4.5 us push the calibrate runs past the CI budget.
@@ -120,4 +120,28 @@ Findings
      - serious
      - Every ring-domain register sits behind the counter's clock gate, and the reference domain has a gate of its own, shut by done. After done only the two gates see their clocks, 4.4 uW in the flow's estimate.
      - the flow bench's power figures; row logic_reset on the mapped netlist; logic bench
-
+   * - R9
+     - With fast devices at 1.08 V, vdd33 3.0 V and 125 C, 16 mismatch samples at code 0 and 1.5 V gave a mean of 231.0 MHz and a sigma of 8.1 MHz, so a die about 3.3 sigma fast could not trim down into the 3 % window. Most of the spread came from the ring's bias diodes, which every stage shares.
+     - serious
+     - The ring's diodes and vbp copy are each two series pairs of units equal to the starving devices, four units' area, the V-to-I device is 4/2 um, and the DAC has no base current. Mean plus three sigma at code 0 there is 235.6 MHz, and mean minus three sigma at code 63 at ss_cold with 1 fF more a node is 291.5 MHz.
+     - rows trim_floor and trim_ceiling (16 samples, statistic 3sigma); make margin; make crossings
+   * - R10
+     - At a held code the output moves with the core supply, by -0.42 per volt at tt, -0.75 at ff_cold and +0.62 at ss_cold in the model tables, and nothing stated it.
+     - minor
+     - Measured on transistors at every corner at the calibrated code and stated in the datasheet. A regulated ring supply would be the cure, and is not built.
+     - stretch row supply_pushing (tune bench)
+   * - R11
+     - With the code frozen the clock drifts 17.1 % at ss and 9.3 % at ff over -40 to 125 C, and a reset, the datasheet's cure, restarts the search at code 32 with the clock running.
+     - serious
+     - Track mode, in which the code follows temperature after done. Not yet built; the datasheet states the drift at the process corners.
+     - not yet covered; the recorded temperature bench gives the frozen-code drift
+   * - R12
+     - The logic bench and the model records read the committed model tables, so with the DAC's top bit at half weight model_agreement failed while logic_bench still passed on the old tables.
+     - serious
+     - The model bench compares the table it builds at each corner with the committed one, value by value against its column's full scale.
+     - row model_tables at every corner; fault dac_top_bit_tables
+   * - R13
+     - At ss_cold, code 33, 16 mismatch samples gave a duty cycle of 50.6 to 53.9 % (mean 52.0 %, sigma 1.03 points), so mean plus three sigma lay past 55 %.
+     - serious
+     - The taper's first stage is 0.6/0.4 um, which loads the core's tap inverter less and centres the corners. Mean plus three sigma at ss_cold is 53.63 % (16 samples at each sample's own code), met with 2.5 % of the limit to spare, named as a risk in the design notes.
+     - row duty_spread (ss_cold, 16 samples, statistic 3sigma); rows duty and duty_mismatch
