@@ -16,7 +16,7 @@ Block diagram
     ref_clk, rst_n --------[ calibration logic ]<------------- clk_out ------------+
                               +--> done
 
-The mirror and the ring, with a tap inverter in every stage, form the drawn core rc_core (30.3 by 22.2 um). The logic is synthesised from rtl/rc_cal.sv and is clocked from clk_out.
+The mirror and the ring, with a tap inverter in every stage, form the drawn core rc_core (37.4 by 22.2 um). The logic is synthesised from rtl/rc_cal.sv and is clocked from clk_out.
 
 Pins
 ----
@@ -119,7 +119,7 @@ logic while calibrating   360        flow's estimate, typical Liberty, about 3 u
 Supply order
 ------------
 
-vdd33 and the bias come up first, then vdd, and rst_n is released once both are within their ranges. With vdd off the DAC is off, because its reference and base switches are driven from vdd, and the DAC's gate line rests at vdd33. When vdd then rises, the line overdrives every DAC unit until the reference pulls it back, which shows as a brief surge on vdd33 with the ring running fast, inside the reset. If vdd comes up first, the unbiased ring rests at mid-rail and the buffer's first stage draws current from vdd until vdd33 rises, after which the ring starts normally. Neither order harms the macro, and a calibration that starts before the ring runs is held back by the dead-trial rule.
+vdd33 and the bias come up first, then vdd, and rst_n is released once both are within their ranges. With vdd off the DAC is off, because its reference switch and the trim drivers are on vdd, and the DAC's gate line rests at vdd33. When vdd then rises, the line overdrives every DAC unit until the reference pulls it back, which shows as a brief surge on vdd33 with the ring running fast, inside the reset. If vdd comes up first, the unbiased ring rests at mid-rail and the buffer's first stage draws current from vdd until vdd33 rises, after which the ring starts normally. Neither order harms the macro, and a calibration that starts before the ring runs is held back by the dead-trial rule.
 
 The recorded supply-order run at tt (``signoff sim signoff/ringclock.toml sequence --corner tt``, extracted rc_core, code 32, 1.5 V control) gives these figures. With vdd33 and the bias up and vdd off, vdd33 draws 20.6 uA (the bias and the V-to-I) and the gate line sits at 3.3 V. When vdd then rises, vdd33 peaks at 151 uA, the largest sample of vdd's current during its ramp is 1.24 mA, and the ring briefly reaches 451 MHz. With vdd up and vdd33 off, vdd draws 32.0 uA and the ring nodes rest near 0.65 V. With vdd33 alone and 0 V of control, vdd33 draws 13 nA. Once both supplies are up, every order gives the same frequency within 0.01 %.
 
@@ -148,7 +148,7 @@ The model has these limits:
 Layout
 ------
 
-rc_core is drawn by layout/rc_core.py from the kit's PCells, one flat cell of 30.3 by 22.2 um. The ring's eight columns hold the bias, a dummy stage, the five stages in the folded order 1, 5, 2, 4, 3 and a second dummy stage, so every ring node has a track of the same length (4.1 to 4.3 fF extracted). The transfer mirror is an interdigitated thick-oxide PMOS pair with dummies in its own NWell on vdd33. The core passes the kit's DRC and LVS. The logic goes through the kit's stock OpenROAD flow (flow/run.sh): 3,620 um2 of standard cells on a 110 um die whose size is set by the stock power ring, routed with no violation, with 0.41 ns of setup and 0.062 ns of hold slack over the slow and fast corners with a 5 % derate.
+rc_core is drawn by layout/rc_core.py from the kit's PCells, one flat cell of 37.4 by 22.2 um. A bias block holds the ring's diodes as series pairs of stage-sized units, the iring diode between the two halves of its vbp copy. The ring's seven columns hold a dummy stage, the five stages in the folded order 1, 5, 2, 4, 3 and a second dummy stage, so every ring node has a track of the same length. The transfer mirror is an interdigitated thick-oxide PMOS pair with dummies in its own NWell on vdd33. The core passes the kit's DRC and LVS. The logic goes through the kit's stock OpenROAD flow (flow/run.sh): 3,620 um2 of standard cells on a 110 um die whose size is set by the stock power ring, routed with no violation, with 0.41 ns of setup and 0.062 ns of hold slack over the slow and fast corners with a 5 % derate.
 
 .. figure:: rc_core_layout.png
 

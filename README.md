@@ -2,7 +2,7 @@
 
 LatchTrim RingClock is a self-trimming 250 MHz clock macro on IHP SG13G2 for the PWM counter of a buck-converter controller. A five-stage current-starved ring runs on the 1.2 V core supply. Its current is the sum of a 6-bit trim DAC, fed from the 10 uA bench bias, and a source-degenerated V-to-I stage that carries the tuning share. Both sit on thick-oxide devices on the 3.3 V control rail, so the control voltage can run above the core supply, and a thick-oxide PMOS mirror moves the sum into the core domain. After reset release the calibration logic counts ring cycles over 8 reference cycles, sets the trim code by successive approximation from the top bit, and freezes it.
 
-The ring's switches are sized so that its frequency still rises as I^0.82 at 1.08 V on slow devices, and the V-to-I carries a large share of the current at the slow corners, so the control input keeps its tuning range after the layout's capacitance is added. The transfer mirror and the ring, with a tap inverter in every stage, form the drawn core rc_core, and every row is judged with its extracted netlist in place.
+The ring's diodes, which every stage shares, are series pairs of stage-sized units with four units' area, so that the ends of the trim range hold to four sigma of mismatch. The ring's switches are sized so that its frequency still rises as I^0.82 at 1.08 V on slow devices, and the V-to-I carries a large share of the current at the slow corners, so the control input keeps its tuning range after the layout's capacitance is added. The transfer mirror and the ring, with a tap inverter in every stage, form the drawn core rc_core, and every row is judged with its extracted netlist in place.
 
 ```
             vdd33 (3.0-3.6 V)                          vdd (1.08-1.32 V)
@@ -49,11 +49,11 @@ signoff/pending, the list of rows not met and parts not built, is empty.
 
 | Block | File | Devices | Function |
 |---|---|---|---|
-| V-to-I | cells/rc_vtoi.spice | sg13_hv_nmos 2/1 um, rppd 46 kOhm | tuning share, 13.4 uA/V from 1.5 to 2.0 V at ss_cold and 16.7 uA/V at ff_cold (exploration sweep of the whole macro at code 0, extracted core, not kept) |
-| Trim DAC | cells/rc_dac.spice | sg13_hv_nmos, 0.5/4 um units | 0.5 uA base plus code times 0.25 uA, from the 10 uA bias |
+| V-to-I | cells/rc_vtoi.spice | sg13_hv_nmos 4/2 um, rppd 46 kOhm | tuning share, 13.1 uA/V from 1.6 to 2.0 V at ss_cold and 16.3 uA/V at ff_cold (model bench, V-to-I alone) |
+| Trim DAC | cells/rc_dac.spice | sg13_hv_nmos, 0.5/4 um units | code times 0.25 uA from the 10 uA bias, no base current |
 | Transfer mirror | cells/rc_mirror.spice | sg13_hv_pmos 8/2 um pair | isum into the ring's diode, 1:1 |
-| Ring | cells/rc_ring.spice | sg13_lv | five identical starved stages (starving 6/3 um, switches 2/1 um, tap 0.5/0.3 um), vbn and vbp bias |
-| Output buffer | cells/rc_buffer.spice | sg13_lv | taper from the n1 tap into 50 fF |
+| Ring | cells/rc_ring.spice | sg13_lv | five identical starved stages (starving 6/3 um, switches 2/1 um, tap 0.5/0.3 um), vbn and vbp diodes of two series pairs of stage-sized units each |
+| Output buffer | cells/rc_buffer.spice | sg13_lv | taper from the n1 tap into 50 fF, first stage 0.6/0.4 um |
 | Core (drawn leaf) | cells/rc_core.spice, layout/rc_core.py | mirror and ring | drawn by script and extracted |
 | Calibration logic | rtl/rc_cal.sv | SystemVerilog | counter on clk_out, search on ref_clk |
 | Real-number model | model/ringclock_model.sv, model/tables | SystemVerilog, not for synthesis | the whole macro from block tables, [datasheet](doc/datasheet.rst) |
@@ -63,7 +63,7 @@ top/ringclock.spice wires the blocks and is included by the benches. Outside the
 
 ## Layout
 
-rc_core is one flat cell of 30.3 by 22.2 um, drawn by layout/rc_core.py from SG13_dev PCells with sizes read from the cell netlists. The ring sits in eight columns at a 3.6 um pitch: the bias column, a dummy stage, the five stages in the folded order 1, 5, 2, 4, 3, and a second dummy stage. Each column holds its PMOS devices under the vdd rail and its NMOS devices over the vss rail, with the starving device, the switch and the tap inverter side by side. The ring nodes run on Metal2 in a channel between the two rows, every track 7.71 um long with a bias line or a vss shield on each side, so the five nodes carry 4.1 to 4.3 fF of extracted wiring. The transfer mirror is one row of four 4 um fingers below the ring (xout, xdiode, xdiode, xout, with a shorted dummy at each end) in its own thick-oxide NWell on vdd33.
+rc_core is one flat cell of 37.4 by 22.2 um, drawn by layout/rc_core.py from SG13_dev PCells with sizes read from the cell netlists. A bias block on the left holds the ring's diodes as series pairs of units: in the NMOS row a vbp-copy pair, two iring-diode pairs and a second vbp-copy pair, so the diode sits between its copies, and in the PMOS row the two vbp-diode pairs over the copies. The ring follows in seven columns at a 3.6 um pitch: a dummy stage, the five stages in the folded order 1, 5, 2, 4, 3, and a second dummy stage. Each column holds its PMOS devices under the vdd rail and its NMOS devices over the vss rail, with the starving device, the switch and the tap inverter side by side. The ring nodes run on Metal2 in a channel between the two rows, every track 7.71 um long with a bias line or a vss shield on each side, so the five nodes carry 4.1 to 4.3 fF of extracted wiring. The transfer mirror is one row of four 4 um fingers below the ring (xout, xdiode, xdiode, xout, with a shorted dummy at each end) in its own thick-oxide NWell on vdd33.
 
 ![rc_core](doc/rc_core_layout.png)
 
@@ -90,7 +90,7 @@ Reset holds the code at 32. After a two-flop release the first count window open
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It judges what the project builds and writes nothing of its own. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
     make check        pytest, the logic tests, and signoff run on each configuration in signoff/
-    make calibrate    calibrate at the typical corner and print frequency, code and done time
+    make calibrate    one calibration at the typical corner, printing code, frequency, done time, duty and power
     make margin       the tune bench at every corner with 1 fF more on each ring node than the extracted core
     make crossings    calibrate, tune, startup and core benches at four crossings of the specification's ranges
     make tables       gm/ID and stage-delay tables under build/tables, and their plots in doc/
@@ -101,7 +101,7 @@ The project needs `signoff`, the sign-off command installed on these machines (`
     make curves-data  the datasheet's tables in doc/data from a signoff run folder
     make curves       the datasheet's plots from doc/data
 
-`make` builds the logic's d_cosim library with Verilator through ngspice's vlnggen and draws rc_core. `.ci/run` installs what these need and runs `make check`. The margin and crossing runs are not part of CI. Their results are recorded in doc/design_notes.rst.
+`make` builds the logic's d_cosim library with Verilator through ngspice's vlnggen and draws rc_core. `make calibrate` runs the whole circuit once, without the mismatch samples, and takes about 6.5 minutes on one core (6 min 31 s with other runs sharing the machine). `.ci/run` installs what these need and runs `make check`. The margin and crossing runs are not part of CI. Their results are recorded in doc/design_notes.rst.
 
 ## Benches
 
