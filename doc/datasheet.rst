@@ -53,29 +53,33 @@ load on clk_out                                       50        fF
 Electrical characteristics
 --------------------------
 
-Minimum, typical and maximum are taken over the four corners of the sign-off: tt (1.2 V, 3.3 V, 27 C), ss_hot (1.08 V, 3.0 V, 125 C), ss_cold (1.08 V, 3.0 V, -40 C) and ff_cold (1.32 V, 3.6 V, -40 C). Typical is tt. Unless the source column says otherwise, the figures come from the clean-clone CI run of the circuit at commit c29c9d6, in which rc_core is its extracted layout (capacitance only) and the V-to-I, DAC, buffer and the kit cells on the logic pins are schematics with estimated wire loads. The circuit has not changed since that run. The logic has changed since in its clock gating after done and in repeating a trial whose counter fills, and the clean-clone CI run of commit 14edf1b, with that logic, gave every one of these figures again.
+Minimum, typical and maximum are taken over the four corners of the sign-off: tt (1.2 V, 3.3 V, 27 C), ss_hot (1.08 V, 3.0 V, 125 C), ss_cold (1.08 V, 3.0 V, -40 C) and ff_cold (1.32 V, 3.6 V, -40 C). Typical is tt. Unless the source column says otherwise, the figures come from the clean-clone CI run of commit f8bf855, in which rc_core is its extracted layout (capacitance only) and the V-to-I, DAC, buffer and the kit cells on the logic pins are schematics with estimated wire loads.
 
-=========================================== ========= ========= ========= ===== ============================================
-Parameter                                   Min       Typ       Max       Unit  Source
-=========================================== ========= ========= ========= ===== ============================================
-calibrated frequency, vctrl 1.5 V           248.17    250.44    250.86    MHz   calibrate bench, whole circuit with the logic
-calibrated frequency, 16 mismatch samples   246.84              251.14    MHz   calibrate bench at tt
-trim code found                             11        14        33              calibrate bench
-done after reset release                    3.063     3.063     3.063     us    calibrate bench
-duty cycle into 50 fF                       49.24     49.55     51.76     %     calibrate bench
-duty cycle, 16 mismatch samples             47.62               51.13     %     calibrate bench at tt
-frequency at vctrl 1.0 V                    133.9     146.7     179.4     MHz   tune bench, calibrated codes
-frequency at vctrl 2.0 V                    320.1     350.9     370.5     MHz   tune bench, calibrated codes
-least rise over a 0.1 V control step        13.7      20.0      21.8      MHz   tune bench
-drift, -40 to 125 C, code held from 27 C              2.04                %     drift bench at tt
-drift at the process corners                9.3                 17.1      %     temperature record (below)
-start-up, end of core ramp to fifth edge    47.7      54.0      67.0      ns    startup bench
-period jitter, estimate from .noise         6.2       8.5       8.5       ps    jitter bench
-power, both domains, code frozen            183.2     216.3     267.8     uW    calibrate bench, transistors
-model against the whole circuit, code 32    0.29      0.31      0.37      %     model bench, ``make model-tables``
-=========================================== ========= ========= ========= ===== ============================================
+========================================= ====== ====== ====== ======= =============================================
+Parameter                                 Min    Typ    Max    Unit    Source
+========================================= ====== ====== ====== ======= =============================================
+calibrated frequency, vctrl 1.5 V         246.54 246.54 251.09 MHz     calibrate bench, whole circuit with the logic
+calibrated frequency, 16 mismatch samples 246.61        250.63 MHz     calibrate bench at tt
+trim code found                           15     15     32             calibrate bench
+done after reset release                  3.063  3.063  3.063  us      calibrate bench
+duty cycle into 50 fF                     48.99  49.17  50.60  %       calibrate bench
+duty cycle, 16 mismatch samples           46.63         51.42  %       calibrate bench at tt
+duty cycle at ss_cold, mean -/+ 3 sigma   47.49  50.56  53.63  %       duty bench, 16 samples
+frequency at vctrl 1.0 V                  134.0  146.3  179.3  MHz     tune bench, calibrated codes
+frequency at vctrl 2.0 V                  321.0  352.1  373.4  MHz     tune bench, calibrated codes
+least rise over a 0.1 V control step      13.7   20.0   21.4   MHz     tune bench
+supply pushing, vdd +/- 60 mV             -9.03  -5.14  +5.51  %/100mV tune bench, calibrated code
+code 0, fast 1.08 V 125 C, mean + 3 sigma               234.9  MHz     trim_floor bench, 16 samples
+code 63, ss_cold + 1 fF, mean - 3 sigma   291.3                MHz     trim_ceiling bench, 16 samples
+drift, -40 to 125 C, code held from 27 C         1.75          %       drift bench at tt
+drift at the process corners              9.4           15.4   %       temperature record (below)
+start-up, end of core ramp to fifth edge  60.8   60.8   80.0   ns      startup bench
+period jitter, estimate from .noise       5.9    8.2    8.2    ps      jitter bench
+power, both domains, code frozen          178.7  207.1  260.8  uW      calibrate bench, transistors
+model against the whole circuit, code 32  0.21   0.27   0.34   %       model bench
+========================================= ====== ====== ====== ======= =============================================
 
-The calibrated frequency lies between one trim step low and one count (1 %) high of 250 MHz, and one trim step moves the output by 1.0 to 1.5 %, so the error is set by the 6-bit step rather than by the analog blocks. At the process corners the code held from 27 C drifts further than at tt, 17.1 % with slow devices at 1.08 V and 9.3 % with fast devices at 1.32 V, because the ring's delay and the V-to-I then move the same way with temperature. The drift limit of the specification is set at tt, and a design that must hold its frequency over temperature at these corners should run the calibration again after a large temperature change. The jitter is not a simulated figure: ngspice has no periodic noise analysis and its devices make no noise in a transient, so the jitter bench estimates the period jitter from .noise at fixed operating points.
+The calibrated frequency lies between one trim step low and one count (1 %) high of 250 MHz, and one trim step moves the output by 1.0 to 1.5 %, so the error is set by the 6-bit step rather than by the analog blocks. The ends of the trim range hold to four sigma of mismatch: code 0 stays below 250 MHz where the ring runs fastest for its current, and code 63 above 250 MHz where it runs slowest, with 1 fF more on each ring node. At a held code the output moves with the core supply, by -5.1 % per 100 mV at tt, +0.5 % at ss_hot, +5.5 % at ss_cold and -9.0 % at ff_cold (the change across vdd 60 mV either side of the corner's, so the outer points of the slow corners and of ff_cold lie outside the core supply range). A 40 mV step on vdd therefore moves the clock by up to 3.6 %, and a design that needs the clock's accuracy must hold the core rail accordingly. At the process corners the code held from 27 C drifts further than at tt, 15.4 % with slow devices at 1.08 V and 9.4 % with fast devices at 1.32 V, because the ring's delay and the V-to-I then move the same way with temperature. The drift limit of the specification is set at tt, and a design that must hold its frequency over temperature at these corners should run the calibration again after a large temperature change. The jitter is not a simulated figure: ngspice has no periodic noise analysis and its devices make no noise in a transient, so the jitter bench estimates the period jitter from .noise at fixed operating points.
 
 .. figure:: datasheet_tune.png
 
@@ -105,13 +109,13 @@ A reference that stops for longer than about 0.6 us inside a count window is cau
 Power
 -----
 
-At tt with the code frozen, the transistors draw 216.3 uW, of which vdd supplies 87.4 uW and vdd33 128.9 uW, the bias included (calibrate bench, power by domain from the same run by doc/curves/extract.py). The logic draws no current in co-simulation, so that figure leaves it out. The flow's estimate for the logic at typical (sg13g2 typical Liberty, activities stated in flow/power.tcl) is 4.4 uW after done, when only the two clock gates see their clocks, and 360 uW during the 3 us of calibration. The whole macro thus draws about 221 uW at tt once calibrated, against the specification's limit of 300 uW.
+At tt with the code frozen, the transistors draw 207.1 uW, of which vdd supplies 82.0 uW and vdd33 125.1 uW, the bias included (calibrate bench, power by domain from the same run by doc/curves/extract.py). The logic draws no current in co-simulation, so that figure leaves it out. The flow's estimate for the logic at typical (sg13g2 typical Liberty, activities stated in flow/power.tcl, the same CI run) is 4.4 uW after done, when only the two clock gates see their clocks, and 360 uW during the 3 us of calibration. The whole macro thus draws about 212 uW at tt once calibrated, against the specification's limit of 300 uW.
 
 ========================= ========== =============================================
 Domain                    Power (uW) Source
 ========================= ========== =============================================
-vdd, ring and buffer      87.4       calibrate bench, transistors, tt
-vdd33, bias, DAC, V-to-I  128.9      calibrate bench, transistors, tt
+vdd, ring and buffer      82.0       calibrate bench, transistors, tt
+vdd33, bias, DAC, V-to-I  125.1      calibrate bench, transistors, tt
 logic after done          4.4        flow's estimate, typical Liberty
 logic while calibrating   360        flow's estimate, typical Liberty, about 3 us
 ========================= ========== =============================================
@@ -121,7 +125,7 @@ Supply order
 
 vdd33 and the bias come up first, then vdd, and rst_n is released once both are within their ranges. With vdd off the DAC is off, because its reference switch and the trim drivers are on vdd, and the DAC's gate line rests at vdd33. When vdd then rises, the line overdrives every DAC unit until the reference pulls it back, which shows as a brief surge on vdd33 with the ring running fast, inside the reset. If vdd comes up first, the unbiased ring rests at mid-rail and the buffer's first stage draws current from vdd until vdd33 rises, after which the ring starts normally. Neither order harms the macro, and a calibration that starts before the ring runs is held back by the dead-trial rule.
 
-The recorded supply-order run at tt (``signoff sim signoff/ringclock.toml sequence --corner tt``, extracted rc_core, code 32, 1.5 V control) gives these figures. With vdd33 and the bias up and vdd off, vdd33 draws 20.6 uA (the bias and the V-to-I) and the gate line sits at 3.3 V. When vdd then rises, vdd33 peaks at 151 uA, the largest sample of vdd's current during its ramp is 1.24 mA, and the ring briefly reaches 451 MHz. With vdd up and vdd33 off, vdd draws 32.0 uA and the ring nodes rest near 0.65 V. With vdd33 alone and 0 V of control, vdd33 draws 13 nA. Once both supplies are up, every order gives the same frequency within 0.01 %.
+The recorded supply-order run at tt (``signoff sim signoff/ringclock.toml sequence --corner tt``, extracted rc_core, code 32, 1.5 V control, on the present circuit) gives these figures. With vdd33 and the bias up and vdd off, vdd33 draws 19.9 uA (the bias and the V-to-I) and the gate line sits at 3.3 V. When vdd then rises, vdd33 peaks at 142 uA, the largest sample of vdd's current during its ramp is 1.24 mA, and the ring briefly reaches 450 MHz. With vdd up and vdd33 off, vdd draws 11.0 uA and the ring nodes rest near 0.5 to 0.57 V. With vdd33 alone and 0 V of control, vdd33 draws 13 nA. Once both supplies are up, every order gives the same frequency within 0.03 %.
 
 Model
 -----
@@ -132,9 +136,9 @@ model/ringclock_model.sv is a real-number SystemVerilog model of the whole macro
 
 with a first-order term in vdd33 for each current, in vdd for the core, and in temperature for all three. Each function is interpolated linearly from a table of that block's own runs at one corner, written by the model bench (benches/model.py). model/tables holds the tables of the four corners, recorded by ``make model-tables``. The table is given by the plusarg +ringclock_table=PATH and the die temperature by +temp=C.
 
-At code 32 and 1.5 V the model lies within 0.37 % of the whole circuit at every corner (model bench), and around the model the logic finds codes 14, 19, 32 and 10 where the whole circuit finds 14, 19, 33 and 11 (logic bench).
+At code 32 and 1.5 V the model lies within 0.34 % of the whole circuit at every corner (model bench), and around the model the logic finds codes 15, 20, 32 and 15, the codes that the whole circuit finds (logic bench and calibrate bench). The model bench also compares the table that it builds at each corner with the committed one, so tables left behind by a change of the circuit fail the row model_tables.
 
-Calibration runs too long for transistors go through the model. ``make model-records`` calibrates each corner's recorded table as it is and with the spread of each of 16 mismatch samples at tt applied point by point, 68 calibrations in all. The trim error against 250 MHz has a mean of -0.22 % and a standard deviation of 0.57 %, and lies between -1.59 % and +0.92 %. done rises 3.062 us after release in every one (doc/data/model_records.csv).
+Calibration runs too long for transistors go through the model. ``make model-records`` calibrates each corner's recorded table as it is and with the spread of each of 16 mismatch samples at tt applied point by point, 68 calibrations in all. The trim error against 250 MHz has a mean of -0.31 % and a standard deviation of 0.54 %, and lies between -1.83 % and +0.80 %. done rises 3.062 us after release in every one (doc/data/model_records.csv).
 
 The model has these limits:
 

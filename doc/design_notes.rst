@@ -164,13 +164,13 @@ Trim error through the model
 ============ ============ ============== ==============
 Corner       Codes        Error min (%)  Error max (%)
 ============ ============ ============== ==============
-tt           9 to 17      -1.51          0.73
-ss_hot       14 to 23     -0.84          0.75
-ss_cold      27 to 37     -0.87          0.92
-ff_cold      6 to 14      -1.59          0.37
+tt           14 to 18     -1.65          0.52
+ss_hot       18 to 23     -0.97          0.76
+ss_cold      30 to 34     -1.04          0.80
+ff_cold      13 to 17     -1.83          0.46
 ============ ============ ============== ==============
 
-Over all 68 calibrations the error against 250 MHz has a mean of -0.22 % and a standard deviation of 0.57 %, and done rises 3.062 us after release in each. The calibrate bench's 16 samples on transistors lie between -1.26 % and +0.46 %. The model bench's own comparison with the whole circuit is not a test in a mismatch run, because the block decks and the whole-circuit deck draw their mismatch for different instances. In this run it gave 0.43 to 6.6 %, and the row model_agreement is judged at the four corners without mismatch.
+These figures are from the present tables, after the trim-range change. Over all 68 calibrations the error against 250 MHz has a mean of -0.31 % and a standard deviation of 0.54 %, and done rises 3.062 us after release in each. Before that change the same records gave a mean of -0.22 % and a standard deviation of 0.57 % (-1.59 to +0.92 %). The calibrate bench's 16 samples on transistors lie between -1.36 % and +0.25 % in the clean-clone CI run of f8bf855. The model bench's own comparison with the whole circuit is not a test in a mismatch run, because the block decks and the whole-circuit deck draw their mismatch for different instances. In this run it gave 0.52 to 7.7 %, and the row model_agreement is judged at the four corners without mismatch.
 
 Reference clock stopping inside a count window
 ----------------------------------------------
@@ -240,12 +240,12 @@ A wider tap NMOS cuts the sigma by an eighth, but once the mean is centred again
 Supply pushing
 --------------
 
-At a held code the ring's frequency moves with the core supply, because its stages swing rail to rail and the starving devices' headroom changes with vdd. The tune bench now runs the calibrated codes at 1.5 V control with vdd 60 mV either side of the corner's, and prints the change across the two points in % per 100 mV (stretch row supply_pushing, at most 1 %). On the signed-off circuit it gave -4.10 % at tt, +1.15 % at ss_hot, +6.17 % at ss_cold and -7.56 % at ff_cold (``signoff sim signoff/ringclock.toml tune``, each corner, extracted core), in line with the model tables' supply terms. The curve bends at ss_hot, where the frequency peaks between 1.08 and 1.14 V, so the figure across both points understates the slope below the corner's supply there. The outer points at the slow corners (1.02 V) and at ff_cold (1.38 V) lie outside the core supply range. The stretch row is missed at every corner. A supply of the ring's own, regulated from vdd, is the cure and is not built.
+At a held code the ring's frequency moves with the core supply, because its stages swing rail to rail and the starving devices' headroom changes with vdd. The tune bench now runs the calibrated codes at 1.5 V control with vdd 60 mV either side of the corner's, and prints the change across the two points in % per 100 mV (stretch row supply_pushing, at most 1 %). On the signed-off circuit it gave -4.10 % at tt, +1.15 % at ss_hot, +6.17 % at ss_cold and -7.56 % at ff_cold (``signoff sim signoff/ringclock.toml tune``, each corner, extracted core), in line with the model tables' supply terms. The curve bends at ss_hot, where the frequency peaks between 1.08 and 1.14 V, so the figure across both points understates the slope below the corner's supply there. The outer points at the slow corners (1.02 V) and at ff_cold (1.38 V) lie outside the core supply range. On the present circuit the clean-clone CI run of f8bf855 gives -5.14 % at tt, +0.48 % at ss_hot, +5.51 % at ss_cold and -9.03 % at ff_cold, so the bias pairs of the trim-range change raised the pushing at the fast and typical corners by a fifth and lowered it at the slow ones. The cause was not traced further. The stretch row is missed at every corner but ss_hot, where the peak of the curve lies inside the two points. A supply of the ring's own, regulated from vdd, is the cure and is not built.
 
 Stale model tables
 ------------------
 
-The logic bench and the model records read the committed tables in model/tables, while the model bench built its own at every CI run and compared only the point at code 32 and 1.5 V with the whole circuit. With the DAC's top bit at half weight, model_agreement failed and logic_bench still passed on the old tables. The model bench now compares the table it builds with the committed table of its corner, line by line, and prints the largest change of a value as a share of its column's full scale (the top DAC current, the highest core frequency, the largest temperature or supply term). The row model_tables holds it to 0.1 %. Repeated runs on one machine give exactly zero, the tables print seven significant digits, and one trim step is worth 1.0 to 1.5 % of frequency. A value near zero, such as the DAC's leakage at code 0 now that the base is gone, would otherwise set the figure against itself. The DAC fault fails the row (FAULT_TABLES), and a second [[fault]] entry names it. ``make model-tables`` now records the table whatever the run's verdict, since model_tables misses whenever the tables are stale.
+The logic bench and the model records read the committed tables in model/tables, while the model bench built its own at every CI run and compared only the point at code 32 and 1.5 V with the whole circuit. With the DAC's top bit at half weight, model_agreement failed and logic_bench still passed on the old tables. The model bench now compares the table it builds with the committed table of its corner, line by line, and prints the largest change of a value as a share of its column's full scale (the top DAC current, the highest core frequency, the largest temperature or supply term). The row model_tables holds it to 0.1 %. Repeated runs on one machine give exactly zero, the tables print seven significant digits, and one trim step is worth 1.0 to 1.5 % of frequency. A value near zero, such as the DAC's leakage at code 0 now that the base is gone, would otherwise set the figure against itself. The DAC fault fails the row at every corner (24.8 to 25.2 %, clean-clone CI run of f8bf855), and a second [[fault]] entry names it. ``make model-tables`` now records the table whatever the run's verdict, since model_tables misses whenever the tables are stale.
 
 Margin and crossings after the trim-range change
 ------------------------------------------------

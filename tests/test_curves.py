@@ -45,7 +45,9 @@ def spec(tmp_path):
         tune.joinpath("command.log").write_text(
             "code 13: 1.0V=142.32 1.5V=246.37 2.0V=350.85\n"
             "code 14: 1.0V=146.75 1.5V=250.41 2.0V=354.48\n"
-            "codes = 2\ncode_low = 13\nf_2v0_mhz = 350.855\n")
+            "codes = 2\ncode_low = 13\nf_2v0_mhz = 350.855\n"
+            "code 13 supply: 1.140V=252.77 1.200V=246.50 1.260V=237.56 MHz, below -4.240 above -6.042 "
+            "across -5.141 %/100mV\n")
     for name in (*CORNERS, "tt_sample_1", "tt_sample_2"):
         post = spec / "calibrate" / name
         post.mkdir(parents=True)
@@ -107,6 +109,7 @@ def test_missing_file_fails(spec, tmp_path):
 
 
 @pytest.mark.parametrize("log, line", [("tune/ff_cold/command.log", "code 11: 1.0V=133.92 1.5V=\n"),
+                                       ("tune/ss_hot/command.log", "code 11 supply: 1.020V=240.1 MHz\n"),
                                        ("calibrate/tt_sample_2/post.log", "freq_mhz = 250.4 MHz\n")])
 def test_garbled_line_fails(spec, tmp_path, log, line):
     data = tmp_path / "data"

@@ -19,6 +19,7 @@ REFERENCE_CYCLE = 50e-9
 CALIBRATE_PERIODS = 25
 FIGURE = re.compile(r"(\w+) = (\S+)$")
 SWEEP = re.compile(r"code (\d+): (.+)$")
+SUPPLY = re.compile(r"code \d+ supply: (\S+V=\S+ ){3}MHz, below \S+ above \S+ across \S+ %/100mV$")
 
 
 class InputError(Exception):
@@ -65,7 +66,8 @@ def parse_sweeps(path, unit):
             sweeps[code] = points
         elif figure:
             figures[figure[1]] = number(figure[2], where)
-        else:
+        elif not SUPPLY.match(line):
+            # the tune bench's supply pushing lines carry no sweep
             raise InputError(f"{where}: garbled line {line[:60]!r}")
     if not sweeps:
         raise InputError(f"{path}: no sweep line")

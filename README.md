@@ -16,32 +16,37 @@ The ring's diodes, which every stage shares, are series pairs of stage-sized uni
 
 ## Results
 
-Every figure here comes from one run of `.ci/run` on a clean clone of commit 14edf1b (30 minutes on 8 cores), with rc_core as its extracted netlist (Magic, capacitance only) and the V-to-I, DAC, output buffer and kit driver cells as schematics with the estimated wire loads outside the core. signoff calls these rows met "on the schematic", because part of the circuit has no layout. Each figure is the worst that the named bench printed at that corner. The limits are the specification's. The last column is the least distance to the limit over the corners, as a share of the limit.
+Every figure here comes from one run of `.ci/run` on a clean clone of commit f8bf855 (34 minutes on 8 cores), with rc_core as its extracted netlist (Magic, capacitance only) and the V-to-I, DAC, output buffer and kit driver cells as schematics with the estimated wire loads outside the core. signoff calls these rows met "on the schematic", because part of the circuit has no layout. Each figure is the worst that the named bench printed at that corner. The limits are the specification's, except in the last five rows, which are the project's own. The last column is the least distance to the limit over the corners, as a share of the limit.
 
 | Row | Bench | tt | ss_hot | ss_cold | ff_cold | Limit | Least spare |
 |---|---|---|---|---|---|---|---|
-| function_tt, cal_freq: calibrated frequency at 1.5 V (MHz) | calibrate | 250.44 | 248.17 | 250.86 | 250.02 | 242.5 to 257.5 | 2.3 % |
-| trim code found (not a row) | calibrate | 14 | 19 | 33 | 11 | 0 to 63 | |
+| function_tt, cal_freq: calibrated frequency at 1.5 V (MHz) | calibrate | 246.54 | 249.26 | 251.09 | 248.84 | 242.5 to 257.5 | 1.7 % |
+| trim code found (not a row) | calibrate | 15 | 20 | 32 | 15 | 0 to 63 | |
 | done_time: done after reset release (us) | calibrate | 3.063 | 3.063 | 3.063 | 3.063 | at most 4.0 | 23 % |
-| duty: output duty cycle into 50 fF (%) | calibrate | 49.55 | 50.98 | 51.76 | 49.24 | 45 to 55 | 5.9 % |
-| power: both domains with bench bias, code frozen (uW) | calibrate | 216.3 | | | | at most 300 | 28 % |
-| tune_low: frequency at 1.0 V (MHz) | tune | 146.7 | 173.4 | 179.4 | 133.9 | at most 200 | 10.3 % |
-| tune_high: frequency at 2.0 V (MHz) | tune | 350.9 | 324.2 | 320.1 | 370.5 | at least 300 | 6.7 % |
-| tune_monotonic: least rise over a 0.1 V step (MHz) | tune | 20.0 | 14.6 | 13.7 | 21.8 | at least 0.5 | |
-| drift, drift_stretch: -40 to 125 C at the code held from 27 C (%) | drift | 2.04 | | | | at most 15 (stretch 6) | 66 % of the stretch |
-| startup: core ramp end to the fifth full-swing edge (ns) | startup | 54.0 | 48.2 | 67.0 | 47.7 | at most 200 | 66 % |
-| jitter: period jitter, an estimate from .noise at the calibrated code (ps) | jitter | 8.52 | 8.13 | 6.22 | 7.81 | stretch, no limit | |
-| model_agreement: model against the whole circuit at code 32 and 1.5 V (%) | model | 0.31 | 0.29 | 0.32 | 0.37 | at most 3 | 88 % |
+| duty: output duty cycle into 50 fF (%) | calibrate | 49.17 | 49.75 | 50.60 | 48.99 | 45 to 55 | 8.0 % |
+| power: both domains with bench bias, code frozen (uW) | calibrate | 207.1 | | | | at most 300 | 31 % |
+| tune_low: frequency at 1.0 V (MHz) | tune | 146.3 | 169.4 | 179.3 | 134.0 | at most 200 | 10.3 % |
+| tune_high: frequency at 2.0 V (MHz) | tune | 352.1 | 326.1 | 321.0 | 373.4 | at least 300 | 7.0 % |
+| tune_monotonic: least rise over a 0.1 V step (MHz) | tune | 20.0 | 14.9 | 13.7 | 21.4 | at least 0.5 | |
+| drift, drift_stretch: -40 to 125 C at the code held from 27 C (%) | drift | 1.75 | | | | at most 15 (stretch 6) | 71 % of the stretch |
+| startup: core ramp end to the fifth full-swing edge (ns) | startup | 60.8 | 62.2 | 80.0 | 60.9 | at most 200 | 60 % |
+| jitter: period jitter, an estimate from .noise at the calibrated code (ps) | jitter | 8.16 | 7.90 | 5.92 | 7.47 | stretch, no limit | |
+| model_agreement: model against the whole circuit at code 32 and 1.5 V (%) | model | 0.27 | 0.21 | 0.24 | 0.34 | at most 3 | 89 % |
+| trim_floor: code 0, fast devices at 1.08 V, vdd33 3.0 V, 125 C, mean + 3 sigma of 16 samples (MHz) | trim_floor | | | | 234.9 | at most 250 | 6.0 % |
+| trim_ceiling: code 63, 1 fF more a ring node, mean - 3 sigma of 16 samples (MHz) | trim_ceiling | | | 291.3 | | at least 250 | 16.5 % |
+| duty_spread: duty at each sample's calibrated code, mean +/- 3 sigma of 16 samples (%) | duty | | | 47.49 to 53.63 | | 45 to 55 | 2.5 % |
+| model_tables: largest change from the committed model table, share of full scale (%) | model | 0 | 0 | 0 | 0 | at most 0.1 | |
+| supply_pushing: change with vdd 60 mV either side, calibrated code (% per 100 mV) | tune | -5.14 | +0.48 | +5.51 | -9.03 | stretch, at most 1 in magnitude | missed |
 
-`make model-tables` gave the same model_agreement figures when it recorded the tables that the logic bench reads. The logic's own rows in the same CI run: logic_bench 0 failures (the logic around the model at every corner's tables), logic_reset 0 unknown outputs (the logic and its kit-mapped netlist in Icarus), flow_routed 0 violations, flow_setup 0.41 ns and flow_hold 0.062 ns (the stock OpenROAD flow, slow and fast Liberty with a 5 % derate). The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the macro's characteristics with the run behind each figure, its calibration sequence, power by domain with the logic's share, the supply order and the model's limits.
+Under mismatch (16 fixed-seed samples at tt, calibrate bench) the calibrated frequency ran from 246.61 to 250.63 MHz (cal_mismatch, 1.7 % inside 242.5 MHz) and the duty cycle from 46.63 to 51.42 % (duty_mismatch, 3.6 % inside 45 %). The logic's own rows in the same run: logic_bench 0 failures (the logic around the model at every corner's committed tables), logic_reset 0 unknown outputs (the logic and its kit-mapped netlist in Icarus), logic_cases 0 failures, flow_routed 0 violations, flow_setup 0.41 ns and flow_hold 0.062 ns (the stock OpenROAD flow, slow and fast Liberty with a 5 % derate). The jitter figure is not a simulated jitter: ngspice has no periodic noise analysis and its devices make no noise in a transient, so the jitter bench estimates it from .noise at fixed operating points and says so. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the macro's characteristics with the run behind each figure, its calibration sequence, power by domain with the logic's share, the supply order and the model's limits.
 
-Under mismatch (16 fixed-seed samples at tt, calibrate bench) the calibrated frequency ran from 246.84 to 251.14 MHz (cal_mismatch, 1.8 % inside 242.5 MHz) and the duty cycle from 47.62 to 51.13 % (duty_mismatch, 5.8 % inside 45 %). The logic's own cases (logic_cases) gave 0 failures. The jitter figure is not a simulated jitter: ngspice has no periodic noise analysis and its devices make no noise in a transient, so the jitter bench estimates it from .noise at fixed operating points and says so.
+The stretch row supply_pushing is missed at every corner but ss_hot: at a held code the output moves by up to 9.0 % for 100 mV of core supply (ff_cold), because the stages swing rail to rail and the starving devices' headroom follows vdd. A regulated ring supply is the cure and is not built, so the core rail must be quiet to the degree that the clock's accuracy needs.
 
-signoff/rc_core.toml signed off with SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match (35 devices, 10 ports), 0 markers of the project's own rules, and the core alone (row core_bracket, at least 4 %) bracketing 250 MHz between 12 and 26 uA by 14.1 % (tt), 12.6 % (ss_hot), 26.9 % (ss_cold) and 21.0 % (ff_cold), and by 9.0 % with fast devices at 1.08 V and 125 C (row core_bracket_fast_hot). All four planted faults were caught: one ring stage drawn wider fails lvs of rc_core, the vbp mirror at half ratio fails tune_high (273.5 MHz at ss_cold), the DAC's top bit at half its weight fails model_agreement at every corner (11.8 to 12.5 %), and a count window of 7 reference cycles fails logic_bench (24 failed checks). signoff/ringclock.toml signed off with SIGNOFF PASS as well.
+signoff/rc_core.toml signed off with SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match (44 devices, 10 ports), 0 markers of the project's own rules, and the core alone (row core_bracket, at least 4 %) bracketing 250 MHz between 12 and 26 uA by 12.4 % (tt), 10.7 % (ss_hot), 22.1 % (ss_cold) and 21.3 % (ff_cold), and by 10.4 % with fast devices at 1.08 V and 125 C (row core_bracket_fast_hot). All five planted fault entries were caught: one ring stage drawn wider fails lvs of rc_core, the vbp copy at half width fails tune_high (276.3 MHz at ss_cold), the DAC's top bit at half its weight fails model_agreement at every corner (12.4 to 13.5 %) and model_tables at every corner (24.8 to 25.2 %), and a count window of 7 reference cycles fails logic_bench (24 failed checks). signoff/ringclock.toml signed off with SIGNOFF PASS as well.
 
-The macro holds tune_low, tune_high and cal_freq at every corner with 1 fF more on each ring node than the extracted core (`make margin`, least margins 5.5 % below 200 MHz and 4.2 % above 300 MHz at ss_cold), and every row at four crossings of the specification's ranges (`make crossings`). Both are recorded in doc/design_notes.rst.
+The macro holds tune_low, tune_high and cal_freq at every corner with 1 fF more on each ring node than the extracted core (`make margin`, least margins 6.3 % below 200 MHz and 3.9 % above 300 MHz at ss_cold), and every row at four crossings of the specification's ranges (`make crossings`). Both were run on this circuit and are recorded in doc/design_notes.rst.
 
-cal_freq, function_tt and cal_mismatch are met with less than 3 % to spare. That is the step of the 6-bit trim (1.0 to 1.5 % an LSB), with the search ending between one LSB low and one count high, and it is a named risk rather than a margin that the layout could take away. Every other row keeps at least 5 %.
+Three rows are met with less than 3 % to spare, and each is a named risk. cal_freq, function_tt and cal_mismatch lie within the step of the 6-bit trim (1.0 to 1.5 % an LSB), with the search ending between one LSB low and one count high, which no layout can take away. duty_spread keeps 1.37 points (2.5 %) at ss_cold, because the core's tap inverter sets most of the duty's spread and a larger one costs tuning margin on every ring node (design notes, "Duty cycle spread at ss_cold"). Every other row keeps at least 3.6 %.
 
 signoff/pending, the list of rows not met and parts not built, is empty.
 
@@ -107,12 +112,14 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 
 | Bench | Form | Rows | CI time |
 |---|---|---|---|
-| calibrate | deck and post script, whole circuit with the logic in d_cosim, ramped supplies, reset release to 25 periods after done | function_tt, cal_freq, cal_mismatch, done_time, duty, duty_mismatch, power | 6 to 8.5 min a run, 20 runs (4 corners, 16 samples) |
-| tune | command, trim search at 1.5 V on 110 ns transients with the count rounded down and up, then 1.0 to 2.0 V in 0.1 V steps at every code found | tune_low, tune_high, tune_monotonic | 3 to 3.5 min a corner |
+| calibrate | deck and post script, whole circuit with the logic in d_cosim, ramped supplies, reset release to 25 periods after done | function_tt, cal_freq, cal_mismatch, done_time, duty, duty_mismatch, power | 5.5 to 7 min a run, 20 runs (4 corners, 16 samples) |
+| tune | command, trim search at 1.5 V on 110 ns transients with the count rounded down and up, then 1.0 to 2.0 V in 0.1 V steps at every code found, and 1.5 V with vdd 60 mV either side | tune_low, tune_high, tune_monotonic, supply_pushing | 2.5 to 5 min a corner |
 | drift | command, trim search at 27 C, code held at -40 and 125 C | drift, drift_stretch | 1.4 min |
 | startup | deck and post script, core ramped from zero after vdd33 and bias, code 0, 1.0 V control, no initial condition | startup | 0.7 min a corner |
 | jitter | command, trim search, then .noise of two held ring stages and the transient of the same circuit | jitter | 1 min a corner |
-| model | command, V-to-I, DAC and extracted core with buffer on their grids, terms a step either side, the model in Icarus and the whole circuit at code 32 and 1.5 V | model_agreement | about 3 min a corner |
+| model | command, V-to-I, DAC and extracted core with buffer on their grids, terms a step either side, the model in Icarus and the whole circuit at code 32 and 1.5 V, and the built table against the committed one | model_agreement, model_tables | about 3.5 min a corner |
+| trim_floor, trim_ceiling | command, one 110 ns transient a sample at code 0 or 63 and 1.5 V | trim_floor, trim_ceiling | about 10 s a sample, 16 samples each |
+| duty | command, the logic's trim search at 1.5 V on 110 ns transients, then 150 ns at the code found | duty_spread | about 1 min a sample, 16 samples |
 | logic | command, the self-checking Icarus bench of the logic around the model, at every corner's recorded tables | logic_bench | about 10 s |
 | reset | command, the logic and its kit-mapped netlist in Icarus from reset assertion through a calibration, ring clock absent and present | logic_reset | a few seconds |
 | flow | command, rc_cal through the stock OpenROAD flow and timed on the final database at slow and fast Liberty | flow_routed, flow_setup, flow_hold | about 1.5 min |
@@ -122,4 +129,4 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 | dac_settle | deck, the DAC stepped from code 31 to 32 with the ring running (recorded run, no row) | | not run in CI |
 | sequence | deck, vdd33 before vdd and vdd before vdd33 (recorded run, no row) | | not run in CI |
 
-The spec check of signoff/ringclock.toml took 21 of the 30 minutes and its three planted faults a further 7. Benches start from ramped supplies or from an operating point with one ring node held, never from an operating point alone, because a ring can rest at its metastable point there. Every logic pin reaches the macro through a kit standard cell (sg13g2_buf_1), the reference clock has 0.5 ns edges through 50 ohm, the control has 1 kohm of source impedance, and the bench bias is a thick-oxide PMOS mirror on vdd33. The decks hold no supply values of their own: signoff sets them at each corner, and the project's own scripts read the same corners from signoff/ringclock.limits.toml.
+The spec check of signoff/ringclock.toml took 23.5 of the 34 minutes and its four planted faults a further 9, the DAC fault's two entries each rerunning the model bench at every corner. Benches start from ramped supplies or from an operating point with one ring node held, never from an operating point alone, because a ring can rest at its metastable point there. Every logic pin reaches the macro through a kit standard cell (sg13g2_buf_1), the reference clock has 0.5 ns edges through 50 ohm, the control has 1 kohm of source impedance, and the bench bias is a thick-oxide PMOS mirror on vdd33. The decks hold no supply values of their own: signoff sets them at each corner, and the project's own scripts read the same corners from signoff/ringclock.limits.toml.
