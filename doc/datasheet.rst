@@ -64,7 +64,7 @@ trim code found                           15     15     32             calibrate
 done after reset release                  3.063  3.063  3.063  us      calibrate bench
 duty cycle into 50 fF                     48.99  49.17  50.60  %       calibrate bench
 duty cycle, 16 mismatch samples           46.63         51.42  %       calibrate bench at tt
-duty cycle at ss_cold, mean -/+ 3 sigma   47.49  50.56  53.63  %       duty bench, 16 samples
+duty cycle at ss_cold, mean -/+ 3 sigma   47.49         53.63  %       duty bench, 16 samples
 frequency at vctrl 1.0 V                  134.0  146.3  179.3  MHz     tune bench, calibrated codes
 frequency at vctrl 2.0 V                  321.0  352.1  373.4  MHz     tune bench, calibrated codes
 least rise over a 0.1 V control step      13.7   20.0   21.4   MHz     tune bench

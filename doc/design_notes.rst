@@ -240,7 +240,7 @@ A wider tap NMOS cuts the sigma by an eighth, but once the mean is centred again
 Supply pushing
 --------------
 
-At a held code the ring's frequency moves with the core supply, because its stages swing rail to rail and the starving devices' headroom changes with vdd. The tune bench now runs the calibrated codes at 1.5 V control with vdd 60 mV either side of the corner's, and prints the change across the two points in % per 100 mV (stretch row supply_pushing, at most 1 %). On the signed-off circuit it gave -4.10 % at tt, +1.15 % at ss_hot, +6.17 % at ss_cold and -7.56 % at ff_cold (``signoff sim signoff/ringclock.toml tune``, each corner, extracted core), in line with the model tables' supply terms. The curve bends at ss_hot, where the frequency peaks between 1.08 and 1.14 V, so the figure across both points understates the slope below the corner's supply there. The outer points at the slow corners (1.02 V) and at ff_cold (1.38 V) lie outside the core supply range. On the present circuit the clean-clone CI run of f8bf855 gives -5.14 % at tt, +0.48 % at ss_hot, +5.51 % at ss_cold and -9.03 % at ff_cold, so the bias pairs of the trim-range change raised the pushing at the fast and typical corners by a fifth and lowered it at the slow ones. The cause was not traced further. The stretch row is missed at every corner but ss_hot, where the peak of the curve lies inside the two points. A supply of the ring's own, regulated from vdd, is the cure and is not built.
+At a held code the ring's frequency moves with the core supply, because its stages swing rail to rail and the starving devices' headroom changes with vdd. The tune bench now runs the calibrated codes at 1.5 V control with vdd 60 mV either side of the corner's, and prints the change across the two points in % per 100 mV (stretch row supply_pushing, at most 1 %). On the signed-off circuit it gave -4.10 % at tt, +1.15 % at ss_hot, +6.17 % at ss_cold and -7.56 % at ff_cold (``signoff sim signoff/ringclock.toml tune``, each corner, extracted core), in line with the model tables' supply terms. The curve bends at ss_hot, where the frequency peaks between 1.08 and 1.14 V, so the figure across both points understates the slope below the corner's supply there. The outer points at the slow corners (1.02 V) and at ff_cold (1.38 V) lie outside the core supply range. On the present circuit the clean-clone CI run of f8bf855 gives -5.14 % at tt, +0.48 % at ss_hot, +5.51 % at ss_cold and -9.03 % at ff_cold, so the trim-range change raised the pushing at the typical and fast corners by a fifth to a quarter and lowered it at the slow ones. The cause was not traced further. The stretch row is missed at every corner but ss_hot, where the peak of the curve lies inside the two points. A supply of the ring's own, regulated from vdd, is the cure and is not built.
 
 Stale model tables
 ------------------
