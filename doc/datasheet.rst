@@ -125,7 +125,7 @@ Supply order
 
 vdd33 and the bias come up first, then vdd, and rst_n is released once both are within their ranges. With vdd off the DAC is off, because its reference switch and the trim drivers are on vdd, and the DAC's gate line rests at vdd33. When vdd then rises, the line overdrives every DAC unit until the reference pulls it back, which shows as a brief surge on vdd33 with the ring running fast, inside the reset. If vdd comes up first, the unbiased ring rests at mid-rail and the buffer's first stage draws current from vdd until vdd33 rises, after which the ring starts normally. Neither order harms the macro, and a calibration that starts before the ring runs is held back by the dead-trial rule.
 
-The recorded supply-order run at tt (``signoff sim signoff/ringclock.toml sequence --corner tt``, extracted rc_core, code 32, 1.5 V control, on the present circuit) gives these figures. With vdd33 and the bias up and vdd off, vdd33 draws 19.9 uA (the bias and the V-to-I) and the gate line sits at 3.3 V. When vdd then rises, vdd33 peaks at 142 uA, the largest sample of vdd's current during its ramp is 1.24 mA, and the ring briefly reaches 450 MHz. With vdd up and vdd33 off, vdd draws 11.0 uA and the ring nodes rest near 0.5 to 0.57 V. With vdd33 alone and 0 V of control, vdd33 draws 13 nA. Once both supplies are up, every order gives the same frequency within 0.03 %.
+The recorded supply-order run at tt (``signoff sim signoff/ringclock.toml sequence --corner tt``, extracted rc_core, code 32, 1.5 V control, on the present circuit) gives these figures. With vdd33 and the bias up and vdd off, vdd33 draws 19.9 uA (the bias and the V-to-I) and the gate line sits at 3.3 V. When vdd then rises, vdd33 peaks at 142 uA, the largest sample of vdd's current during its ramp is 0.73 mA, and the ring briefly reaches 455 MHz. With vdd up and vdd33 off, vdd draws 11.0 uA and the ring nodes rest near 0.5 to 0.57 V. With vdd33 alone and 0 V of control, vdd33 draws 13 nA. Once both supplies are up, every order gives the same frequency within 0.02 %.
 
 Model
 -----

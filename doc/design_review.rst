@@ -38,7 +38,7 @@ Findings
    * - DR5
      - The DAC gate line, charged by the bench bias alone, settles too slowly for one reference cycle of settle and for the startup row.
      - serious
-     - Gate line kept to 103 units of 0.5/4 um (a 40-unit reference and 63 bit units). The recorded DAC settling run from code 31 to 32 on the present DAC (``signoff sim signoff/ringclock.toml dac_settle``, extracted rc_core) shows a gate-line time constant of 2.13 ns at tt and 2.01 ns at ss_cold, and 0.21 % and 0.19 % of frequency error 50 ns after the step. vdd33 and the bias come up before the core ramp in the startup bench.
+     - Gate line kept to 103 units of 0.5/4 um (a 40-unit reference and 63 bit units). The recorded DAC settling run from code 31 to 32 on the present DAC (``signoff sim signoff/ringclock.toml dac_settle``, extracted rc_core) shows a gate-line time constant of 2.13 ns at tt and 2.01 ns at ss_cold, and 0.24 % and 0.19 % of frequency error 50 ns after the step. vdd33 and the bias come up before the core ramp in the startup bench.
      - row startup; recorded DAC settling run from code 31 to 32
    * - DR6
      - Several hundred PSP103 instances over 4.5 us push the calibrate runs past the CI budget.
