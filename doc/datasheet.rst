@@ -152,7 +152,7 @@ The model has these limits:
 Layout
 ------
 
-rc_core is drawn by layout/rc_core.py from the kit's PCells, one flat cell of 37.4 by 22.2 um. A bias block holds the ring's diodes as series pairs of stage-sized units, the iring diode between the two halves of its vbp copy. The ring's seven columns hold a dummy stage, the five stages in the folded order 1, 5, 2, 4, 3 and a second dummy stage, so every ring node has a track of the same length. The transfer mirror is an interdigitated thick-oxide PMOS pair with dummies in its own NWell on vdd33. The core passes the kit's DRC and LVS. The logic goes through the kit's stock OpenROAD flow (flow/run.sh): 3,620 um2 of standard cells on a 110 um die whose size is set by the stock power ring, routed with no violation, with 0.41 ns of setup and 0.062 ns of hold slack over the slow and fast corners with a 5 % derate.
+rc_core is drawn by layout/rc_core.py from the kit's PCells, one flat cell of 37.4 by 22.2 um. A bias block holds the ring's diodes as series pairs of stage-sized units, the iring diode between the two halves of its vbp copy. The ring's seven columns hold a dummy stage, the five stages in the folded order 1, 5, 2, 4, 3 and a second dummy stage, so every ring node has a track of the same length (4.1 to 4.3 fF extracted). The transfer mirror is an interdigitated thick-oxide PMOS pair with dummies in its own NWell on vdd33. The core passes the kit's DRC and LVS. The logic goes through the kit's stock OpenROAD flow (flow/run.sh): 3,620 um2 of standard cells on a 110 um die whose size is set by the stock power ring, routed with no violation, with 0.41 ns of setup and 0.062 ns of hold slack over the slow and fast corners with a 5 % derate.
 
 .. figure:: rc_core_layout.png
 

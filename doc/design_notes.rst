@@ -204,7 +204,7 @@ The calibration stays inside the 3 % window only while code 0 runs below 257.5 M
 
 Two causes added up. Most of the spread was shared by all five stages: the ring's diode xdn sets vbn for every starving NMOS, and the copy xcn with the diode xdp sets vbp for every starving PMOS, each a single 3/0.5 or 6/0.5 um device with 3.2 mV (NMOS) and 1.3 mV (PMOS) of threshold spread by the kit's coefficients. Copies of the design on the schematic at that crossing showed it (exploration runs of the trim_floor bench, 16 samples each, not kept): the sigma was 3.6 % of the mean as drawn, 1.8 % with the three bias devices ten times larger in W and L, and 3.4 % with the transfer mirror ten times larger. The second cause was the DAC's 0.5 uA base, which put code 0 about 3.5 % higher than the V-to-I alone.
 
-The bias devices are now each two series pairs of units equal to the starving devices. The pairs give the same W/L as one unit, so the stages still copy iring 1:1 at the unit's own short-channel threshold, while four units' area halves the spread that every stage shares (1.6 mV for the NMOS diodes and 0.6 mV for the PMOS one). A longer single device would cut the spread as well but copy a different threshold into the short starving devices: the exploration copy with ten times the length ran the ring 37 % slower at code 0. The V-to-I device went from 2/1 to 4/2 um, which keeps its W/L and halves its own spread, because at code 0 it carries the whole current. The DAC's base was removed, so every calibrated code rises by about two. rc_core now has a bias block of eight NMOS and four PMOS units left of the ring (37.4 by 22.2 um), drawn by layout/rc_core.py. On the schematic at the crossing the sigma fell from 3.6 to 2.3 % of the mean.
+The bias devices are now each two series pairs of units equal to the starving devices. The pairs give the same W/L as one unit, so the stages still copy iring 1:1 at the unit's own short-channel threshold, while four units' area halves the spread that every stage shares (1.6 mV for the NMOS diodes and 0.6 mV for the PMOS one). A longer single device would cut the spread as well but copy a different threshold into the short starving devices: the exploration copy with ten times the length ran the ring 37 % slower at code 0. The V-to-I device went from 2/1 to 4/2 um, which keeps its W/L and halves its own spread, because at code 0 it carries the whole current. The DAC's base was removed, so every calibrated code rises by about two. rc_core now has a bias block of eight NMOS and four PMOS units left of the ring (37.4 by 22.2 um), drawn by layout/rc_core.py. ``signoff extract signoff/rc_core.toml rc_core`` on the redrawn core gives 4.12 to 4.27 fF of wiring a ring node, as before, and 11.8 fF on iring, against 8.3 fF, from the longer bias lines. On the schematic at the crossing the sigma fell from 3.6 to 2.3 % of the mean.
 
 On the extracted core the first attempt met both rows:
 
@@ -272,4 +272,4 @@ ss with bcs passives, 1.08 V, 125 C       14         246.96     49.74      177.2
 ff with wcs passives, 1.32 V, -40 C       22         251.50     48.99      263.1      155.05     351.58     78.0       21.3
 ======================================== ========== ========== ========== ========== ========== ========== ========== ===========
 
-done rises 3.063 us after release at every crossing, and every row that these benches carry is met there except the stretch row supply_pushing, which the tune bench now prints as well (1.5 to 9.8 % per 100 mV at the crossings). The fast, hot crossing now calibrates to code 7 rather than 4, which is the trim floor's gain. The calibrated frequency with slow devices and bcs passives lies 1.8 % above its lower limit, the 6-bit step named as a risk above.
+done rises 3.063 us after release at every crossing, and every row that these benches carry is met there except the stretch row supply_pushing, which the tune bench now prints as well (1.5 to 9.8 % per 100 mV at the crossings). The fast, hot crossing now calibrates to code 7 rather than 4, which is the trim floor's gain. The calibrated frequency with slow devices and bcs passives lies 1.8 % above its lower limit, and the clean-clone CI run of f8bf855 gives 246.54 MHz at tt (code 15), 1.7 % above it, both the 6-bit step named as a risk above.
