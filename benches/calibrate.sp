@@ -38,12 +38,14 @@ xrefpin ref_pin refwire vpins 0 sg13g2_buf_1
 vrst rstsrc 0 pwl(0 0 {release} 0 {release + 1n} {vdd})
 rrst rstsrc rstwire 50
 xrstpin rst_pin rstwire vpins 0 sg13g2_buf_1
+* track mode off, its pin tied low through a kit input cell
+xtrackpin track_pin 0 vpins 0 sg13g2_buf_1
 
 * calibration logic in d_cosim
 * bridge delays are set, since XSPICE defaults to 1 ns
-ain [rst_pin ring_pin ref_pin] [rst_d ring_d ref_d] bridge_in
+ain [track_pin rst_pin ring_pin ref_pin] [track_d rst_d ring_d ref_d] bridge_in
 .model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=20p fall_delay=20p
-acal [rst_d ring_d ref_d] [done_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] logic
+acal [track_d rst_d ring_d ref_d] [done_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] logic
 .model logic d_cosim simulation="$ROOT/build/cosim/rc_cal_cosim.so" delay=20p
 aout [done_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] [done_o trim5_o trim4_o trim3_o trim2_o trim1_o trim0_o] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p

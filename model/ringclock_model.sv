@@ -1,6 +1,8 @@
 `timescale 1ns / 1fs
 
-module ringclock_model (
+module ringclock_model #(
+  parameter int TRACK_INTERVAL = 1024
+) (
   input  var real vdd,
   input  var real vdd33,
   input  var real vss,
@@ -8,6 +10,7 @@ module ringclock_model (
   input  var real ibias,
   input  logic    ref_clk,
   input  logic    rst_n,
+  input  logic    track,
   output logic    clk_out,
   output logic    done
 );
@@ -59,10 +62,13 @@ module ringclock_model (
 
   logic [5:0] trim;
 
-  rc_cal cal (
+  rc_cal #(
+    .TRACK_INTERVAL(TRACK_INTERVAL)
+  ) cal (
     .ref_clk (ref_clk),
     .ring_clk(clk_out),
     .rst_n   (rst_n),
+    .track   (track),
     .trim    (trim),
     .done    (done)
   );

@@ -24,6 +24,7 @@ module tb_model_point;
     .ibias  (ibias),
     .ref_clk(ref_clk),
     .rst_n  (rst_n),
+    .track  (1'b0),
     .clk_out(clk_out),
     .done   (done)
   );

@@ -1,9 +1,13 @@
 `timescale 1ns / 1ps
 
-module rc_cal (
+module rc_cal #(
+  // reference cycles from one track window to the next, at least 16
+  parameter int TRACK_INTERVAL = 1024
+) (
   input  logic       ref_clk,
   input  logic       ring_clk,
   input  logic       rst_n,
+  input  logic       track,
   output logic [5:0] trim,
   output logic       done
 );
@@ -12,6 +16,15 @@ module rc_cal (
   localparam logic [7:0] COUNT_ALIVE = 8'd16;
   localparam logic [7:0] COUNT_TARGET = 8'd100;
   localparam logic [7:0] COUNT_FULL = 8'hff;
+
+  // track band, counts either side of the target that hold the code
+  localparam logic [7:0] TRACK_LOW = 8'd99;
+  localparam logic [7:0] TRACK_HIGH = 8'd101;
+
+  localparam int INTERVAL_BITS = $clog2(TRACK_INTERVAL);
+  localparam logic [INTERVAL_BITS-1:0] INTERVAL_LAST = INTERVAL_BITS'(TRACK_INTERVAL - 1);
+  localparam logic [INTERVAL_BITS-1:0] SEARCH_LAST = INTERVAL_BITS'(9);
+  localparam logic [INTERVAL_BITS-1:0] TRIAL_LAST = INTERVAL_BITS'(12);
 
   localparam logic [3:0] PHASE_WINDOW_LAST = 4'd7;
   localparam logic [3:0] PHASE_READ = 4'd8;
@@ -30,6 +43,18 @@ module rc_cal (
   logic [5:0] trial_bit;
   logic       count_clear;
 
+  logic [1:0] track_sync;
+  logic       track_clk;
+  logic [INTERVAL_BITS-1:0] interval;
+  logic       track_trial;
+  logic       search_run;
+  logic       track_read;
+  logic       track_valid;
+  logic       verdict_high;
+  logic       verdict_low;
+  logic       step_down;
+  logic       step_up;
+
   logic [1:0] done_sync;
   logic       count_clk;
   logic [1:0] window_sync;
@@ -39,20 +64,30 @@ module rc_cal (
   logic       ran_in_settle;
 
   // clock gates
-  // After done both domains stop, and only the two gates see their clocks. Each
-  // gate's enable comes from behind the gate, so it stays shut until rst_n clears
-  // done and done_sync asynchronously.
+  // After done both domains stop, and only the gates and the track synchroniser see
+  // their clocks. Each gate's done enable comes from behind the gate, so it stays shut
+  // until rst_n clears done and done_sync asynchronously. In track mode the interval
+  // domain reopens both gates for one trial. The count gate's enable then crosses from
+  // the reference domain, and it changes only while count_clear holds the counter.
 
   rc_clock_gate search_gate (
     .clk      (ref_clk),
-    .enable   (!done),
+    .enable   (!done || search_run),
     .gated_clk(search_clk)
   );
 
   rc_clock_gate count_gate (
     .clk      (ring_clk),
-    .enable   (!done_sync[1]),
+    .enable   (!done_sync[1] || track_trial),
     .gated_clk(count_clk)
+  );
+
+  // After track falls the interval domain runs on until a trial under way has finished
+  // and the verdict is cleared.
+  rc_clock_gate track_gate (
+    .clk      (ref_clk),
+    .enable   (done && (track_sync[1] || track_trial || verdict_high || verdict_low)),
+    .gated_clk(track_clk)
   );
 
   // reset synchronisers
@@ -68,6 +103,27 @@ module rc_cal (
     else        ring_reset_sync <= {ring_reset_sync[0], 1'b1};
 
   assign ring_rst_n = ring_reset_sync[1];
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) track_sync <= 2'b00;
+    else        track_sync <= {track_sync[0], track};
+
+  // track interval
+  // track_trial opens the count gate on the last edge of the interval, search_run passes
+  // the ten reference edges of one trial to the search domain from the next, and the count
+  // gate shuts two edges after the trial's read, with the counter held clear again.
+
+  always_ff @(posedge track_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      interval    <= '0;
+      track_trial <= 1'b0;
+      search_run  <= 1'b0;
+    end else begin
+      interval <= (interval == INTERVAL_LAST) ? '0 : interval + 1'b1;
+      if (interval == INTERVAL_LAST && track_sync[1]) track_trial <= 1'b1;
+      else if (interval == TRIAL_LAST)                 track_trial <= 1'b0;
+      search_run <= track_trial && interval <= SEARCH_LAST;
+    end
 
   // search sequencer
   // A trial lasts ten reference cycles. The window is open for eight, the window
@@ -87,7 +143,7 @@ module rc_cal (
       trial_bit   <= TRIM_RESET;
       trim        <= TRIM_RESET;
       done        <= 1'b0;
-    end else if (!done) begin
+    end else begin
       case (phase)
         PHASE_SETTLE: begin
           phase       <= 4'd0;
@@ -108,8 +164,11 @@ module rc_cal (
           // A first window that opened on a running ring is the top-bit trial, and
           // any other first live window is discarded. A dead trial takes back the
           // decision before it, whose window the ring may have left early, and the
-          // next live trial is discarded too.
-          if (count < COUNT_ALIVE) begin
+          // next live trial is discarded too. After done only track trials run.
+          if (done) begin
+            if (step_down && trim != 6'd0)     trim <= trim - 6'd1;
+            else if (step_up && trim != 6'd63) trim <= trim + 6'd1;
+          end else if (count < COUNT_ALIVE) begin
             searching <= 1'b0;
             if (searching && trial_bit != TRIM_RESET) begin
               trim      <= (trim & ~trial_bit) | (trial_bit << 1);
@@ -130,6 +189,28 @@ module rc_cal (
 
         default: phase <= phase + 4'd1;
       endcase
+    end
+
+  // track decisions
+  // Two windows in a row on the same side of the band step the code. A dead or full
+  // window is no measurement and leaves the verdict as it was. The verdict is cleared
+  // on the first interval edge with track low, so a trial read after it steps nothing.
+
+  assign track_read  = done && phase == PHASE_READ;
+  assign track_valid = count >= COUNT_ALIVE && count != COUNT_FULL;
+  assign step_down   = track_valid && count > TRACK_HIGH && verdict_high;
+  assign step_up     = track_valid && count < TRACK_LOW && verdict_low;
+
+  always_ff @(posedge track_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      verdict_high <= 1'b0;
+      verdict_low  <= 1'b0;
+    end else if (!track_sync[1]) begin
+      verdict_high <= 1'b0;
+      verdict_low  <= 1'b0;
+    end else if (track_read && track_valid) begin
+      verdict_high <= count > TRACK_HIGH && !verdict_high;
+      verdict_low  <= count < TRACK_LOW && !verdict_low;
     end
 
   // done into the ring domain

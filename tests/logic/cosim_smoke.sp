@@ -7,12 +7,13 @@ RingClock calibration logic in d_cosim, smoke run
 vref ref_clk 0 pulse(0 1.2 10n 50p 50p 24.95n 50n)
 vring ring_clk 0 pulse(0 1.2 0.37n 50p 50p 1.95n 4n)
 vrst rst_n 0 pwl(0 0 50n 0 50.1n 1.2)
+vtrack track 0 0
 
 * into the logic
-ain [rst_n ring_clk ref_clk] [rst_n_d ring_clk_d ref_clk_d] bridge_in
+ain [track rst_n ring_clk ref_clk] [track_d rst_n_d ring_clk_d ref_clk_d] bridge_in
 .model bridge_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=20p fall_delay=20p
 
-acal [rst_n_d ring_clk_d ref_clk_d] [done_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] cal
+acal [track_d rst_n_d ring_clk_d ref_clk_d] [done_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] cal
 .model cal d_cosim simulation="build/cosim/rc_cal_cosim.so" delay=20p
 
 * out of the logic

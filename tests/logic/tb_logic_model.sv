@@ -33,6 +33,7 @@ module tb_logic_model;
   logic ref_clk = 1'b0;
   logic ref_on = 1'b1;
   logic rst_n;
+  logic track = 1'b0;
   logic clk_out;
   logic done;
 
@@ -44,6 +45,7 @@ module tb_logic_model;
     .ibias  (ibias),
     .ref_clk(ref_clk),
     .rst_n  (rst_n),
+    .track  (track),
     .clk_out(clk_out),
     .done   (done)
   );

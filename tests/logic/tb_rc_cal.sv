@@ -14,6 +14,7 @@ module tb_rc_cal;
   logic       ref_clk = 1'b0;
   logic       ring_clk = 1'b0;
   logic       rst_n;
+  logic       track = 1'b0;
   logic [5:0] trim;
   logic       done;
 
@@ -21,6 +22,7 @@ module tb_rc_cal;
     .ref_clk (ref_clk),
     .ring_clk(ring_clk),
     .rst_n   (rst_n),
+    .track   (track),
     .trim    (trim),
     .done    (done)
   );

@@ -22,6 +22,7 @@ module tb_reset;
     .ref_clk (ref_clk),
     .ring_clk(ring_absent),
     .rst_n   (rst_n),
+    .track   (1'b0),
     .trim    (trim_absent),
     .done    (done_absent)
   );
@@ -30,6 +31,7 @@ module tb_reset;
     .ref_clk (ref_clk),
     .ring_clk(ring_clk),
     .rst_n   (rst_n),
+    .track   (1'b0),
     .trim    (trim_present),
     .done    (done_present)
   );
