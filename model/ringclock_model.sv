@@ -62,6 +62,16 @@ module ringclock_model #(
 
   logic [5:0] trim;
 
+  // inputs of the last evaluation, which is skipped while none has changed
+  logic       evaluated = 1'b0;
+  real        last_vdd;
+  real        last_vdd33;
+  real        last_vss;
+  real        last_vctrl;
+  real        last_ibias;
+  real        last_temp;
+  logic [5:0] last_trim;
+
   rc_cal #(
     .TRACK_INTERVAL(TRACK_INTERVAL)
   ) cal (
@@ -234,6 +244,18 @@ module ringclock_model #(
     real v33;
     real heat;
     logic was_running;
+
+    if (evaluated && vdd == last_vdd && vdd33 == last_vdd33 && vss == last_vss && vctrl == last_vctrl
+        && ibias == last_ibias && temp == last_temp && trim === last_trim)
+      return;
+    evaluated = 1'b1;
+    last_vdd = vdd;
+    last_vdd33 = vdd33;
+    last_vss = vss;
+    last_vctrl = vctrl;
+    last_ibias = ibias;
+    last_temp = temp;
+    last_trim = trim;
 
     v12 = vdd - vss;
     v33 = vdd33 - vss;

@@ -2,7 +2,9 @@
 
 module rc_cal #(
   // reference cycles from one track window to the next, at least 16
-  parameter int TRACK_INTERVAL = 1024
+  parameter int TRACK_INTERVAL = 1024,
+  // reference cycles of a track window, a multiple of the 8 of a calibration trial
+  parameter int TRACK_WINDOW = 32
 ) (
   input  logic       ref_clk,
   input  logic       ring_clk,
@@ -13,22 +15,28 @@ module rc_cal #(
 );
 
   localparam logic [5:0] TRIM_RESET = 6'b100000;
-  localparam logic [7:0] COUNT_ALIVE = 8'd16;
-  localparam logic [7:0] COUNT_TARGET = 8'd100;
-  localparam logic [7:0] COUNT_FULL = 8'hff;
+  localparam int COUNT_BITS = 10;
+  localparam int TRACK_SCALE = TRACK_WINDOW / 8;
+
+  localparam logic [COUNT_BITS-1:0] COUNT_ALIVE = 10'd16;
+  localparam logic [COUNT_BITS-1:0] COUNT_TARGET = 10'd100;
+  localparam logic [COUNT_BITS-1:0] COUNT_FULL = 10'd255;
+  localparam logic [COUNT_BITS-1:0] COUNT_MAX = '1;
 
   // track band, counts either side of the target that hold the code
-  localparam logic [7:0] TRACK_LOW = 8'd99;
-  localparam logic [7:0] TRACK_HIGH = 8'd101;
+  localparam logic [COUNT_BITS-1:0] TRACK_ALIVE = COUNT_BITS'(16 * TRACK_SCALE);
+  localparam logic [COUNT_BITS-1:0] TRACK_LOW = COUNT_BITS'(99 * TRACK_SCALE);
+  localparam logic [COUNT_BITS-1:0] TRACK_HIGH = COUNT_BITS'(101 * TRACK_SCALE);
 
   localparam int INTERVAL_BITS = $clog2(TRACK_INTERVAL);
   localparam logic [INTERVAL_BITS-1:0] INTERVAL_LAST = INTERVAL_BITS'(TRACK_INTERVAL - 1);
-  localparam logic [INTERVAL_BITS-1:0] SEARCH_LAST = INTERVAL_BITS'(9);
-  localparam logic [INTERVAL_BITS-1:0] TRIAL_LAST = INTERVAL_BITS'(12);
+  localparam logic [INTERVAL_BITS-1:0] SEARCH_LAST = INTERVAL_BITS'(TRACK_WINDOW + 1);
+  localparam logic [INTERVAL_BITS-1:0] TRIAL_LAST = INTERVAL_BITS'(TRACK_WINDOW + 4);
 
-  localparam logic [3:0] PHASE_WINDOW_LAST = 4'd7;
-  localparam logic [3:0] PHASE_READ = 4'd8;
-  localparam logic [3:0] PHASE_SETTLE = 4'd9;
+  localparam logic [5:0] PHASE_WINDOW_LAST = 6'd7;
+  localparam logic [5:0] PHASE_TRACK_LAST = 6'(TRACK_WINDOW - 1);
+  localparam logic [5:0] PHASE_READ = 6'd62;
+  localparam logic [5:0] PHASE_SETTLE = 6'd63;
 
   logic [1:0] ref_reset_sync;
   logic       ref_rst_n;
@@ -36,7 +44,7 @@ module rc_cal #(
   logic [1:0] ring_reset_sync;
   logic       ring_rst_n;
 
-  logic [3:0] phase;
+  logic [5:0] phase;
   logic       window;
   logic       searching;
   logic       first_trial;
@@ -59,7 +67,7 @@ module rc_cal #(
   logic       count_clk;
   logic [1:0] window_sync;
   logic       window_last;
-  logic [7:0] count;
+  logic [COUNT_BITS-1:0] count;
   logic [2:0] idle_edges;
   logic       ran_in_settle;
 
@@ -110,8 +118,13 @@ module rc_cal #(
 
   // track interval
   // track_trial opens the count gate on the last edge of the interval, search_run passes
-  // the ten reference edges of one trial to the search domain from the next, and the count
-  // gate shuts two edges after the trial's read, with the counter held clear again.
+  // the TRACK_WINDOW + 2 reference edges of one trial to the search domain from the next,
+  // and the count gate shuts two edges after the trial's read, with the counter held
+  // clear again.
+
+  if (TRACK_INTERVAL < TRACK_WINDOW + 6) begin : interval_check
+    $error("rc_cal: TRACK_INTERVAL must be at least TRACK_WINDOW + 6 reference cycles");
+  end
 
   always_ff @(posedge track_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
@@ -146,14 +159,9 @@ module rc_cal #(
     end else begin
       case (phase)
         PHASE_SETTLE: begin
-          phase       <= 4'd0;
+          phase       <= 6'd0;
           window      <= 1'b1;
           count_clear <= 1'b0;
-        end
-
-        PHASE_WINDOW_LAST: begin
-          phase  <= PHASE_READ;
-          window <= 1'b0;
         end
 
         PHASE_READ: begin
@@ -174,9 +182,10 @@ module rc_cal #(
               trim      <= (trim & ~trial_bit) | (trial_bit << 1);
               trial_bit <= trial_bit << 1;
             end
-          end else if (count == COUNT_FULL) begin
+          end else if (count >= COUNT_FULL) begin
             // A full counter is no measurement: a reference that stopped inside the
-            // window stretched it. The trial is run again.
+            // window stretched it. The trial is run again. The counter has room for the
+            // track window, so a calibration count is full from 255.
           end else if (!searching && !(first_trial && ran_in_settle)) begin
             searching <= 1'b1;
           end else begin
@@ -187,17 +196,25 @@ module rc_cal #(
           end
         end
 
-        default: phase <= phase + 4'd1;
+        default:
+          if (phase == (done ? PHASE_TRACK_LAST : PHASE_WINDOW_LAST)) begin
+            phase  <= PHASE_READ;
+            window <= 1'b0;
+          end else begin
+            phase <= phase + 6'd1;
+          end
       endcase
     end
 
   // track decisions
-  // Two windows in a row on the same side of the band step the code. A dead or full
-  // window is no measurement and leaves the verdict as it was. The verdict is cleared
+  // Two windows in a row on the same side of the band step the code. A track window is
+  // TRACK_SCALE calibration windows long and its band is 99 to 101 counts for each, so
+  // the count's own step of one is a quarter of the band's at the default 32 cycles.
+  // A dead or full window is no measurement and leaves the verdict as it was. The verdict is cleared
   // on the first interval edge with track low, so a trial read after it steps nothing.
 
   assign track_read  = done && phase == PHASE_READ;
-  assign track_valid = count >= COUNT_ALIVE && count != COUNT_FULL;
+  assign track_valid = count >= TRACK_ALIVE && count != COUNT_MAX;
   assign step_down   = track_valid && count > TRACK_HIGH && verdict_high;
   assign step_up     = track_valid && count < TRACK_LOW && verdict_low;
 
@@ -228,13 +245,13 @@ module rc_cal #(
     if (count_clear) begin
       window_sync <= 2'b00;
       window_last <= 1'b0;
-      count       <= 8'd0;
+      count       <= '0;
     end else begin
       window_sync <= {window_sync[0], window};
       window_last <= window_sync[1];
 
-      if (window_sync[1] && !window_last) count <= 8'd1;
-      else if (window_sync[1] && count != 8'hff) count <= count + 8'd1;
+      if (window_sync[1] && !window_last) count <= COUNT_BITS'(1);
+      else if (window_sync[1] && count != COUNT_MAX) count <= count + 1'b1;
     end
 
   // ring edges before the window
@@ -251,7 +268,7 @@ module rc_cal #(
     end else begin
       if (window_sync[1] && !window_last) ran_in_settle <= idle_edges[2];
 
-      if (count == 8'd0) idle_edges <= {idle_edges[1:0], 1'b1};
+      if (count == '0) idle_edges <= {idle_edges[1:0], 1'b1};
       else               idle_edges <= 3'b000;
     end
 
