@@ -182,6 +182,29 @@ def duty(data, bounds, out):
     save(fig, table.run, out / "datasheet_duty.png")
 
 
+def track(data, out):
+    table = Table(data / "track.csv")
+    fig, axes = plt.subplots(2, 2, figsize=(6.4, 5.2), dpi=100, sharex=True, squeeze=False)
+    for axis, (corner, color) in zip([axis for row in axes for axis in row], CORNERS.items()):
+        rows = table.where(corner=corner)
+        temps = table.column(rows, "temp_c")
+        axis.plot(temps, table.column(rows, "f_frozen_mhz"), color="0.55", linewidth=1,
+                  label=f"frozen, code {rows[0]['code_frozen']}")
+        axis.plot(temps, table.column(rows, "f_tracking_mhz"), color=color, linewidth=1, label="tracking")
+        for bound in (TARGET_MHZ * 0.98, TARGET_MHZ * 1.02):
+            axis.axhline(bound, color="0.5", linestyle=":", linewidth=1)
+        axis.set_title(corner, fontsize=9)
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=7, loc="upper left")
+        axis.tick_params(labelsize=8)
+    for axis in axes[1]:
+        axis.set_xlabel("temperature (C)", fontsize=9)
+    for row in axes:
+        row[0].set_ylabel("frequency (MHz)", fontsize=9)
+    fig.suptitle("Track mode over a -40 to 125 C ramp at 50 C per ms, model", fontsize=10)
+    save(fig, table.run, out / "datasheet_track.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--data", type=Path, default=ROOT / "doc/data")
@@ -194,6 +217,7 @@ def main():
     temperature(options.data, options.out)
     sequence(options.data, options.out)
     duty(options.data, bounds, options.out)
+    track(options.data, options.out)
 
 
 if __name__ == "__main__":
