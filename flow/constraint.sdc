@@ -47,7 +47,8 @@ set_false_path -hold -from [get_cells {done$*}] -to [get_clocks ring_clk]
 set_max_delay $crossing_bound -ignore_clock_latency -from [get_cells {count_clear$*}] -to [get_clocks ring_clk]
 set_false_path -hold -from [get_cells {count_clear$*}] -to [get_clocks ring_clk]
 
-# count bus and ran_in_settle, read static after the window synchroniser drains
+# count bus and ran_in_settle, read static after the window synchroniser drains, by the
+# search and by the track verdicts alike
 set ring_results [get_cells {count[* ran_in_settle$*}]
 set_max_delay $crossing_bound -ignore_clock_latency -from $ring_results -to [get_clocks ref_clk]
 set_false_path -hold -from $ring_results -to [get_clocks ref_clk]
@@ -55,3 +56,21 @@ set_false_path -hold -from $ring_results -to [get_clocks ref_clk]
 # rst_n asserts asynchronously and is released through a two-flop synchroniser in each domain
 set_max_delay $crossing_bound -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# track into its synchroniser, a static pin
+# The input delay only gives the path a launching clock, without which this OpenSTA build
+# lists the synchroniser as an unconstrained endpoint. The bound is the max delay.
+set_input_delay 0.0 -clock ref_clk [get_ports track]
+set_max_delay $crossing_bound -ignore_clock_latency -from [get_ports track]
+set_false_path -hold -from [get_ports track]
+
+# track_trial into the count gate's enable
+# The enable rises two reference cycles before count_clear releases the counter and falls
+# two after count_clear holds it again. A runt or lost edge of count_clk then finds the
+# counter and window synchroniser held clear and the done and reset synchronisers settled.
+# Only idle_edges can still move, and it is read only before done.
+set_max_delay $crossing_bound -ignore_clock_latency -from [get_cells {track_trial$*}] -to [get_clocks ring_clk]
+set_false_path -hold -from [get_cells {track_trial$*}] -to [get_clocks ring_clk]
+
+# search_run, track_trial, track_sync and the verdicts into the enables of search_gate and
+# track_gate, and the verdicts into trim, stay on ref_clk and are timed as single-clock paths.

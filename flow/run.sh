@@ -78,7 +78,7 @@ report=$out/power.rpt
 rm -f "$report"
 if CAL_LIBERTY=$liberty/sg13g2_stdcell_typ_1p20V_25C.lib CAL_RESULTS=$results CAL_REPORT=$report \
     openroad -no_init -threads 1 -exit "$root/flow/power.tcl" > "$out/power.log" 2>&1; then
-  for state in calibrating done; do
+  for state in calibrating done track; do
     power=$(awk -v name="logic_power_${state}_uw" '$1 == name {print $2}' "$report")
     if [[ $power =~ ^[0-9]+\.[0-9]+$ ]]; then
       echo "logic_power_${state}_uw = $power"

@@ -50,6 +50,43 @@ module tb_logic_model;
     .done   (done)
   );
 
+  // Most track cases run on a second model with a short interval, so that they fit the
+  // run time. Each model's ring is powered only in its own cases.
+
+  localparam int SHORT_INTERVAL = 64;
+
+  real  short_vdd33 = 0.0;
+  logic short_clk_out;
+  logic short_done;
+
+  ringclock_model #(
+    .TRACK_INTERVAL(SHORT_INTERVAL)
+  ) short_model (
+    .vdd    (vdd),
+    .vdd33  (short_vdd33),
+    .vss    (vss),
+    .vctrl  (vctrl),
+    .ibias  (ibias),
+    .ref_clk(ref_clk),
+    .rst_n  (rst_n),
+    .track  (track),
+    .clk_out(short_clk_out),
+    .done   (short_done)
+  );
+
+  // the model under a track case
+
+  logic       use_short = 1'b0;
+  wire  [5:0] watched_trim = use_short ? short_model.trim : model.trim;
+  wire        watched_done = use_short ? short_done : done;
+  wire        watched_window = use_short ? short_model.cal.window : model.cal.window;
+  wire        watched_search_clk = use_short ? short_model.cal.search_clk : model.cal.search_clk;
+  wire        watched_count_clk = use_short ? short_model.cal.count_clk : model.cal.count_clk;
+  wire        watched_track_clk = use_short ? short_model.cal.track_clk : model.cal.track_clk;
+  wire        watched_track_trial = use_short ? short_model.cal.track_trial : model.cal.track_trial;
+  wire        watched_verdict_high = use_short ? short_model.cal.verdict_high : model.cal.verdict_high;
+  wire [15:0] watched_count = use_short ? short_model.cal.count : model.cal.count;
+
   // 20 MHz reference, off the ring's time grid, stopping low when ref_on falls
   initial begin
     #7.3;
@@ -75,6 +112,99 @@ module tb_logic_model;
     done_time = $realtime;
     done_edge = ref_edges;
   end
+
+  // track windows
+  // A track window lasts TRACK_WINDOW reference cycles, and its band and live count are
+  // those of a calibration window scaled to it. Each read, on the search edge after a
+  // window closes, is checked against the track law: a valid count outside the band
+  // steps the code when the valid read before it lay on the same side, a dead or full
+  // read changes nothing, and no read steps once track has been low for
+  // TRACK_SETTLE_EDGES reference edges.
+
+  localparam int TRACK_WINDOW = 32;
+  localparam int TRACK_SCALE = TRACK_WINDOW / 8;
+  localparam int TRACK_LOW = 99 * TRACK_SCALE;
+  localparam int TRACK_HIGH = 101 * TRACK_SCALE;
+  localparam int TRACK_ALIVE = 16 * TRACK_SCALE;
+  localparam int TRACK_SETTLE_EDGES = 4;
+
+  // a full counter, at the top of its range
+  int track_full = (1 << $bits(model.cal.count)) - 1;
+
+  int  interval = 1024;
+  int  watched_done_edge = 0;
+  real watched_done_time = -1.0;
+  int  gated_edges = 0;
+  int  search_edges = 0;
+  int  track_edges = 0;
+  int  watched_trim_changes = 0;
+  int  track_low_edges = 0;
+
+  always @(posedge watched_done) begin
+    watched_done_time = $realtime;
+    watched_done_edge = ref_edges;
+  end
+
+  always @(posedge watched_count_clk) gated_edges++;
+  always @(posedge watched_search_clk) search_edges++;
+  always @(posedge watched_track_clk) track_edges++;
+  always @(watched_trim) watched_trim_changes++;
+  always @(posedge ref_clk) track_low_edges = track ? 0 : track_low_edges + 1;
+
+  int    open_edges[$];
+  int    read_edges[$];
+  int    read_counts[$];
+  int    read_codes[$];
+  int    read_steps[$];
+  int    law_misses = 0;
+  string law_trace = "";
+  bit    pending_high = 1'b0;
+  bit    pending_low = 1'b0;
+
+  always @(posedge watched_window) if (watched_done === 1'b1) open_edges.push_back(ref_edges);
+
+  always @(negedge rst_n) begin
+    pending_high = 1'b0;
+    pending_low = 1'b0;
+  end
+
+  int window_misses = 0;
+
+  always @(negedge watched_window)
+    if (watched_done === 1'b1) begin : track_read
+      int count;
+      int code;
+      int expected;
+      bit either;
+      if (open_edges.size() == 0 || ref_edges - open_edges[open_edges.size() - 1] != TRACK_WINDOW)
+        window_misses++;
+      @(posedge watched_search_clk);
+      count = watched_count;
+      code = watched_trim;
+      expected = code;
+      either = 1'b0;
+      if (track_low_edges >= TRACK_SETTLE_EDGES) begin
+        pending_high = 1'b0;
+        pending_low = 1'b0;
+      end else if (count >= TRACK_ALIVE && count != track_full) begin
+        if (count > TRACK_HIGH && pending_high && code > 0) expected = code - 1;
+        if (count < TRACK_LOW && pending_low && code < 63) expected = code + 1;
+        pending_high = count > TRACK_HIGH && !pending_high;
+        pending_low = count < TRACK_LOW && !pending_low;
+        either = track_low_edges > 0;
+      end
+      #1.0;
+      read_edges.push_back(ref_edges);
+      read_counts.push_back(count);
+      read_codes.push_back(code);
+      read_steps.push_back(watched_trim - code);
+      if (watched_trim !== expected[5:0] && !(either && watched_trim === code[5:0])) begin
+        law_misses++;
+        if (law_trace.len() == 0)
+          law_trace = $sformatf("read on reference edge %0d at %.1f ns, count %0d at code %0d, code %0d after, %0d expected",
+                                ref_edges, $realtime, count, code, watched_trim, expected);
+      end
+    end
 
   // period over a counted run of ring cycles
 
@@ -343,11 +473,658 @@ module tb_logic_model;
                     model_high / 1.0e6));
   endtask
 
+  // track cases
+  // vctrl and ibias stand in for drift. Each case places the count of its target code
+  // through a copy of the model's equations at the table's operating point, which is
+  // checked against the model's own frequency at the end of the case.
+
+  localparam real WINDOW_NS = 400.0;
+  localparam int SHORT_HALFWAY_WINDOWS = 200;
+  localparam int HALFWAY_SPAN = 50;
+
+  string faults = "";
+
+  task automatic fail(input string message);
+    faults = {faults, (faults.len() > 0) ? "; " : "", message};
+  endtask
+
+  task automatic close_case(input string name, input string summary);
+    string figure;
+    figure = summary;
+    if (faults.len() > 0) figure = {summary, ": ", faults};
+    check(name, faults.len() == 0, figure);
+    faults = "";
+  endtask
+
+  // count over a window at a code, with the table's supplies and temperature
+  function automatic real model_count(input int code, input real vctrl_v, input real ibias_a);
+    real heat;
+    real i_vi;
+    real i_dac;
+    real f;
+    heat = model.temp - model.at_temp;
+    i_vi = model.lookup(0, vctrl_v) * (1.0 + model.vtoi_temp * heat);
+    if (i_vi < 0.0) i_vi = 0.0;
+    i_dac = model.lookup(1, code) * (ibias_a / model.at_ibias) * (1.0 + model.dac_temp * heat);
+    if (i_dac < 0.0) i_dac = 0.0;
+    f = model.lookup(2, model.mirror * (i_vi + i_dac)) * (1.0 + model.core_temp * heat);
+    return f * WINDOW_NS * 1.0e-9;
+  endfunction
+
+  // the control voltage that gives a count at a code, or -1 outside the table
+  function automatic real solve_vctrl(input int code, input real count, input real ibias_a);
+    real low;
+    real high;
+    int  step;
+    low = 0.8;
+    high = 2.2;
+    if (model_count(code, low, ibias_a) > count || model_count(code, high, ibias_a) < count) return -1.0;
+    for (step = 0; step < 60; step++)
+      if (model_count(code, (low + high) / 2.0, ibias_a) < count) low = (low + high) / 2.0;
+      else high = (low + high) / 2.0;
+    return (low + high) / 2.0;
+  endfunction
+
+  function automatic real solve_ibias(input int code, input real count, input real vctrl_v);
+    real low;
+    real high;
+    int  step;
+    low = 0.0;
+    high = 2.0 * model.at_ibias;
+    if (model_count(code, vctrl_v, low) > count || model_count(code, vctrl_v, high) < count) return -1.0;
+    for (step = 0; step < 60; step++)
+      if (model_count(code, vctrl_v, (low + high) / 2.0) < count) low = (low + high) / 2.0;
+      else high = (low + high) / 2.0;
+    return (low + high) / 2.0;
+  endfunction
+
+  // the vctrl that puts 250 MHz halfway between a code and the next
+  function automatic real solve_halfway(input int code, input real ibias_a);
+    real low;
+    real high;
+    int  step;
+    low = 0.8;
+    high = 2.2;
+    for (step = 0; step < 60; step++)
+      if (model_count(code, (low + high) / 2.0, ibias_a) + model_count(code + 1, (low + high) / 2.0, ibias_a)
+          < 200.0) low = (low + high) / 2.0;
+      else high = (low + high) / 2.0;
+    return (low + high) / 2.0;
+  endfunction
+
+  // the search ends at the largest code counting at most 100, or one above it when that
+  // one counts under 101
+  function automatic bit code_accepted(input int code, input real vctrl_v, input real ibias_a);
+    int best;
+    int candidate;
+    best = 0;
+    for (candidate = 0; candidate < 64; candidate++)
+      if (model_count(candidate, vctrl_v, ibias_a) <= 100.0) best = candidate;
+    return code == best || (code == best + 1 && model_count(code, vctrl_v, ibias_a) < 101.0);
+  endfunction
+
+  function automatic real track_count(input int code, input real vctrl_v, input real ibias_a);
+    return TRACK_SCALE * model_count(code, vctrl_v, ibias_a);
+  endfunction
+
+  // code that the track law settles on from a start code, or -1 when a code on the
+  // way can read on either side of a band edge
+  function automatic int track_target(input real vctrl_v, input real ibias_a, input int start);
+    int  code;
+    real count;
+    code = start;
+    while (1) begin
+      count = track_count(code, vctrl_v, ibias_a);
+      if ((count > TRACK_LOW - 1 && count < TRACK_LOW) || (count > TRACK_HIGH && count < TRACK_HIGH + 1))
+        return -1;
+      if (count >= TRACK_HIGH + 1 && code > 0) code--;
+      else if (count <= TRACK_LOW - 1 && code < 63) code++;
+      else return code;
+    end
+  endfunction
+
+  function automatic real watched_f_hz();
+    return use_short ? short_model.f_hz : model.f_hz;
+  endfunction
+
+  // the model's frequency against the copy of its equations
+  task automatic check_copy(input real vctrl_v, input real ibias_a);
+    real copy_hz;
+    copy_hz = model_count(watched_trim, vctrl_v, ibias_a) / (WINDOW_NS * 1.0e-9);
+    if (!near(watched_f_hz(), copy_hz, 1.0e-9))
+      fail($sformatf("model at %.4f MHz, its copy at %.4f MHz", watched_f_hz() / 1.0e6, copy_hz / 1.0e6));
+  endtask
+
+  // power one model and leave the other unpowered, then calibrate it
+  task automatic track_calibration(input bit short, input real vctrl_v, input real ibias_a,
+                                   input bit track_level);
+    real release_time;
+    int  release_edge;
+    int  edges;
+    use_short = short;
+    interval = short ? SHORT_INTERVAL : model.TRACK_INTERVAL;
+    vdd = model.at_vdd;
+    vdd33 = short ? 0.0 : model.at_vdd33;
+    short_vdd33 = short ? model.at_vdd33 : 0.0;
+    vctrl = vctrl_v;
+    ibias = ibias_a;
+    track = track_level;
+    assert_reset(RESET_EDGES);
+    if (watched_trim !== 6'd32 || watched_done !== 1'b0)
+      fail($sformatf("reset gave code %0d, done %b", watched_trim, watched_done));
+    release_reset(release_time, release_edge);
+    for (edges = 0; edges < DONE_WAIT_EDGES && watched_done !== 1'b1; edges++) @(posedge ref_clk);
+    #1.0;
+    if (watched_done !== 1'b1) fail("done did not rise");
+    else if (watched_done_edge - release_edge != SEQUENCE_EDGES
+             || watched_done_time - release_time > DONE_LIMIT_NS)
+      fail($sformatf("done on reference edge %0d, %.3f us after release", watched_done_edge - release_edge,
+                     (watched_done_time - release_time) / 1000.0));
+    if (!code_accepted(watched_trim, vctrl_v, ibias_a))
+      fail($sformatf("calibrated to code %0d at %.4f V and %.3f uA", watched_trim, vctrl_v, ibias_a * 1.0e6));
+  endtask
+
+  // until the read count reaches target, allowing an interval of edges for each read
+  task automatic wait_reads(input int target);
+    int edge_index;
+    int guard;
+    guard = (target - read_edges.size() + 1) * (interval + 16);
+    for (edge_index = 0; read_edges.size() < target && edge_index < guard; edge_index++)
+      @(posedge ref_clk);
+    if (read_edges.size() < target)
+      fail($sformatf("%0d reads, not %0d", read_edges.size(), target));
+  endtask
+
+  task automatic wait_window_open(input int into_window_edges);
+    int opened;
+    int edge_index;
+    opened = open_edges.size();
+    for (edge_index = 0; open_edges.size() == opened && edge_index < interval + 16; edge_index++)
+      @(posedge ref_clk);
+    if (open_edges.size() == opened) fail("no window opened");
+    repeat (into_window_edges) @(posedge ref_clk);
+  endtask
+
+  // the next rise of track_trial, which opens the count gate
+  task automatic wait_trial();
+    int edge_index;
+    bit seen_low;
+    seen_low = watched_track_trial !== 1'b1;
+    for (edge_index = 0; !(seen_low && watched_track_trial === 1'b1) && edge_index < 2 * interval; edge_index++) begin
+      @(posedge ref_clk);
+      if (watched_track_trial !== 1'b1) seen_low = 1'b1;
+    end
+    if (watched_track_trial !== 1'b1) fail("no track trial began");
+  endtask
+
+  function automatic int window_after(input int window_index, input int start_edge);
+    if (window_index >= open_edges.size()) return -1;
+    return open_edges[window_index] - start_edge;
+  endfunction
+
+  function automatic int read_count(input int read_index);
+    if (read_index >= read_counts.size()) return -1;
+    return read_counts[read_index];
+  endfunction
+
+  // Steps must fall on every second read from first_step (counted from one), in the
+  // given direction, and on no other read from first_read on.
+  task automatic check_steps(input int first_read, input int first_step, input int steps,
+                             input int direction, output string found);
+    int read_index;
+    int position;
+    int expected;
+    found = "";
+    for (read_index = first_read; read_index < read_steps.size(); read_index++) begin
+      position = read_index - first_read + 1;
+      expected = (position >= first_step && position < first_step + 2 * steps
+                  && (position - first_step) % 2 == 0) ? direction : 0;
+      if (read_steps[read_index] != 0)
+        found = {found, (found.len() > 0) ? " " : "", $sformatf("%0d", position)};
+      if (read_steps[read_index] != expected)
+        fail($sformatf("read %0d stepped by %0d, expected %0d", position, read_steps[read_index],
+                       expected));
+    end
+    if (found.len() == 0) found = "none";
+  endtask
+
+  task automatic check_spacing(input int first_window, input int last_window, output int windows);
+    int window_index;
+    int bad;
+    bad = 0;
+    for (window_index = first_window + 1; window_index <= last_window; window_index++)
+      if (open_edges[window_index] - open_edges[window_index - 1] != interval) begin
+        if (bad == 0)
+          fail($sformatf("window %0d opened %0d reference edges after the one before, not %0d",
+                         window_index - first_window + 1,
+                         open_edges[window_index] - open_edges[window_index - 1], interval));
+        bad++;
+      end
+    windows = last_window - first_window + 1;
+  endtask
+
+  task automatic check_law(input int misses_before, input int window_misses_before);
+    if (law_misses != misses_before)
+      fail($sformatf("%0d reads against the track law, first %s", law_misses - misses_before,
+                     law_trace));
+    if (window_misses != window_misses_before)
+      fail($sformatf("%0d windows not open for %0d reference cycles", window_misses - window_misses_before,
+                     TRACK_WINDOW));
+    law_trace = "";
+  endtask
+
+  // count and search clocks stay still between two windows
+  task automatic check_idle(output int idle_edges);
+    int gated_before;
+    int search_before;
+    idle_edges = interval - TRACK_WINDOW - 20;
+    repeat (10) @(posedge ref_clk);
+    gated_before = gated_edges;
+    search_before = search_edges;
+    repeat (idle_edges) @(posedge ref_clk);
+    if (gated_edges != gated_before || search_edges != search_before)
+      fail($sformatf("%0d counter and %0d search clock edges between windows",
+                     gated_edges - gated_before, search_edges - search_before));
+  endtask
+
+  function automatic int distance(input int from, input int to);
+    return (to > from) ? to - from : from - to;
+  endfunction
+
+  // After done vctrl and ibias move so that the code must step to target, by codes from
+  // the calibrated one, or to a rail with a code of -1 or 64. The target's count is
+  // placed 0.9 inside the band's far edge, and a rail's beyond the near one. Steps fall
+  // on reads 2, 4 and so on, then extra_reads hold the code. Track is high through the
+  // calibration, or rises 1 ns after done.
+  task automatic track_steps(input string name, input bit short, input real vctrl_v,
+                             input real ibias_a, input int codes, input int extra_reads,
+                             input bit track_during);
+    int    start;
+    int    target;
+    real   new_vctrl;
+    real   new_ibias;
+    int    first_read;
+    int    first_window;
+    int    start_edge;
+    int    misses_before;
+    int    window_misses_before;
+    int    windows;
+    int    idle_edges;
+    string found;
+    string start_text;
+    misses_before = law_misses;
+    window_misses_before = window_misses;
+    track_calibration(short, vctrl_v, ibias_a, track_during);
+    start = watched_trim;
+    target = start + codes;
+    new_vctrl = vctrl_v;
+    new_ibias = ibias_a;
+    if (target < 0) begin
+      target = 0;
+      new_vctrl = solve_vctrl(0, 104.0, ibias_a);
+    end else if (target > 63) begin
+      target = 63;
+      new_ibias = solve_ibias(63, 97.0, vctrl_v);
+    end else begin
+      new_vctrl = solve_vctrl(target, (codes < 0) ? 100.9 : 99.1, ibias_a);
+    end
+    if (new_vctrl < 0.0 || new_ibias < 0.0 || track_target(new_vctrl, new_ibias, start) != target)
+      fail($sformatf("no unambiguous placement of code %0d from %0d", target, start));
+
+    track = 1'b1;
+    start_edge = watched_done_edge;
+    if (!track_during) start_edge = ref_edges;
+    first_read = read_edges.size();
+    first_window = open_edges.size();
+    vctrl = new_vctrl;
+    ibias = new_ibias;
+
+    wait_reads(first_read + 2 * distance(start, target) + extra_reads);
+    check_idle(idle_edges);
+    if (window_after(first_window, start_edge) < interval
+        || window_after(first_window, start_edge) > interval + 4)
+      fail($sformatf("first window %0d reference edges after done or track", window_after(first_window, start_edge)));
+    check_spacing(first_window, open_edges.size() - 1, windows);
+    check_steps(first_read, 2, distance(start, target), (target > start) ? 1 : -1, found);
+    if (watched_trim !== target[5:0]) fail($sformatf("code %0d, not %0d", watched_trim, target));
+    check_copy(new_vctrl, new_ibias);
+    check_law(misses_before, window_misses_before);
+    if (track_during) start_text = "done";
+    else              start_text = "track rose";
+    close_case(name, $sformatf("code %0d to %0d (expected %0d) at %.4f V and %.3f uA, %.2f counts, steps at reads %s, first window %0d reference edges after %s, %0d windows %0d apart, clocks still for %0d edges between windows",
+                               start, watched_trim, target, new_vctrl, new_ibias * 1.0e6,
+                               track_count(target, new_vctrl, new_ibias), found,
+                               window_after(first_window, start_edge), start_text, windows,
+                               window_after(first_window + 1, window_after(first_window, 0)), idle_edges));
+    track = 1'b0;
+  endtask
+
+  // 250 MHz halfway between the calibrated code and the next, held for a number of windows
+  task automatic track_halfway(input string name, input int windows, input int span,
+                               input int most_steps);
+    int  start;
+    real new_vctrl;
+    int  first_read;
+    int  first_window;
+    int  misses_before;
+    int  window_misses_before;
+    int  read_index;
+    int  offset;
+    int  steps;
+    int  in_span;
+    int  worst;
+    int  spaced;
+    int  code_low;
+    int  code_high;
+    misses_before = law_misses;
+    window_misses_before = window_misses;
+    track_calibration(1'b1, VCTRL_CAL, model.at_ibias, 1'b1);
+    start = watched_trim;
+    new_vctrl = solve_halfway(start, model.at_ibias);
+    first_read = read_edges.size();
+    first_window = open_edges.size();
+    vctrl = new_vctrl;
+    wait_reads(first_read + windows);
+
+    steps = 0;
+    worst = 0;
+    code_low = 63;
+    code_high = 0;
+    for (read_index = first_read; read_index < read_steps.size(); read_index++) begin
+      if (read_steps[read_index] != 0) steps++;
+      if (read_codes[read_index] < code_low) code_low = read_codes[read_index];
+      if (read_codes[read_index] > code_high) code_high = read_codes[read_index];
+    end
+    for (read_index = first_read; read_index + span <= read_steps.size(); read_index++) begin
+      in_span = 0;
+      for (offset = 0; offset < span; offset++)
+        if (read_steps[read_index + offset] != 0) in_span++;
+      if (in_span > worst) worst = in_span;
+    end
+    if (worst > most_steps) fail($sformatf("%0d steps within %0d windows", worst, span));
+    if (code_low < start || code_high > start + 1) fail($sformatf("code from %0d to %0d", code_low, code_high));
+    check_spacing(first_window, open_edges.size() - 1, spaced);
+    check_copy(new_vctrl, model.at_ibias);
+    check_law(misses_before, window_misses_before);
+    close_case(name, $sformatf("codes %0d and %0d at %.2f and %.2f counts (%.4f V), codes %0d to %0d over %0d windows %0d apart, %0d steps, at most %0d in %0d windows",
+                               start, start + 1, track_count(start, new_vctrl, model.at_ibias),
+                               track_count(start + 1, new_vctrl, model.at_ibias), new_vctrl, code_low,
+                               code_high, spaced, window_after(first_window + 1, window_after(first_window, 0)),
+                               steps, worst, span));
+    vctrl = VCTRL_CAL;
+    track = 1'b0;
+  endtask
+
+  // The reference stops for stop_ns after the first read once vctrl has moved, and again
+  // into_window_edges into the second window, which then reads full.
+  task automatic track_reference_stop(input string name, input int codes, input real stop_ns,
+                                      input int into_window_edges, input real window_stop_ns);
+    int    start;
+    int    target;
+    real   new_vctrl;
+    int    first_read;
+    int    first_window;
+    int    misses_before;
+    int    window_misses_before;
+    int    trim_before;
+    int    gated_before;
+    int    search_before;
+    int    windows;
+    string found;
+    misses_before = law_misses;
+    window_misses_before = window_misses;
+    track_calibration(1'b1, VCTRL_CAL, model.at_ibias, 1'b1);
+    start = watched_trim;
+    target = start + codes;
+    new_vctrl = solve_vctrl(target, (codes < 0) ? 100.9 : 99.1, model.at_ibias);
+    if (new_vctrl < 0.0 || track_target(new_vctrl, model.at_ibias, start) != target)
+      fail($sformatf("no unambiguous placement of code %0d from %0d", target, start));
+    first_read = read_edges.size();
+    first_window = open_edges.size();
+    vctrl = new_vctrl;
+    wait_reads(first_read + 1);
+
+    // stop between windows, once the count gate has shut
+    repeat (4) @(posedge ref_clk);
+    #3.0;
+    trim_before = watched_trim_changes;
+    gated_before = gated_edges;
+    search_before = search_edges;
+    ref_on = 1'b0;
+    #(stop_ns);
+    if (watched_trim_changes != trim_before) fail("code moved with the reference stopped between windows");
+    if (gated_edges != gated_before || search_edges != search_before)
+      fail("counter or search clock ran with the reference stopped between windows");
+    ref_on = 1'b1;
+
+    // stop inside the next window
+    wait_window_open(into_window_edges);
+    #3.0;
+    trim_before = watched_trim_changes;
+    ref_on = 1'b0;
+    #(window_stop_ns);
+    if (watched_trim_changes != trim_before) fail("code moved with the reference stopped inside a window");
+    ref_on = 1'b1;
+
+    wait_reads(first_read + 2 * distance(start, target) + 3);
+    if (read_count(first_read + 1) != track_full)
+      fail($sformatf("the stopped window read %0d, not a full counter", read_count(first_read + 1)));
+    check_spacing(first_window, open_edges.size() - 1, windows);
+    check_steps(first_read, 3, distance(start, target), (target > start) ? 1 : -1, found);
+    if (watched_trim !== target[5:0]) fail($sformatf("code %0d, not %0d", watched_trim, target));
+    check_copy(new_vctrl, model.at_ibias);
+    check_law(misses_before, window_misses_before);
+    close_case(name, $sformatf("code %0d to %0d, held through %.1f ns stopped between windows and %.1f ns stopped %0d reference cycles into a window (read %0d), steps at reads %s, %0d windows %0d reference edges apart",
+                               start, watched_trim, stop_ns, window_stop_ns, into_window_edges,
+                               read_count(first_read + 1), found, windows,
+                               window_after(first_window + 1, window_after(first_window, 0))));
+    vctrl = VCTRL_CAL;
+    track = 1'b0;
+  endtask
+
+  // Track falls into_window_edges into the window whose read would step, stays low for
+  // off_intervals intervals, and rises again.
+  task automatic track_off_on(input string name, input int codes, input int into_window_edges,
+                              input int off_intervals);
+    int    start;
+    int    target;
+    real   new_vctrl;
+    int    first_read;
+    int    resumed_read;
+    int    resumed_window;
+    int    misses_before;
+    int    window_misses_before;
+    int    trim_before;
+    int    gated_before;
+    int    search_before;
+    int    track_before;
+    int    still_edges;
+    int    rise_edge;
+    int    windows;
+    int    off_code;
+    string found;
+    misses_before = law_misses;
+    window_misses_before = window_misses;
+    track_calibration(1'b1, VCTRL_CAL, model.at_ibias, 1'b1);
+    start = watched_trim;
+    target = start + codes;
+    new_vctrl = solve_vctrl(target, (codes < 0) ? 100.9 : 99.1, model.at_ibias);
+    if (new_vctrl < 0.0 || track_target(new_vctrl, model.at_ibias, start) != target)
+      fail($sformatf("no unambiguous placement of code %0d from %0d", target, start));
+    first_read = read_edges.size();
+    vctrl = new_vctrl;
+    wait_reads(first_read + 1);
+
+    // off inside the second window, then every clock but the gates' stops once that
+    // trial is over
+    wait_window_open(into_window_edges);
+    #3.0;
+    track = 1'b0;
+    off_code = watched_trim;
+    trim_before = watched_trim_changes;
+    repeat (TRACK_WINDOW + 12) @(posedge ref_clk);
+    gated_before = gated_edges;
+    search_before = search_edges;
+    track_before = track_edges;
+    still_edges = off_intervals * interval;
+    repeat (still_edges) @(posedge ref_clk);
+    if (watched_trim_changes != trim_before)
+      fail($sformatf("code moved from %0d to %0d with track low", off_code, watched_trim));
+    if (gated_edges != gated_before || search_edges != search_before || track_edges != track_before)
+      fail($sformatf("%0d counter, %0d search and %0d interval clock edges with track low",
+                     gated_edges - gated_before, search_edges - search_before, track_edges - track_before));
+
+    // on again
+    #3.0;
+    track = 1'b1;
+    rise_edge = ref_edges;
+    resumed_read = read_edges.size();
+    resumed_window = open_edges.size();
+    wait_reads(resumed_read + 2 * distance(start, target) + 2);
+    if (window_after(resumed_window, rise_edge) < 0 || window_after(resumed_window, rise_edge) > interval + 4)
+      fail($sformatf("first window %0d reference edges after track rose", window_after(resumed_window, rise_edge)));
+    check_spacing(resumed_window, open_edges.size() - 1, windows);
+    check_steps(resumed_read, 2, distance(start, target), (target > start) ? 1 : -1, found);
+    if (resumed_read - first_read != 2)
+      fail($sformatf("%0d reads before track fell, not 2", resumed_read - first_read));
+    if (watched_trim !== target[5:0]) fail($sformatf("code %0d, not %0d", watched_trim, target));
+    check_copy(new_vctrl, model.at_ibias);
+    check_law(misses_before, window_misses_before);
+    close_case(name, $sformatf("code %0d held with track low from %0d reference cycles into a window, clocks still for %0d edges, then code %0d to %0d with steps at reads %s, first window %0d reference edges after track rose, %0d windows",
+                               off_code, into_window_edges, still_edges, start, watched_trim, found,
+                               window_after(resumed_window, rise_edge), windows));
+    vctrl = VCTRL_CAL;
+    track = 1'b0;
+  endtask
+
+  // reset inside a window after the first step, then a full calibration with track high,
+  // with the target placed well inside the band so the new code holds
+  task automatic track_reset(input string name, input int codes, input int into_window_edges,
+                             input int hold_reads);
+    int    start;
+    int    target;
+    real   new_vctrl;
+    int    first_read;
+    int    first_window;
+    int    misses_before;
+    int    window_misses_before;
+    int    release_edge;
+    real   release_time;
+    int    edges;
+    int    reset_code;
+    string found;
+    misses_before = law_misses;
+    window_misses_before = window_misses;
+    track_calibration(1'b1, VCTRL_CAL, model.at_ibias, 1'b1);
+    start = watched_trim;
+    target = start + codes;
+    new_vctrl = solve_vctrl(target, 99.6, model.at_ibias);
+    if (new_vctrl < 0.0 || track_count(start - 1, new_vctrl, model.at_ibias) < TRACK_HIGH + 1)
+      fail($sformatf("no placement of code %0d that steps from %0d", target, start));
+    vctrl = new_vctrl;
+    wait_reads(read_edges.size() + 2);
+    wait_window_open(into_window_edges);
+    #3.0;
+    reset_code = watched_trim;
+    if (reset_code == start) fail("no step before the reset");
+
+    rst_n = 1'b0;
+    #1.0;
+    if (watched_trim !== 6'd32 || watched_done !== 1'b0)
+      fail($sformatf("reset gave code %0d, done %b", watched_trim, watched_done));
+    repeat (RESET_EDGES) @(posedge ref_clk);
+    release_reset(release_time, release_edge);
+    first_read = read_edges.size();
+    first_window = open_edges.size();
+    for (edges = 0; edges < DONE_WAIT_EDGES && watched_done !== 1'b1; edges++) @(posedge ref_clk);
+    #1.0;
+    if (watched_done !== 1'b1) fail("done did not rise");
+    else if (watched_done_edge - release_edge != SEQUENCE_EDGES
+             || watched_done_time - release_time > DONE_LIMIT_NS)
+      fail($sformatf("done on reference edge %0d, %.3f us after release", watched_done_edge - release_edge,
+                     (watched_done_time - release_time) / 1000.0));
+    if (!code_accepted(watched_trim, new_vctrl, model.at_ibias))
+      fail($sformatf("calibrated to code %0d", watched_trim));
+    wait_reads(first_read + hold_reads);
+    if (window_after(first_window, watched_done_edge) != interval + 2)
+      fail($sformatf("first window %0d reference edges after done", window_after(first_window, watched_done_edge)));
+    check_steps(first_read, 1, 0, 0, found);
+    check_copy(new_vctrl, model.at_ibias);
+    check_law(misses_before, window_misses_before);
+    close_case(name, $sformatf("reset at code %0d, then code %0d (%.2f counts), done on reference edge %0d, %.3f us after release, first window %0d reference edges after done, %0d reads without a step",
+                               reset_code, watched_trim, track_count(watched_trim, new_vctrl, model.at_ibias),
+                               watched_done_edge - release_edge, (watched_done_time - release_time) / 1000.0,
+                               window_after(first_window, watched_done_edge), hold_reads));
+    vctrl = VCTRL_CAL;
+    track = 1'b0;
+  endtask
+
+  // After one read above the band, vdd33 sags through the second window and the
+  // reference stops inside the third, then the law again.
+  task automatic track_no_measurement(input string name, input int codes, input int into_window_edges,
+                                      input real window_stop_ns);
+    int    start;
+    int    target;
+    real   new_vctrl;
+    int    first_read;
+    int    misses_before;
+    int    window_misses_before;
+    int    trim_before;
+    bit    verdict_dead;
+    bit    verdict_full;
+    string found;
+    misses_before = law_misses;
+    window_misses_before = window_misses;
+    track_calibration(1'b1, VCTRL_CAL, model.at_ibias, 1'b1);
+    start = watched_trim;
+    target = start + codes;
+    new_vctrl = solve_vctrl(target, (codes < 0) ? 100.9 : 99.1, model.at_ibias);
+    if (new_vctrl < 0.0 || track_target(new_vctrl, model.at_ibias, start) != target)
+      fail($sformatf("no unambiguous placement of code %0d from %0d", target, start));
+    first_read = read_edges.size();
+    vctrl = new_vctrl;
+    wait_reads(first_read + 1);
+    trim_before = watched_trim_changes;
+
+    // ring stopped over the second window
+    wait_trial();
+    short_vdd33 = VDD33_SAG;
+    wait_reads(first_read + 2);
+    short_vdd33 = model.at_vdd33;
+    verdict_dead = watched_verdict_high;
+
+    // reference stopped inside the third
+    wait_window_open(into_window_edges);
+    #3.0;
+    ref_on = 1'b0;
+    #(window_stop_ns);
+    ref_on = 1'b1;
+    wait_reads(first_read + 3);
+    verdict_full = watched_verdict_high;
+    if (watched_trim_changes != trim_before) fail("code moved on a dead or full window");
+
+    wait_reads(first_read + 2 * distance(start, target) + 4);
+    if (read_count(first_read + 1) < 0 || read_count(first_read + 1) >= 16)
+      fail($sformatf("the dead window read %0d", read_count(first_read + 1)));
+    if (read_count(first_read + 2) != track_full)
+      fail($sformatf("the stopped window read %0d, not a full counter", read_count(first_read + 2)));
+    if (!verdict_dead || !verdict_full) fail("the verdict did not hold over the dead and full windows");
+    check_steps(first_read, 4, distance(start, target), (target > start) ? 1 : -1, found);
+    if (watched_trim !== target[5:0]) fail($sformatf("code %0d, not %0d", watched_trim, target));
+    check_copy(new_vctrl, model.at_ibias);
+    check_law(misses_before, window_misses_before);
+    close_case(name, $sformatf("reads %0d, %0d (vdd33 at %.1f V), %0d (reference stopped), code %0d held, then %0d with steps at reads %s",
+                               read_count(first_read), read_count(first_read + 1), VDD33_SAG,
+                               read_count(first_read + 2), start, watched_trim, found));
+    vctrl = VCTRL_CAL;
+    track = 1'b0;
+  endtask
+
   initial begin
     rst_n = 1'b1;
     #0.5 rst_n = 1'b0;
     #1.0;
-    if (!model.loaded) $fatal(1, "the model has no table");
+    if (!model.loaded || !short_model.loaded) $fatal(1, "the model has no table");
     corner = model.corner;
 
     calibration();
@@ -361,6 +1138,22 @@ module tb_logic_model;
     reference_stop("reference_stop_window", window_edge(3) + 3);
 
     vctrl_after_done();
+
+    // track mode, one case at the default interval
+    track_steps("track_default", 1'b0, VCTRL_CAL, model.at_ibias, -1, 0, 1'b1);
+    track_steps("track_up", 1'b1, VCTRL_CAL, model.at_ibias, 3, 2, 1'b1);
+    track_steps("track_down", 1'b1, VCTRL_CAL, model.at_ibias, -3, 2, 1'b0);
+    track_halfway("track_halfway", SHORT_HALFWAY_WINDOWS, HALFWAY_SPAN, 1);
+    // the stop inside a window is long enough to fill the counter
+    track_reference_stop("track_reference_stop", -2, 5000.0, 3, 5000.0);
+    track_off_on("track_off_on", -3, 3, 8);
+    track_reset("track_reset", -3, 4, 3);
+
+    // calibrated near a rail, then driven past it
+    track_steps("track_floor", 1'b1, solve_vctrl(2, 99.9, model.at_ibias), model.at_ibias, -64, 6, 1'b1);
+    track_steps("track_ceiling", 1'b1, VCTRL_CAL, solve_ibias(61, 99.9, VCTRL_CAL), 64, 6, 1'b1);
+
+    track_no_measurement("track_no_measurement", -2, 3, 5000.0);
 
     // the run script judges this line, so nothing may follow it
     $display("failures = %0d", failures);
