@@ -5,7 +5,7 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 build="${SIGNOFF_DIR:-$root/build/logic}"
 mkdir -p "$build"
 
-iverilog -g2012 -Wall -o "$build/tb_rc_cal.vvp" -s tb_rc_cal \
+iverilog -g2012 -Wall -o "$build/tb_rc_cal.vvp" -s tb_rc_cal -I "$root/tests/logic" \
   "$root/tests/logic/tb_rc_cal.sv" "$root/rtl/rc_cal.sv" "$root/rtl/rc_clock_gate.sv"
 
 cd "$build"

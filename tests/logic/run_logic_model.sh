@@ -6,7 +6,7 @@ build="${SIGNOFF_DIR:-$root/build/logic_model}"
 tables="${1:-$root/model/tables}"
 mkdir -p "$build"
 
-iverilog -g2012 -Wall -o "$build/tb_logic_model.vvp" -s tb_logic_model \
+iverilog -g2012 -Wall -o "$build/tb_logic_model.vvp" -s tb_logic_model -I "$root/tests/logic" \
   "$root/tests/logic/tb_logic_model.sv" "$root/model/ringclock_model.sv" \
   "$root/rtl/rc_cal.sv" "$root/rtl/rc_clock_gate.sv"
 

@@ -113,98 +113,18 @@ module tb_logic_model;
     done_edge = ref_edges;
   end
 
-  // track windows
-  // A track window lasts TRACK_WINDOW reference cycles, and its band and live count are
-  // those of a calibration window scaled to it. Each read, on the search edge after a
-  // window closes, is checked against the track law: a valid count outside the band
-  // steps the code when the valid read before it lay on the same side, a dead or full
-  // read changes nothing, and no read steps once track has been low for
-  // TRACK_SETTLE_EDGES reference edges.
-
-  localparam int TRACK_WINDOW = 32;
-  localparam int TRACK_SCALE = TRACK_WINDOW / 8;
-  localparam int TRACK_LOW = 99 * TRACK_SCALE;
-  localparam int TRACK_HIGH = 101 * TRACK_SCALE;
-  localparam int TRACK_ALIVE = 16 * TRACK_SCALE;
-  localparam int TRACK_SETTLE_EDGES = 4;
-
   // a full counter, at the top of its range
   int track_full = (1 << $bits(model.cal.count)) - 1;
 
-  int  interval = 1024;
   int  watched_done_edge = 0;
   real watched_done_time = -1.0;
-  int  gated_edges = 0;
-  int  search_edges = 0;
-  int  track_edges = 0;
-  int  watched_trim_changes = 0;
-  int  track_low_edges = 0;
 
   always @(posedge watched_done) begin
     watched_done_time = $realtime;
     watched_done_edge = ref_edges;
   end
 
-  always @(posedge watched_count_clk) gated_edges++;
-  always @(posedge watched_search_clk) search_edges++;
-  always @(posedge watched_track_clk) track_edges++;
-  always @(watched_trim) watched_trim_changes++;
-  always @(posedge ref_clk) track_low_edges = track ? 0 : track_low_edges + 1;
-
-  int    open_edges[$];
-  int    read_edges[$];
-  int    read_counts[$];
-  int    read_codes[$];
-  int    read_steps[$];
-  int    law_misses = 0;
-  string law_trace = "";
-  bit    pending_high = 1'b0;
-  bit    pending_low = 1'b0;
-
-  always @(posedge watched_window) if (watched_done === 1'b1) open_edges.push_back(ref_edges);
-
-  always @(negedge rst_n) begin
-    pending_high = 1'b0;
-    pending_low = 1'b0;
-  end
-
-  int window_misses = 0;
-
-  always @(negedge watched_window)
-    if (watched_done === 1'b1) begin : track_read
-      int count;
-      int code;
-      int expected;
-      bit either;
-      if (open_edges.size() == 0 || ref_edges - open_edges[open_edges.size() - 1] != TRACK_WINDOW)
-        window_misses++;
-      @(posedge watched_search_clk);
-      count = watched_count;
-      code = watched_trim;
-      expected = code;
-      either = 1'b0;
-      if (track_low_edges >= TRACK_SETTLE_EDGES) begin
-        pending_high = 1'b0;
-        pending_low = 1'b0;
-      end else if (count >= TRACK_ALIVE && count != track_full) begin
-        if (count > TRACK_HIGH && pending_high && code > 0) expected = code - 1;
-        if (count < TRACK_LOW && pending_low && code < 63) expected = code + 1;
-        pending_high = count > TRACK_HIGH && !pending_high;
-        pending_low = count < TRACK_LOW && !pending_low;
-        either = track_low_edges > 0;
-      end
-      #1.0;
-      read_edges.push_back(ref_edges);
-      read_counts.push_back(count);
-      read_codes.push_back(code);
-      read_steps.push_back(watched_trim - code);
-      if (watched_trim !== expected[5:0] && !(either && watched_trim === code[5:0])) begin
-        law_misses++;
-        if (law_trace.len() == 0)
-          law_trace = $sformatf("read on reference edge %0d at %.1f ns, count %0d at code %0d, code %0d after, %0d expected",
-                                ref_edges, $realtime, count, code, watched_trim, expected);
-      end
-    end
+  `include "track_watch.svh"
 
   // period over a counted run of ring cycles
 
@@ -511,31 +431,28 @@ module tb_logic_model;
     return f * WINDOW_NS * 1.0e-9;
   endfunction
 
-  // the control voltage that gives a count at a code, or -1 outside the table
-  function automatic real solve_vctrl(input int code, input real count, input real ibias_a);
-    real low;
-    real high;
-    int  step;
-    low = 0.8;
-    high = 2.2;
-    if (model_count(code, low, ibias_a) > count || model_count(code, high, ibias_a) < count) return -1.0;
+  function automatic real count_at(input int code, input real value, input bit on_ibias, input real other);
+    return on_ibias ? model_count(code, other, value) : model_count(code, value, other);
+  endfunction
+
+  // the vctrl, or with on_ibias the ibias, that gives a count at a code with the other
+  // input held, or -1 outside the range from low to high
+  function automatic real solve_input(input int code, input real count, input bit on_ibias, input real other,
+                                      input real low, input real high);
+    int step;
+    if (count_at(code, low, on_ibias, other) > count || count_at(code, high, on_ibias, other) < count) return -1.0;
     for (step = 0; step < 60; step++)
-      if (model_count(code, (low + high) / 2.0, ibias_a) < count) low = (low + high) / 2.0;
+      if (count_at(code, (low + high) / 2.0, on_ibias, other) < count) low = (low + high) / 2.0;
       else high = (low + high) / 2.0;
     return (low + high) / 2.0;
   endfunction
 
+  function automatic real solve_vctrl(input int code, input real count, input real ibias_a);
+    return solve_input(code, count, 1'b0, ibias_a, 0.8, 2.2);
+  endfunction
+
   function automatic real solve_ibias(input int code, input real count, input real vctrl_v);
-    real low;
-    real high;
-    int  step;
-    low = 0.0;
-    high = 2.0 * model.at_ibias;
-    if (model_count(code, vctrl_v, low) > count || model_count(code, vctrl_v, high) < count) return -1.0;
-    for (step = 0; step < 60; step++)
-      if (model_count(code, vctrl_v, (low + high) / 2.0) < count) low = (low + high) / 2.0;
-      else high = (low + high) / 2.0;
-    return (low + high) / 2.0;
+    return solve_input(code, count, 1'b1, vctrl_v, 0.0, 2.0 * model.at_ibias);
   endfunction
 
   // the vctrl that puts 250 MHz halfway between a code and the next
@@ -570,17 +487,14 @@ module tb_logic_model;
   // code that the track law settles on from a start code, or -1 when a code on the
   // way can read on either side of a band edge
   function automatic int track_target(input real vctrl_v, input real ibias_a, input int start);
-    int  code;
-    real count;
-    code = start;
-    while (1) begin
-      count = track_count(code, vctrl_v, ibias_a);
-      if ((count > TRACK_LOW - 1 && count < TRACK_LOW) || (count > TRACK_HIGH && count < TRACK_HIGH + 1))
-        return -1;
-      if (count >= TRACK_HIGH + 1 && code > 0) code--;
-      else if (count <= TRACK_LOW - 1 && code < 63) code++;
-      else return code;
-    end
+    int code;
+    int next;
+    next = start;
+    do begin
+      code = next;
+      next = law_step(track_count(code, vctrl_v, ibias_a), code);
+    end while (next >= 0 && next != code);
+    return next;
   endfunction
 
   function automatic real watched_f_hz();
@@ -600,7 +514,7 @@ module tb_logic_model;
                                    input bit track_level);
     real release_time;
     int  release_edge;
-    int  edges;
+    mark_law();
     use_short = short;
     interval = short ? SHORT_INTERVAL : model.TRACK_INTERVAL;
     vdd = model.at_vdd;
@@ -613,6 +527,13 @@ module tb_logic_model;
     if (watched_trim !== 6'd32 || watched_done !== 1'b0)
       fail($sformatf("reset gave code %0d, done %b", watched_trim, watched_done));
     release_reset(release_time, release_edge);
+    wait_watched_done(release_time, release_edge);
+    if (!code_accepted(watched_trim, vctrl_v, ibias_a))
+      fail($sformatf("calibrated to code %0d at %.4f V and %.3f uA", watched_trim, vctrl_v, ibias_a * 1.0e6));
+  endtask
+
+  task automatic wait_watched_done(input real release_time, input int release_edge);
+    int edges;
     for (edges = 0; edges < DONE_WAIT_EDGES && watched_done !== 1'b1; edges++) @(posedge ref_clk);
     #1.0;
     if (watched_done !== 1'b1) fail("done did not rise");
@@ -620,116 +541,33 @@ module tb_logic_model;
              || watched_done_time - release_time > DONE_LIMIT_NS)
       fail($sformatf("done on reference edge %0d, %.3f us after release", watched_done_edge - release_edge,
                      (watched_done_time - release_time) / 1000.0));
-    if (!code_accepted(watched_trim, vctrl_v, ibias_a))
-      fail($sformatf("calibrated to code %0d at %.4f V and %.3f uA", watched_trim, vctrl_v, ibias_a * 1.0e6));
   endtask
 
-  // until the read count reaches target, allowing an interval of edges for each read
-  task automatic wait_reads(input int target);
-    int edge_index;
-    int guard;
-    guard = (target - read_edges.size() + 1) * (interval + 16);
-    for (edge_index = 0; read_edges.size() < target && edge_index < guard; edge_index++)
-      @(posedge ref_clk);
-    if (read_edges.size() < target)
-      fail($sformatf("%0d reads, not %0d", read_edges.size(), target));
+  // Calibrate the short model, then move vctrl so that the code must step by codes, with
+  // the target's count placed 0.9 inside the band's far edge, and wait for the first read.
+  task automatic track_move(input int codes, output int start, output int target, output real new_vctrl,
+                            output int first_read, output int first_window);
+    track_calibration(1'b1, VCTRL_CAL, model.at_ibias, 1'b1);
+    start = watched_trim;
+    target = start + codes;
+    new_vctrl = solve_vctrl(target, (codes < 0) ? 100.9 : 99.1, model.at_ibias);
+    if (new_vctrl < 0.0 || track_target(new_vctrl, model.at_ibias, start) != target)
+      fail($sformatf("no unambiguous placement of code %0d from %0d", target, start));
+    first_read = read_edges.size();
+    first_window = open_edges.size();
+    vctrl = new_vctrl;
+    wait_reads(first_read + 1);
   endtask
 
-  task automatic wait_window_open(input int into_window_edges);
-    int opened;
-    int edge_index;
-    opened = open_edges.size();
-    for (edge_index = 0; open_edges.size() == opened && edge_index < interval + 16; edge_index++)
-      @(posedge ref_clk);
-    if (open_edges.size() == opened) fail("no window opened");
-    repeat (into_window_edges) @(posedge ref_clk);
+  task automatic close_track_case(input string name, input int target, input real vctrl_v,
+                                  input real ibias_a, input string summary);
+    check_code_reached(target);
+    check_copy(vctrl_v, ibias_a);
+    check_law();
+    close_case(name, summary);
+    vctrl = VCTRL_CAL;
+    track = 1'b0;
   endtask
-
-  // the next rise of track_trial, which opens the count gate
-  task automatic wait_trial();
-    int edge_index;
-    bit seen_low;
-    seen_low = watched_track_trial !== 1'b1;
-    for (edge_index = 0; !(seen_low && watched_track_trial === 1'b1) && edge_index < 2 * interval; edge_index++) begin
-      @(posedge ref_clk);
-      if (watched_track_trial !== 1'b1) seen_low = 1'b1;
-    end
-    if (watched_track_trial !== 1'b1) fail("no track trial began");
-  endtask
-
-  function automatic int window_after(input int window_index, input int start_edge);
-    if (window_index >= open_edges.size()) return -1;
-    return open_edges[window_index] - start_edge;
-  endfunction
-
-  function automatic int read_count(input int read_index);
-    if (read_index >= read_counts.size()) return -1;
-    return read_counts[read_index];
-  endfunction
-
-  // Steps must fall on every second read from first_step (counted from one), in the
-  // given direction, and on no other read from first_read on.
-  task automatic check_steps(input int first_read, input int first_step, input int steps,
-                             input int direction, output string found);
-    int read_index;
-    int position;
-    int expected;
-    found = "";
-    for (read_index = first_read; read_index < read_steps.size(); read_index++) begin
-      position = read_index - first_read + 1;
-      expected = (position >= first_step && position < first_step + 2 * steps
-                  && (position - first_step) % 2 == 0) ? direction : 0;
-      if (read_steps[read_index] != 0)
-        found = {found, (found.len() > 0) ? " " : "", $sformatf("%0d", position)};
-      if (read_steps[read_index] != expected)
-        fail($sformatf("read %0d stepped by %0d, expected %0d", position, read_steps[read_index],
-                       expected));
-    end
-    if (found.len() == 0) found = "none";
-  endtask
-
-  task automatic check_spacing(input int first_window, input int last_window, output int windows);
-    int window_index;
-    int bad;
-    bad = 0;
-    for (window_index = first_window + 1; window_index <= last_window; window_index++)
-      if (open_edges[window_index] - open_edges[window_index - 1] != interval) begin
-        if (bad == 0)
-          fail($sformatf("window %0d opened %0d reference edges after the one before, not %0d",
-                         window_index - first_window + 1,
-                         open_edges[window_index] - open_edges[window_index - 1], interval));
-        bad++;
-      end
-    windows = last_window - first_window + 1;
-  endtask
-
-  task automatic check_law(input int misses_before, input int window_misses_before);
-    if (law_misses != misses_before)
-      fail($sformatf("%0d reads against the track law, first %s", law_misses - misses_before,
-                     law_trace));
-    if (window_misses != window_misses_before)
-      fail($sformatf("%0d windows not open for %0d reference cycles", window_misses - window_misses_before,
-                     TRACK_WINDOW));
-    law_trace = "";
-  endtask
-
-  // count and search clocks stay still between two windows
-  task automatic check_idle(output int idle_edges);
-    int gated_before;
-    int search_before;
-    idle_edges = interval - TRACK_WINDOW - 20;
-    repeat (10) @(posedge ref_clk);
-    gated_before = gated_edges;
-    search_before = search_edges;
-    repeat (idle_edges) @(posedge ref_clk);
-    if (gated_edges != gated_before || search_edges != search_before)
-      fail($sformatf("%0d counter and %0d search clock edges between windows",
-                     gated_edges - gated_before, search_edges - search_before));
-  endtask
-
-  function automatic int distance(input int from, input int to);
-    return (to > from) ? to - from : from - to;
-  endfunction
 
   // After done vctrl and ibias move so that the code must step to target, by codes from
   // the calibrated one, or to a rail with a code of -1 or 64. The target's count is
@@ -746,14 +584,10 @@ module tb_logic_model;
     int    first_read;
     int    first_window;
     int    start_edge;
-    int    misses_before;
-    int    window_misses_before;
     int    windows;
     int    idle_edges;
     string found;
     string start_text;
-    misses_before = law_misses;
-    window_misses_before = window_misses;
     track_calibration(short, vctrl_v, ibias_a, track_during);
     start = watched_trim;
     target = start + codes;
@@ -779,24 +613,16 @@ module tb_logic_model;
     vctrl = new_vctrl;
     ibias = new_ibias;
 
-    wait_reads(first_read + 2 * distance(start, target) + extra_reads);
-    check_idle(idle_edges);
-    if (window_after(first_window, start_edge) < interval
-        || window_after(first_window, start_edge) > interval + 4)
-      fail($sformatf("first window %0d reference edges after done or track", window_after(first_window, start_edge)));
-    check_spacing(first_window, open_edges.size() - 1, windows);
-    check_steps(first_read, 2, distance(start, target), (target > start) ? 1 : -1, found);
-    if (watched_trim !== target[5:0]) fail($sformatf("code %0d, not %0d", watched_trim, target));
-    check_copy(new_vctrl, new_ibias);
-    check_law(misses_before, window_misses_before);
+    check_track_run(first_read, first_window, start_edge, start, target, extra_reads, windows,
+                    idle_edges, found);
     if (track_during) start_text = "done";
     else              start_text = "track rose";
-    close_case(name, $sformatf("code %0d to %0d (expected %0d) at %.4f V and %.3f uA, %.2f counts, steps at reads %s, first window %0d reference edges after %s, %0d windows %0d apart, clocks still for %0d edges between windows",
+    close_track_case(name, target, new_vctrl, new_ibias,
+                     $sformatf("code %0d to %0d (expected %0d) at %.4f V and %.3f uA, %.2f counts, steps at reads %s, first window %0d reference edges after %s, %0d windows %0d apart, clocks still for %0d edges between windows",
                                start, watched_trim, target, new_vctrl, new_ibias * 1.0e6,
                                track_count(target, new_vctrl, new_ibias), found,
                                window_after(first_window, start_edge), start_text, windows,
-                               window_after(first_window + 1, window_after(first_window, 0)), idle_edges));
-    track = 1'b0;
+                               window_spacing(first_window), idle_edges));
   endtask
 
   // 250 MHz halfway between the calibrated code and the next, held for a number of windows
@@ -806,18 +632,11 @@ module tb_logic_model;
     real new_vctrl;
     int  first_read;
     int  first_window;
-    int  misses_before;
-    int  window_misses_before;
-    int  read_index;
-    int  offset;
     int  steps;
-    int  in_span;
     int  worst;
     int  spaced;
     int  code_low;
     int  code_high;
-    misses_before = law_misses;
-    window_misses_before = window_misses;
     track_calibration(1'b1, VCTRL_CAL, model.at_ibias, 1'b1);
     start = watched_trim;
     new_vctrl = solve_halfway(start, model.at_ibias);
@@ -826,31 +645,16 @@ module tb_logic_model;
     vctrl = new_vctrl;
     wait_reads(first_read + windows);
 
-    steps = 0;
-    worst = 0;
-    code_low = 63;
-    code_high = 0;
-    for (read_index = first_read; read_index < read_steps.size(); read_index++) begin
-      if (read_steps[read_index] != 0) steps++;
-      if (read_codes[read_index] < code_low) code_low = read_codes[read_index];
-      if (read_codes[read_index] > code_high) code_high = read_codes[read_index];
-    end
-    for (read_index = first_read; read_index + span <= read_steps.size(); read_index++) begin
-      in_span = 0;
-      for (offset = 0; offset < span; offset++)
-        if (read_steps[read_index + offset] != 0) in_span++;
-      if (in_span > worst) worst = in_span;
-    end
+    count_steps(first_read, span, steps, worst, code_low, code_high);
     if (worst > most_steps) fail($sformatf("%0d steps within %0d windows", worst, span));
     if (code_low < start || code_high > start + 1) fail($sformatf("code from %0d to %0d", code_low, code_high));
     check_spacing(first_window, open_edges.size() - 1, spaced);
     check_copy(new_vctrl, model.at_ibias);
-    check_law(misses_before, window_misses_before);
+    check_law();
     close_case(name, $sformatf("codes %0d and %0d at %.2f and %.2f counts (%.4f V), codes %0d to %0d over %0d windows %0d apart, %0d steps, at most %0d in %0d windows",
                                start, start + 1, track_count(start, new_vctrl, model.at_ibias),
                                track_count(start + 1, new_vctrl, model.at_ibias), new_vctrl, code_low,
-                               code_high, spaced, window_after(first_window + 1, window_after(first_window, 0)),
-                               steps, worst, span));
+                               code_high, spaced, window_spacing(first_window), steps, worst, span));
     vctrl = VCTRL_CAL;
     track = 1'b0;
   endtask
@@ -864,62 +668,17 @@ module tb_logic_model;
     real   new_vctrl;
     int    first_read;
     int    first_window;
-    int    misses_before;
-    int    window_misses_before;
-    int    trim_before;
-    int    gated_before;
-    int    search_before;
     int    windows;
     string found;
-    misses_before = law_misses;
-    window_misses_before = window_misses;
-    track_calibration(1'b1, VCTRL_CAL, model.at_ibias, 1'b1);
-    start = watched_trim;
-    target = start + codes;
-    new_vctrl = solve_vctrl(target, (codes < 0) ? 100.9 : 99.1, model.at_ibias);
-    if (new_vctrl < 0.0 || track_target(new_vctrl, model.at_ibias, start) != target)
-      fail($sformatf("no unambiguous placement of code %0d from %0d", target, start));
-    first_read = read_edges.size();
-    first_window = open_edges.size();
-    vctrl = new_vctrl;
-    wait_reads(first_read + 1);
+    track_move(codes, start, target, new_vctrl, first_read, first_window);
 
-    // stop between windows, once the count gate has shut
-    repeat (4) @(posedge ref_clk);
-    #3.0;
-    trim_before = watched_trim_changes;
-    gated_before = gated_edges;
-    search_before = search_edges;
-    ref_on = 1'b0;
-    #(stop_ns);
-    if (watched_trim_changes != trim_before) fail("code moved with the reference stopped between windows");
-    if (gated_edges != gated_before || search_edges != search_before)
-      fail("counter or search clock ran with the reference stopped between windows");
-    ref_on = 1'b1;
-
-    // stop inside the next window
-    wait_window_open(into_window_edges);
-    #3.0;
-    trim_before = watched_trim_changes;
-    ref_on = 1'b0;
-    #(window_stop_ns);
-    if (watched_trim_changes != trim_before) fail("code moved with the reference stopped inside a window");
-    ref_on = 1'b1;
-
-    wait_reads(first_read + 2 * distance(start, target) + 3);
-    if (read_count(first_read + 1) != track_full)
-      fail($sformatf("the stopped window read %0d, not a full counter", read_count(first_read + 1)));
-    check_spacing(first_window, open_edges.size() - 1, windows);
-    check_steps(first_read, 3, distance(start, target), (target > start) ? 1 : -1, found);
-    if (watched_trim !== target[5:0]) fail($sformatf("code %0d, not %0d", watched_trim, target));
-    check_copy(new_vctrl, model.at_ibias);
-    check_law(misses_before, window_misses_before);
-    close_case(name, $sformatf("code %0d to %0d, held through %.1f ns stopped between windows and %.1f ns stopped %0d reference cycles into a window (read %0d), steps at reads %s, %0d windows %0d reference edges apart",
+    // the first stop waits for the count gate to shut
+    stop_reference(4, stop_ns, into_window_edges, window_stop_ns);
+    check_stopped_run(first_read, first_window, start, target, windows, found);
+    close_track_case(name, target, new_vctrl, model.at_ibias,
+                     $sformatf("code %0d to %0d, held through %.1f ns stopped between windows and %.1f ns stopped %0d reference cycles into a window (read %0d), steps at reads %s, %0d windows %0d reference edges apart",
                                start, watched_trim, stop_ns, window_stop_ns, into_window_edges,
-                               read_count(first_read + 1), found, windows,
-                               window_after(first_window + 1, window_after(first_window, 0))));
-    vctrl = VCTRL_CAL;
-    track = 1'b0;
+                               read_count(first_read + 1), found, windows, window_spacing(first_window)));
   endtask
 
   // Track falls into_window_edges into the window whose read would step, stays low for
@@ -930,71 +689,19 @@ module tb_logic_model;
     int    target;
     real   new_vctrl;
     int    first_read;
-    int    resumed_read;
-    int    resumed_window;
-    int    misses_before;
-    int    window_misses_before;
-    int    trim_before;
-    int    gated_before;
-    int    search_before;
-    int    track_before;
-    int    still_edges;
-    int    rise_edge;
-    int    windows;
+    int    first_window;
     int    off_code;
+    int    still_edges;
+    int    first_after;
+    int    windows;
     string found;
-    misses_before = law_misses;
-    window_misses_before = window_misses;
-    track_calibration(1'b1, VCTRL_CAL, model.at_ibias, 1'b1);
-    start = watched_trim;
-    target = start + codes;
-    new_vctrl = solve_vctrl(target, (codes < 0) ? 100.9 : 99.1, model.at_ibias);
-    if (new_vctrl < 0.0 || track_target(new_vctrl, model.at_ibias, start) != target)
-      fail($sformatf("no unambiguous placement of code %0d from %0d", target, start));
-    first_read = read_edges.size();
-    vctrl = new_vctrl;
-    wait_reads(first_read + 1);
-
-    // off inside the second window, then every clock but the gates' stops once that
-    // trial is over
-    wait_window_open(into_window_edges);
-    #3.0;
-    track = 1'b0;
-    off_code = watched_trim;
-    trim_before = watched_trim_changes;
-    repeat (TRACK_WINDOW + 12) @(posedge ref_clk);
-    gated_before = gated_edges;
-    search_before = search_edges;
-    track_before = track_edges;
-    still_edges = off_intervals * interval;
-    repeat (still_edges) @(posedge ref_clk);
-    if (watched_trim_changes != trim_before)
-      fail($sformatf("code moved from %0d to %0d with track low", off_code, watched_trim));
-    if (gated_edges != gated_before || search_edges != search_before || track_edges != track_before)
-      fail($sformatf("%0d counter, %0d search and %0d interval clock edges with track low",
-                     gated_edges - gated_before, search_edges - search_before, track_edges - track_before));
-
-    // on again
-    #3.0;
-    track = 1'b1;
-    rise_edge = ref_edges;
-    resumed_read = read_edges.size();
-    resumed_window = open_edges.size();
-    wait_reads(resumed_read + 2 * distance(start, target) + 2);
-    if (window_after(resumed_window, rise_edge) < 0 || window_after(resumed_window, rise_edge) > interval + 4)
-      fail($sformatf("first window %0d reference edges after track rose", window_after(resumed_window, rise_edge)));
-    check_spacing(resumed_window, open_edges.size() - 1, windows);
-    check_steps(resumed_read, 2, distance(start, target), (target > start) ? 1 : -1, found);
-    if (resumed_read - first_read != 2)
-      fail($sformatf("%0d reads before track fell, not 2", resumed_read - first_read));
-    if (watched_trim !== target[5:0]) fail($sformatf("code %0d, not %0d", watched_trim, target));
-    check_copy(new_vctrl, model.at_ibias);
-    check_law(misses_before, window_misses_before);
-    close_case(name, $sformatf("code %0d held with track low from %0d reference cycles into a window, clocks still for %0d edges, then code %0d to %0d with steps at reads %s, first window %0d reference edges after track rose, %0d windows",
+    track_move(codes, start, target, new_vctrl, first_read, first_window);
+    track_off_on_run(first_read, start, target, into_window_edges, off_intervals, off_code,
+                     still_edges, first_after, windows, found);
+    close_track_case(name, target, new_vctrl, model.at_ibias,
+                     $sformatf("code %0d held with track low from %0d reference cycles into a window, clocks still for %0d edges, then code %0d to %0d with steps at reads %s, first window %0d reference edges after track rose, %0d windows",
                                off_code, into_window_edges, still_edges, start, watched_trim, found,
-                               window_after(resumed_window, rise_edge), windows));
-    vctrl = VCTRL_CAL;
-    track = 1'b0;
+                               first_after, windows));
   endtask
 
   // reset inside a window after the first step, then a full calibration with track high,
@@ -1006,15 +713,10 @@ module tb_logic_model;
     real   new_vctrl;
     int    first_read;
     int    first_window;
-    int    misses_before;
-    int    window_misses_before;
     int    release_edge;
     real   release_time;
-    int    edges;
     int    reset_code;
     string found;
-    misses_before = law_misses;
-    window_misses_before = window_misses;
     track_calibration(1'b1, VCTRL_CAL, model.at_ibias, 1'b1);
     start = watched_trim;
     target = start + codes;
@@ -1036,13 +738,7 @@ module tb_logic_model;
     release_reset(release_time, release_edge);
     first_read = read_edges.size();
     first_window = open_edges.size();
-    for (edges = 0; edges < DONE_WAIT_EDGES && watched_done !== 1'b1; edges++) @(posedge ref_clk);
-    #1.0;
-    if (watched_done !== 1'b1) fail("done did not rise");
-    else if (watched_done_edge - release_edge != SEQUENCE_EDGES
-             || watched_done_time - release_time > DONE_LIMIT_NS)
-      fail($sformatf("done on reference edge %0d, %.3f us after release", watched_done_edge - release_edge,
-                     (watched_done_time - release_time) / 1000.0));
+    wait_watched_done(release_time, release_edge);
     if (!code_accepted(watched_trim, new_vctrl, model.at_ibias))
       fail($sformatf("calibrated to code %0d", watched_trim));
     wait_reads(first_read + hold_reads);
@@ -1050,7 +746,7 @@ module tb_logic_model;
       fail($sformatf("first window %0d reference edges after done", window_after(first_window, watched_done_edge)));
     check_steps(first_read, 1, 0, 0, found);
     check_copy(new_vctrl, model.at_ibias);
-    check_law(misses_before, window_misses_before);
+    check_law();
     close_case(name, $sformatf("reset at code %0d, then code %0d (%.2f counts), done on reference edge %0d, %.3f us after release, first window %0d reference edges after done, %0d reads without a step",
                                reset_code, watched_trim, track_count(watched_trim, new_vctrl, model.at_ibias),
                                watched_done_edge - release_edge, (watched_done_time - release_time) / 1000.0,
@@ -1067,23 +763,12 @@ module tb_logic_model;
     int    target;
     real   new_vctrl;
     int    first_read;
-    int    misses_before;
-    int    window_misses_before;
+    int    first_window;
     int    trim_before;
     bit    verdict_dead;
     bit    verdict_full;
     string found;
-    misses_before = law_misses;
-    window_misses_before = window_misses;
-    track_calibration(1'b1, VCTRL_CAL, model.at_ibias, 1'b1);
-    start = watched_trim;
-    target = start + codes;
-    new_vctrl = solve_vctrl(target, (codes < 0) ? 100.9 : 99.1, model.at_ibias);
-    if (new_vctrl < 0.0 || track_target(new_vctrl, model.at_ibias, start) != target)
-      fail($sformatf("no unambiguous placement of code %0d from %0d", target, start));
-    first_read = read_edges.size();
-    vctrl = new_vctrl;
-    wait_reads(first_read + 1);
+    track_move(codes, start, target, new_vctrl, first_read, first_window);
     trim_before = watched_trim_changes;
 
     // ring stopped over the second window
@@ -1104,20 +789,12 @@ module tb_logic_model;
     if (watched_trim_changes != trim_before) fail("code moved on a dead or full window");
 
     wait_reads(first_read + 2 * distance(start, target) + 4);
-    if (read_count(first_read + 1) < 0 || read_count(first_read + 1) >= 16)
-      fail($sformatf("the dead window read %0d", read_count(first_read + 1)));
-    if (read_count(first_read + 2) != track_full)
-      fail($sformatf("the stopped window read %0d, not a full counter", read_count(first_read + 2)));
-    if (!verdict_dead || !verdict_full) fail("the verdict did not hold over the dead and full windows");
-    check_steps(first_read, 4, distance(start, target), (target > start) ? 1 : -1, found);
-    if (watched_trim !== target[5:0]) fail($sformatf("code %0d, not %0d", watched_trim, target));
-    check_copy(new_vctrl, model.at_ibias);
-    check_law(misses_before, window_misses_before);
-    close_case(name, $sformatf("reads %0d, %0d (vdd33 at %.1f V), %0d (reference stopped), code %0d held, then %0d with steps at reads %s",
+    check_dead_full(first_read, "stopped", verdict_dead, verdict_full);
+    check_walk(first_read, 4, start, target, found);
+    close_track_case(name, target, new_vctrl, model.at_ibias,
+                     $sformatf("reads %0d, %0d (vdd33 at %.1f V), %0d (reference stopped), code %0d held, then %0d with steps at reads %s",
                                read_count(first_read), read_count(first_read + 1), VDD33_SAG,
                                read_count(first_read + 2), start, watched_trim, found));
-    vctrl = VCTRL_CAL;
-    track = 1'b0;
   endtask
 
   initial begin

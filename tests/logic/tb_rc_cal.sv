@@ -58,7 +58,6 @@ module tb_rc_cal;
   // edge and change records
 
   int  ref_edges = 0;
-  int  gated_edges = 0;
   int  trim_changes = 0;
   int  done_changes = 0;
   int  unknown_samples = 0;
@@ -72,7 +71,6 @@ module tb_rc_cal;
     if ($isunknown(trim) || $isunknown(done)) unknown_samples++;
   end
 
-  always @(posedge dut.count_clk) gated_edges++;
   always @(posedge dut.window) windows_opened++;
   always @(trim) trim_changes++;
   always @(done) done_changes++;
@@ -81,87 +79,21 @@ module tb_rc_cal;
     done_edge = ref_edges;
   end
 
-  // track windows
-  // A track window lasts TRACK_WINDOW reference cycles, and its band and live count are
-  // those of a calibration window scaled to it. Each read, on the search edge after a
-  // window closes, is checked against the track law: a valid count outside the band
-  // steps the code when the valid read before it lay on the same side, a dead or full
-  // read changes nothing, and no read steps once track has been low for
-  // TRACK_SETTLE_EDGES reference edges.
-
-  localparam int TRACK_INTERVAL = 1024;
-  localparam int TRACK_WINDOW = 32;
-  localparam int TRACK_SCALE = TRACK_WINDOW / 8;
-  localparam int TRACK_LOW = 99 * TRACK_SCALE;
-  localparam int TRACK_HIGH = 101 * TRACK_SCALE;
-  localparam int TRACK_ALIVE = 16 * TRACK_SCALE;
-  localparam int TRACK_SETTLE_EDGES = 4;
+  // track watch
 
   // a full counter, at the top of its range
   int track_full = (1 << $bits(dut.count)) - 1;
 
-  int search_edges = 0;
-  int track_edges = 0;
-  int track_low_edges = 0;
+  wire [5:0] watched_trim = trim;
+  wire       watched_done = done;
+  wire       watched_window = dut.window;
+  wire       watched_search_clk = dut.search_clk;
+  wire       watched_count_clk = dut.count_clk;
+  wire       watched_track_clk = dut.track_clk;
+  wire       watched_track_trial = dut.track_trial;
+  wire [9:0] watched_count = dut.count;
 
-  always @(posedge dut.search_clk) search_edges++;
-  always @(posedge dut.track_clk) track_edges++;
-  always @(posedge ref_clk) track_low_edges = track ? 0 : track_low_edges + 1;
-
-  int    open_edges[$];
-  int    read_edges[$];
-  int    read_counts[$];
-  int    read_codes[$];
-  int    read_steps[$];
-  int    law_misses = 0;
-  string law_trace = "";
-  bit    pending_high = 1'b0;
-  bit    pending_low = 1'b0;
-
-  always @(posedge dut.window) if (done === 1'b1) open_edges.push_back(ref_edges);
-
-  always @(negedge rst_n) begin
-    pending_high = 1'b0;
-    pending_low = 1'b0;
-  end
-
-  int window_misses = 0;
-
-  always @(negedge dut.window)
-    if (done === 1'b1) begin : track_read
-      int count;
-      int code;
-      int expected;
-      bit either;
-      if (open_edges.size() == 0 || ref_edges - open_edges[open_edges.size() - 1] != TRACK_WINDOW)
-        window_misses++;
-      @(posedge dut.search_clk);
-      count = dut.count;
-      code = trim;
-      expected = code;
-      either = 1'b0;
-      if (track_low_edges >= TRACK_SETTLE_EDGES) begin
-        pending_high = 1'b0;
-        pending_low = 1'b0;
-      end else if (count >= TRACK_ALIVE && count != track_full) begin
-        if (count > TRACK_HIGH && pending_high && code > 0) expected = code - 1;
-        if (count < TRACK_LOW && pending_low && code < 63) expected = code + 1;
-        pending_high = count > TRACK_HIGH && !pending_high;
-        pending_low = count < TRACK_LOW && !pending_low;
-        either = track_low_edges > 0;
-      end
-      #1.0;
-      read_edges.push_back(ref_edges);
-      read_counts.push_back(count);
-      read_codes.push_back(code);
-      read_steps.push_back(trim - code);
-      if (trim !== expected[5:0] && !(either && trim === code[5:0])) begin
-        law_misses++;
-        if (law_trace.len() == 0)
-          law_trace = $sformatf("read on reference edge %0d at %.1f ns, count %0d at code %0d, code %0d after, %0d expected",
-                                ref_edges, $realtime, count, code, trim, expected);
-      end
-    end
+  `include "track_watch.svh"
 
   // expected result
 
@@ -485,22 +417,20 @@ module tb_rc_cal;
   // code that the track law settles on from a start code, or -1 when a code on the
   // way can read on either side of a band edge
   function automatic int track_target(input real f0_mhz, input real step_mhz, input int start);
-    int  code;
-    real count;
-    code = start;
-    while (1) begin
-      count = track_count(f0_mhz, step_mhz, code);
-      if ((count > TRACK_LOW - 1 && count < TRACK_LOW) || (count > TRACK_HIGH && count < TRACK_HIGH + 1))
-        return -1;
-      if (count >= TRACK_HIGH + 1 && code > 0) code--;
-      else if (count <= TRACK_LOW - 1 && code < 63) code++;
-      else return code;
-    end
+    int code;
+    int next;
+    next = start;
+    do begin
+      code = next;
+      next = law_step(track_count(f0_mhz, step_mhz, code), code);
+    end while (next >= 0 && next != code);
+    return next;
   endfunction
 
   task automatic track_calibration(input real f0_mhz, input real step_mhz, input bit track_level);
     int  release_edge;
     real release_time;
+    mark_law();
     set_ring(f0_mhz, step_mhz);
     ring_on = 1'b1;
     track = track_level;
@@ -511,108 +441,25 @@ module tb_rc_cal;
     check_code(f0_mhz, step_mhz);
   endtask
 
-  // until the read count reaches target, allowing an interval of edges for each read
-  task automatic wait_reads(input int target);
-    int edge_index;
-    int guard;
-    guard = (target - read_edges.size() + 1) * (TRACK_INTERVAL + 16);
-    for (edge_index = 0; read_edges.size() < target && edge_index < guard; edge_index++)
-      @(posedge ref_clk);
-    if (read_edges.size() < target)
-      fail($sformatf("%0d reads, not %0d", read_edges.size(), target));
+  // calibrate with track high, then move the ring's law and wait for the first read
+  task automatic track_move(input real f0_mhz, input real step_mhz, input real new_f0_mhz,
+                            input int start, input int target, output int first_read,
+                            output int first_window);
+    if (track_target(new_f0_mhz, step_mhz, start) != target)
+      fail($sformatf("case table gives %0d, not %0d", track_target(new_f0_mhz, step_mhz, start), target));
+    track_calibration(f0_mhz, step_mhz, 1'b1);
+    first_read = read_edges.size();
+    first_window = open_edges.size();
+    set_ring(new_f0_mhz, step_mhz);
+    wait_reads(first_read + 1);
   endtask
 
-  task automatic wait_window_open(input int into_window_edges);
-    int opened;
-    int edge_index;
-    opened = open_edges.size();
-    for (edge_index = 0; open_edges.size() == opened && edge_index < TRACK_INTERVAL + 16; edge_index++)
-      @(posedge ref_clk);
-    if (open_edges.size() == opened) fail("no window opened");
-    repeat (into_window_edges) @(posedge ref_clk);
-  endtask
-
-  // the interval's last edge, when track_trial opens the count gate
-  // the next rise of track_trial, which opens the count gate
-  task automatic wait_trial();
-    int edge_index;
-    bit seen_low;
-    seen_low = dut.track_trial !== 1'b1;
-    for (edge_index = 0; !(seen_low && dut.track_trial === 1'b1) && edge_index < 2 * TRACK_INTERVAL; edge_index++) begin
-      @(posedge ref_clk);
-      if (dut.track_trial !== 1'b1) seen_low = 1'b1;
-    end
-    if (dut.track_trial !== 1'b1) fail("no track trial began");
-  endtask
-
-  function automatic int window_after(input int window_index, input int start_edge);
-    if (window_index >= open_edges.size()) return -1;
-    return open_edges[window_index] - start_edge;
-  endfunction
-
-  function automatic int read_count(input int read_index);
-    if (read_index >= read_counts.size()) return -1;
-    return read_counts[read_index];
-  endfunction
-
-  // Steps must fall on every second read from first_step (counted from one), in the
-  // given direction, and on no other read from first_read on.
-  task automatic check_steps(input int first_read, input int first_step, input int steps,
-                             input int direction, output string found);
-    int read_index;
-    int position;
-    int expected;
-    found = "";
-    for (read_index = first_read; read_index < read_steps.size(); read_index++) begin
-      position = read_index - first_read + 1;
-      expected = (position >= first_step && position < first_step + 2 * steps
-                  && (position - first_step) % 2 == 0) ? direction : 0;
-      if (read_steps[read_index] != 0)
-        found = {found, (found.len() > 0) ? " " : "", $sformatf("%0d", position)};
-      if (read_steps[read_index] != expected)
-        fail($sformatf("read %0d stepped by %0d, expected %0d", position, read_steps[read_index],
-                       expected));
-    end
-    if (found.len() == 0) found = "none";
-  endtask
-
-  task automatic check_spacing(input int first_window, input int last_window, output int windows);
-    int window_index;
-    int bad;
-    bad = 0;
-    for (window_index = first_window + 1; window_index <= last_window; window_index++)
-      if (open_edges[window_index] - open_edges[window_index - 1] != TRACK_INTERVAL) begin
-        if (bad == 0)
-          fail($sformatf("window %0d opened %0d reference edges after the one before, not %0d",
-                         window_index - first_window + 1,
-                         open_edges[window_index] - open_edges[window_index - 1], TRACK_INTERVAL));
-        bad++;
-      end
-    windows = last_window - first_window + 1;
-  endtask
-
-  task automatic check_law(input int misses_before, input int window_misses_before);
-    if (law_misses != misses_before)
-      fail($sformatf("%0d reads against the track law, first %s", law_misses - misses_before,
-                     law_trace));
-    if (window_misses != window_misses_before)
-      fail($sformatf("%0d windows not open for %0d reference cycles", window_misses - window_misses_before,
-                     TRACK_WINDOW));
-    law_trace = "";
-  endtask
-
-  // count and search clocks stay still between two windows
-  task automatic check_idle(output int idle_edges);
-    int gated_before;
-    int search_before;
-    repeat (10) @(posedge ref_clk);
-    gated_before = gated_edges;
-    search_before = search_edges;
-    idle_edges = TRACK_INTERVAL - TRACK_WINDOW - 20;
-    repeat (idle_edges) @(posedge ref_clk);
-    if (gated_edges != gated_before || search_edges != search_before)
-      fail($sformatf("%0d counter and %0d search clock edges between windows",
-                     gated_edges - gated_before, search_edges - search_before));
+  task automatic close_track_case(input string name, input int target, input string summary);
+    check_code_reached(target);
+    check_law();
+    check_known();
+    close_case(name, summary);
+    track = 1'b0;
   endtask
 
   // The ring's law moves after done so that the code must step to target. Steps fall on
@@ -624,9 +471,6 @@ module tb_rc_cal;
     int    first_read;
     int    first_window;
     int    start_edge;
-    int    misses_before;
-    int    window_misses_before;
-    int    steps;
     int    windows;
     int    idle_edges;
     string found;
@@ -634,8 +478,6 @@ module tb_rc_cal;
     if (track_target(new_f0_mhz, new_step_mhz, start) != target)
       fail($sformatf("case table gives %0d, not %0d", track_target(new_f0_mhz, new_step_mhz, start),
                      target));
-    misses_before = law_misses;
-    window_misses_before = window_misses;
     track_calibration(f0_mhz, step_mhz, track_during);
     if (trim !== start[5:0]) fail($sformatf("calibrated to %0d, not %0d", trim, start));
     track = 1'b1;
@@ -645,24 +487,13 @@ module tb_rc_cal;
     first_window = open_edges.size();
     set_ring(new_f0_mhz, new_step_mhz);
 
-    steps = (target > start) ? target - start : start - target;
-    wait_reads(first_read + 2 * steps + extra_reads);
-    check_idle(idle_edges);
-    if (window_after(first_window, start_edge) < TRACK_INTERVAL
-        || window_after(first_window, start_edge) > TRACK_INTERVAL + 4)
-      fail($sformatf("first window %0d reference edges after done or track", window_after(first_window, start_edge)));
-    check_spacing(first_window, open_edges.size() - 1, windows);
-    check_steps(first_read, 2, steps, (target > start) ? 1 : -1, found);
-    if (trim !== target[5:0]) fail($sformatf("code %0d, not %0d", trim, target));
-    check_law(misses_before, window_misses_before);
-    check_known();
+    check_track_run(first_read, first_window, start_edge, start, target, extra_reads, windows,
+                    idle_edges, found);
     if (track_during) start_text = "done";
     else              start_text = "track rose";
-    close_case(name, $sformatf("code %0d to %0d (expected %0d), steps at reads %s, first window %0d reference edges after %s, %0d windows %0d apart, clocks still for %0d edges between windows",
-                               start, trim, target, found, window_after(first_window, start_edge),
-                               start_text, windows, window_after(first_window + 1, window_after(first_window, 0)),
-                               idle_edges));
-    track = 1'b0;
+    close_track_case(name, target, $sformatf("code %0d to %0d (expected %0d), steps at reads %s, first window %0d reference edges after %s, %0d windows %0d apart, clocks still for %0d edges between windows",
+                                             start, trim, target, found, window_after(first_window, start_edge),
+                                             start_text, windows, window_spacing(first_window), idle_edges));
   endtask
 
   // the target halfway between two codes, held for a number of windows
@@ -670,19 +501,13 @@ module tb_rc_cal;
                                input int windows, input int span, input int most_steps);
     int first_read;
     int first_window;
-    int misses_before;
-    int window_misses_before;
-    int read_index;
     int start_code;
     int steps;
-    int in_span;
     int worst;
     int low_code;
     int spaced;
     int code_low;
     int code_high;
-    misses_before = law_misses;
-    window_misses_before = window_misses;
     low_code = best_code(f0_mhz, step_mhz);
     track_calibration(f0_mhz, step_mhz, 1'b1);
     start_code = trim;
@@ -690,34 +515,18 @@ module tb_rc_cal;
     first_window = open_edges.size();
     wait_reads(first_read + windows);
 
-    steps = 0;
-    worst = 0;
-    code_low = 63;
-    code_high = 0;
-    for (read_index = first_read; read_index < read_steps.size(); read_index++) begin
-      if (read_steps[read_index] != 0) steps++;
-      if (read_codes[read_index] < code_low) code_low = read_codes[read_index];
-      if (read_codes[read_index] > code_high) code_high = read_codes[read_index];
-    end
-    for (read_index = first_read; read_index + span <= read_steps.size(); read_index++) begin
-      int offset;
-      in_span = 0;
-      for (offset = 0; offset < span; offset++)
-        if (read_steps[read_index + offset] != 0) in_span++;
-      if (in_span > worst) worst = in_span;
-    end
+    count_steps(first_read, span, steps, worst, code_low, code_high);
     if (worst > most_steps)
       fail($sformatf("%0d steps within %0d windows", worst, span));
     if (code_low < low_code || code_high > low_code + 1)
       fail($sformatf("code from %0d to %0d", code_low, code_high));
     check_spacing(first_window, open_edges.size() - 1, spaced);
-    check_law(misses_before, window_misses_before);
+    check_law();
     check_known();
     close_case(name, $sformatf("codes %0d and %0d at %.2f and %.2f counts, calibrated to %0d, codes %0d to %0d over %0d windows %0d apart, %0d steps, at most %0d in %0d windows",
                                low_code, low_code + 1, track_count(f0_mhz, step_mhz, low_code),
                                track_count(f0_mhz, step_mhz, low_code + 1), start_code,
-                               code_low, code_high, spaced,
-                               window_after(first_window + 1, window_after(first_window, 0)), steps, worst, span));
+                               code_low, code_high, spaced, window_spacing(first_window), steps, worst, span));
     track = 1'b0;
   endtask
 
@@ -729,60 +538,14 @@ module tb_rc_cal;
                                       input real window_stop_ns);
     int    first_read;
     int    first_window;
-    int    misses_before;
-    int    window_misses_before;
-    int    trim_before;
-    int    gated_before;
-    int    search_before;
-    int    steps;
     int    windows;
     string found;
-    if (track_target(new_f0_mhz, step_mhz, start) != target)
-      fail($sformatf("case table gives %0d, not %0d", track_target(new_f0_mhz, step_mhz, start), target));
-    misses_before = law_misses;
-    window_misses_before = window_misses;
-    track_calibration(f0_mhz, step_mhz, 1'b1);
-    first_read = read_edges.size();
-    first_window = open_edges.size();
-    set_ring(new_f0_mhz, step_mhz);
-    wait_reads(first_read + 1);
-
-    // stop between windows
-    repeat (100) @(posedge ref_clk);
-    #3.0;
-    trim_before = trim_changes;
-    gated_before = gated_edges;
-    search_before = search_edges;
-    ref_on = 1'b0;
-    #(stop_ns);
-    if (trim_changes != trim_before) fail("code moved with the reference stopped between windows");
-    if (gated_edges != gated_before || search_edges != search_before)
-      fail("counter or search clock ran with the reference stopped between windows");
-    ref_on = 1'b1;
-
-    // stop inside the next window
-    wait_window_open(into_window_edges);
-    #3.0;
-    trim_before = trim_changes;
-    ref_on = 1'b0;
-    #(window_stop_ns);
-    if (trim_changes != trim_before) fail("code moved with the reference stopped inside a window");
-    ref_on = 1'b1;
-
-    steps = (target > start) ? target - start : start - target;
-    wait_reads(first_read + 2 * steps + 3);
-    if (read_count(first_read + 1) != track_full)
-      fail($sformatf("the stopped window read %0d, not a full counter", read_count(first_read + 1)));
-    check_spacing(first_window, open_edges.size() - 1, windows);
-    check_steps(first_read, 3, steps, (target > start) ? 1 : -1, found);
-    if (trim !== target[5:0]) fail($sformatf("code %0d, not %0d", trim, target));
-    check_law(misses_before, window_misses_before);
-    check_known();
-    close_case(name, $sformatf("code %0d to %0d, held through %.1f ns stopped between windows and %.1f ns stopped %0d reference cycles into a window (read %0d), steps at reads %s, %0d windows %0d reference edges apart",
-                               start, trim, stop_ns, window_stop_ns, into_window_edges,
-                               read_count(first_read + 1), found, windows,
-                               window_after(first_window + 1, window_after(first_window, 0))));
-    track = 1'b0;
+    track_move(f0_mhz, step_mhz, new_f0_mhz, start, target, first_read, first_window);
+    stop_reference(100, stop_ns, into_window_edges, window_stop_ns);
+    check_stopped_run(first_read, first_window, start, target, windows, found);
+    close_track_case(name, target, $sformatf("code %0d to %0d, held through %.1f ns stopped between windows and %.1f ns stopped %0d reference cycles into a window (read %0d), steps at reads %s, %0d windows %0d reference edges apart",
+                                             start, trim, stop_ns, window_stop_ns, into_window_edges,
+                                             read_count(first_read + 1), found, windows, window_spacing(first_window)));
   endtask
 
   // Track falls into_window_edges into the window whose read would step, stays low for
@@ -791,68 +554,18 @@ module tb_rc_cal;
                               input real new_f0_mhz, input int start, input int target,
                               input int into_window_edges, input int off_intervals);
     int    first_read;
-    int    resumed_read;
-    int    resumed_window;
-    int    misses_before;
-    int    window_misses_before;
-    int    trim_before;
-    int    gated_before;
-    int    search_before;
-    int    track_before;
-    int    still_edges;
-    int    rise_edge;
-    int    steps;
-    int    windows;
+    int    first_window;
     int    off_code;
+    int    still_edges;
+    int    first_after;
+    int    windows;
     string found;
-    if (track_target(new_f0_mhz, step_mhz, start) != target)
-      fail($sformatf("case table gives %0d, not %0d", track_target(new_f0_mhz, step_mhz, start), target));
-    misses_before = law_misses;
-    window_misses_before = window_misses;
-    track_calibration(f0_mhz, step_mhz, 1'b1);
-    first_read = read_edges.size();
-    set_ring(new_f0_mhz, step_mhz);
-    wait_reads(first_read + 1);
-
-    // off inside the second window, then every clock but the gates' stops once that
-    // trial is over
-    wait_window_open(into_window_edges);
-    #3.0;
-    track = 1'b0;
-    off_code = trim;
-    trim_before = trim_changes;
-    repeat (TRACK_WINDOW + 12) @(posedge ref_clk);
-    gated_before = gated_edges;
-    search_before = search_edges;
-    track_before = track_edges;
-    still_edges = off_intervals * TRACK_INTERVAL;
-    repeat (still_edges) @(posedge ref_clk);
-    if (trim_changes != trim_before) fail($sformatf("code moved from %0d to %0d with track low", off_code, trim));
-    if (gated_edges != gated_before || search_edges != search_before || track_edges != track_before)
-      fail($sformatf("%0d counter, %0d search and %0d interval clock edges with track low",
-                     gated_edges - gated_before, search_edges - search_before, track_edges - track_before));
-
-    // on again
-    #3.0;
-    track = 1'b1;
-    rise_edge = ref_edges;
-    resumed_read = read_edges.size();
-    resumed_window = open_edges.size();
-    steps = (target > start) ? target - start : start - target;
-    wait_reads(resumed_read + 2 * steps + 2);
-    if (window_after(resumed_window, rise_edge) < 0 || window_after(resumed_window, rise_edge) > TRACK_INTERVAL + 4)
-      fail($sformatf("first window %0d reference edges after track rose", window_after(resumed_window, rise_edge)));
-    check_spacing(resumed_window, open_edges.size() - 1, windows);
-    check_steps(resumed_read, 2, steps, (target > start) ? 1 : -1, found);
-    if (resumed_read - first_read != 2)
-      fail($sformatf("%0d reads before track fell, not 2", resumed_read - first_read));
-    if (trim !== target[5:0]) fail($sformatf("code %0d, not %0d", trim, target));
-    check_law(misses_before, window_misses_before);
-    check_known();
-    close_case(name, $sformatf("code %0d held with track low from %0d reference cycles into a window, clocks still for %0d edges, then code %0d to %0d with steps at reads %s, first window %0d reference edges after track rose, %0d windows",
-                               off_code, into_window_edges, still_edges, start, trim, found,
-                               window_after(resumed_window, rise_edge), windows));
-    track = 1'b0;
+    track_move(f0_mhz, step_mhz, new_f0_mhz, start, target, first_read, first_window);
+    track_off_on_run(first_read, start, target, into_window_edges, off_intervals, off_code,
+                     still_edges, first_after, windows, found);
+    close_track_case(name, target, $sformatf("code %0d held with track low from %0d reference cycles into a window, clocks still for %0d edges, then code %0d to %0d with steps at reads %s, first window %0d reference edges after track rose, %0d windows",
+                                             off_code, into_window_edges, still_edges, start, trim, found,
+                                             first_after, windows));
   endtask
 
   // reset inside a window after the first step, then a full calibration with track high
@@ -860,15 +573,10 @@ module tb_rc_cal;
                              input real new_f0_mhz, input int into_window_edges, input int hold_reads);
     int    first_read;
     int    first_window;
-    int    misses_before;
-    int    window_misses_before;
     int    release_edge;
     real   release_time;
     int    reset_code;
-    int    steps;
     string found;
-    misses_before = law_misses;
-    window_misses_before = window_misses;
     track_calibration(f0_mhz, step_mhz, 1'b1);
     set_ring(new_f0_mhz, step_mhz);
     wait_reads(read_edges.size() + 2);
@@ -884,10 +592,10 @@ module tb_rc_cal;
     check_done(release_time, release_edge, SEQUENCE_EDGES, 1'b1);
     check_code(new_f0_mhz, step_mhz);
     wait_reads(first_read + hold_reads);
-    if (window_after(first_window, done_edge) != TRACK_INTERVAL + 2)
+    if (window_after(first_window, done_edge) != interval + 2)
       fail($sformatf("first window %0d reference edges after done", window_after(first_window, done_edge)));
     check_steps(first_read, 1, 0, 0, found);
-    check_law(misses_before, window_misses_before);
+    check_law();
     check_known();
     close_case(name, $sformatf("reset at code %0d, then code %0d (%s), done on reference edge %0d, %.1f ns after release, first window %0d reference edges after done, %0d reads without a step",
                                reset_code, trim, expected_text(new_f0_mhz, step_mhz), done_edge - release_edge,
@@ -900,21 +608,12 @@ module tb_rc_cal;
                                       input real new_f0_mhz, input int start, input int target,
                                       input real fast_mhz);
     int    first_read;
-    int    misses_before;
-    int    window_misses_before;
+    int    first_window;
     int    trim_before;
-    int    steps;
     bit    verdict_dead;
     bit    verdict_full;
     string found;
-    if (track_target(new_f0_mhz, step_mhz, start) != target)
-      fail($sformatf("case table gives %0d, not %0d", track_target(new_f0_mhz, step_mhz, start), target));
-    misses_before = law_misses;
-    window_misses_before = window_misses;
-    track_calibration(f0_mhz, step_mhz, 1'b1);
-    first_read = read_edges.size();
-    set_ring(new_f0_mhz, step_mhz);
-    wait_reads(first_read + 1);
+    track_move(f0_mhz, step_mhz, new_f0_mhz, start, target, first_read, first_window);
     trim_before = trim_changes;
 
     // ring stopped over the second window
@@ -932,21 +631,12 @@ module tb_rc_cal;
     verdict_full = dut.verdict_high;
     if (trim_changes != trim_before) fail("code moved on a dead or full window");
 
-    steps = (target > start) ? target - start : start - target;
-    wait_reads(first_read + 2 * steps + 4);
-    if (read_count(first_read + 1) < 0 || read_count(first_read + 1) >= 16)
-      fail($sformatf("the dead window read %0d", read_count(first_read + 1)));
-    if (read_count(first_read + 2) != track_full)
-      fail($sformatf("the fast window read %0d, not a full counter", read_count(first_read + 2)));
-    if (!verdict_dead || !verdict_full) fail("the verdict did not hold over the dead and full windows");
-    check_steps(first_read, 4, steps, (target > start) ? 1 : -1, found);
-    if (trim !== target[5:0]) fail($sformatf("code %0d, not %0d", trim, target));
-    check_law(misses_before, window_misses_before);
-    check_known();
-    close_case(name, $sformatf("reads %0d, %0d (ring stopped), %0d (%.0f MHz), code %0d held, then %0d with steps at reads %s",
-                               read_count(first_read), read_count(first_read + 1),
-                               read_count(first_read + 2), fast_mhz, start, trim, found));
-    track = 1'b0;
+    wait_reads(first_read + 2 * distance(start, target) + 4);
+    check_dead_full(first_read, "fast", verdict_dead, verdict_full);
+    check_walk(first_read, 4, start, target, found);
+    close_track_case(name, target, $sformatf("reads %0d, %0d (ring stopped), %0d (%.0f MHz), code %0d held, then %0d with steps at reads %s",
+                                             read_count(first_read), read_count(first_read + 1),
+                                             read_count(first_read + 2), fast_mhz, start, trim, found));
   endtask
 
   initial begin
