@@ -132,5 +132,43 @@ $(TEMPERATURE_RECORDS): all
 	  || { tail -5 build/records/$(@:record-%=%).log; exit 1; }
 	@grep -E '^temperature ' build/records/$(@:record-%=%).log
 
+# track mode over the die ramp through the model at each corner's table, the data of the datasheet's track curve
+TRACK_RUN ?= the track bench through the real-number model on the committed model tables
+TRACK_RECORDS := $(foreach corner,$(MODEL_CORNERS),record-track-$(corner))
+
+.PHONY: record-track $(TRACK_RECORDS)
+
+record-track: $(TRACK_RECORDS)
+	PYTHONPATH=. $(PYTHON) doc/curves/extract.py track $(TRACK_RECORDS:record-%=build/records/%) --run "$(TRACK_RUN)"
+
+$(TRACK_RECORDS):
+	@mkdir -p build/records
+	rm -rf build/records/$(@:record-%=%)
+	signoff sim signoff/ringclock.toml track --corner $(@:record-track-%=%) --samples 0 -j 1 \
+	  --out build/records/$(@:record-%=%) > build/records/$(@:record-%=%).log 2>&1 \
+	  || { tail -5 build/records/$(@:record-%=%).log; exit 1; }
+	@grep -E '^track ' build/records/$(@:record-%=%).log
+
 curves:
 	$(PYTHON) doc/curves/plot.py
+
+# track mode on transistors at a 40-cycle interval, and the DAC's steps across code 32 with the clock running,
+# recorded runs outside CI
+DAC_STEP_CORNER ?= ss_cold
+
+.PHONY: track-cosim dac-step
+
+track-cosim: cosim-track layout
+	@mkdir -p build/track
+	rm -rf build/track/tt
+	signoff sim signoff/ringclock.toml track_cosim --corner tt --samples 0 -j 1 --out build/track/tt \
+	  > build/track/tt.log 2>&1 || { tail -5 build/track/tt.log; exit 1; }
+	@cat build/track/tt/spec/track_cosim/tt/post.log
+
+dac-step: layout
+	@mkdir -p build/dac_step
+	rm -rf build/dac_step/$(DAC_STEP_CORNER)
+	signoff sim signoff/ringclock.toml dac_settle --corner $(DAC_STEP_CORNER) --samples 0 -j 1 \
+	  --out build/dac_step/$(DAC_STEP_CORNER) > build/dac_step/$(DAC_STEP_CORNER).log 2>&1 \
+	  || { tail -5 build/dac_step/$(DAC_STEP_CORNER).log; exit 1; }
+	@cat build/dac_step/$(DAC_STEP_CORNER)/spec/dac_settle/$(DAC_STEP_CORNER)/post.log

@@ -1,4 +1,4 @@
-LatchTrim RingClock DAC settling, trim code stepped from 31 to 32 with the ring running at 1.5 V control
+LatchTrim RingClock DAC steps between codes 31 and 32 with the ring running at 1.5 V control, the top bit skewed against the low bits
 
 .include ../cells/rc_vtoi.spice
 .include ../cells/rc_dac.spice
@@ -9,7 +9,15 @@ LatchTrim RingClock DAC settling, trim code stepped from 31 to 32 with the ring 
 .include ../top/ringclock.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param step=700n
+* four steps, 400 ns apart: 31 to 32 and back through code 63, then both ways through code 0
+* skew is the lag of the later register output, ahead of the drivers
+.param first=700n
+.param gap=400n
+.param skew=100p
+.param t1={first}
+.param t2={first + gap}
+.param t3={first + 2 * gap}
+.param t4={first + 3 * gap}
 
 * supplies, control domain and bias first
 vsup33 vdd33 0 pwl(0 0 100n {vdd33})
@@ -25,15 +33,26 @@ vpins vpins 0 pwl(0 0 100n 0 200n {vdd})
 vctrl csrc 0 1.5
 rctrl csrc vctrl 1k
 
-* code 31, then 32 at the step, through kit drivers
-vlow low 0 pwl(0 0 100n 0 200n {vdd} {step} {vdd} {step + 0.1n} 0)
-vhigh high 0 pwl(0 0 {step} 0 {step + 0.1n} {vdd})
+* register outputs, code 31 from the core ramp
+vlow low 0 pwl(0 0 100n 0 200n {vdd}
++ {t1 + skew} {vdd} {t1 + skew + 0.1n} 0
++ {t2} 0 {t2 + 0.1n} {vdd}
++ {t3} {vdd} {t3 + 0.1n} 0
++ {t4 + skew} 0 {t4 + skew + 0.1n} {vdd})
+vhigh high 0 pwl(0 0
++ {t1} 0 {t1 + 0.1n} {vdd}
++ {t2 + skew} {vdd} {t2 + skew + 0.1n} 0
++ {t3 + skew} 0 {t3 + skew + 0.1n} {vdd}
++ {t4} {vdd} {t4 + 0.1n} 0)
+
+* trim drivers, standing for the logic's output cells
+* they are sized in step with the switches that they drive, so the skew at the DAC stays near the register's
 xtrim0 trim0 low vpins 0 sg13g2_buf_1
 xtrim1 trim1 low vpins 0 sg13g2_buf_1
-xtrim2 trim2 low vpins 0 sg13g2_buf_1
-xtrim3 trim3 low vpins 0 sg13g2_buf_1
-xtrim4 trim4 low vpins 0 sg13g2_buf_1
-xtrim5 trim5 high vpins 0 sg13g2_buf_1
+xtrim2 trim2 low vpins 0 sg13g2_buf_2
+xtrim3 trim3 low vpins 0 sg13g2_buf_4
+xtrim4 trim4 low vpins 0 sg13g2_buf_8
+xtrim5 trim5 high vpins 0 sg13g2_buf_16
 
 * macro, output load and the logic's clock pin
 xtop vdd vdd33 0 vctrl ibias trim0 trim1 trim2 trim3 trim4 trim5 clk_out ringclock
@@ -43,11 +62,12 @@ xclockpin ring_pin clk_out vpins 0 sg13g2_buf_1
 .ic v(xtop.n1)=0
 
 .option method=gear
-.save v(clk_out) v(ibias) v(xtop.isum) v(trim0) v(trim5)
-.tran 25p 1u
+* the bits' switch nodes show how long an off bit keeps drawing from isum
+.save v(clk_out) v(ibias) v(xtop.isum) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(xtop.xdac.s0) v(xtop.xdac.s4) v(xtop.xdac.s5)
+.tran 25p 2.3u
 .control
 run
-write dac_settle.raw v(clk_out) v(ibias) v(xtop.isum) v(trim0) v(trim5)
+write dac_settle.raw v(clk_out) v(ibias) v(xtop.isum) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(xtop.xdac.s0) v(xtop.xdac.s4) v(xtop.xdac.s5)
 .endc
 
 .end

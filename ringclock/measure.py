@@ -294,3 +294,83 @@ def recovery(time, value, after, end=60e-9):
     if not slope < 0:
         raise MeasurementError("no recovery after the step")
     return Recovery(float(final), float(peak), float(-1 / slope))
+
+
+class PeriodRange(NamedTuple):
+    longest: float
+    longest_end: float
+    shortest: float
+    shortest_end: float
+
+
+def period_range(time, value, level, start, stop, least=10):
+    """Longest and shortest period between rising crossings of level that end strictly inside start to stop.
+
+    Each period is dated by the crossing at its end. A window with fewer than least periods is refused.
+    """
+    time, value = _waveform(time, value)
+    rises = crossings(time, value, level, "rise")
+    ends = rises[1:]
+    inside = (ends > start) & (ends < stop)
+    durations = np.diff(rises)[inside]
+    ends = ends[inside]
+    if len(durations) < least:
+        raise MeasurementError(f"{len(durations)} periods end from {start:.4g} s to {stop:.4g} s, {least} needed")
+    if stop <= time[-1] and stop - ends[-1] > 2 * np.max(durations):
+        raise MeasurementError(f"no period ends in the last {stop - ends[-1]:.4g} s before {stop:.4g} s, "
+                               f"the waveform has stopped")
+    longest, shortest = np.argmax(durations), np.argmin(durations)
+    return PeriodRange(float(durations[longest]), float(ends[longest]),
+                       float(durations[shortest]), float(ends[shortest]))
+
+
+class CodeStep(NamedTuple):
+    first: float
+    last: float
+    before: int
+    after: int
+
+
+def code_steps(time, bits, vdd, start=None, merge=2e-9):
+    """Changes of the trim code after start, from the bit waveforms of trim0 upwards.
+
+    Crossings of vdd / 2 by any bit within merge of the one before form one step, dated by its first and last
+    crossing. The code before and after is read merge / 2 outside those crossings, and must be defined there
+    (trim_code()), so a bit that is still moving then is refused.
+    """
+    if not len(bits):
+        raise ValueError("code_steps() needs at least one bit")
+    waves = [_waveform(time, bit) for bit in bits]
+    time = waves[0][0]
+    start = time[0] if start is None else start
+    edges = np.sort(np.concatenate([np.concatenate((crossings(time, value, vdd / 2, "rise"),
+                                                    crossings(time, value, vdd / 2, "fall")))
+                                    for _, value in waves]))
+    edges = edges[edges >= start]
+    if not len(edges):
+        return []
+
+    breaks = np.flatnonzero(np.diff(edges) > merge) + 1
+    groups = np.split(edges, breaks)
+    steps = []
+    for group in groups:
+        before, after = group[0] - merge / 2, group[-1] + merge / 2
+        if before < time[0] or after > time[-1]:
+            raise MeasurementError(f"the code changes at {group[0]:.4g} s, too near an end of the record")
+        codes = [trim_code([level_at(time, value, moment) for _, value in waves], vdd) for moment in (before, after)]
+        steps.append(CodeStep(float(group[0]), float(group[-1]), codes[0], codes[1]))
+    return steps
+
+
+def excursion(time, value, moment, before, after):
+    """Largest signed departure of value after moment from its mean over the before window that ends there.
+
+    The samples from moment to moment + after are searched.
+    """
+    time, value = _waveform(time, value)
+    early = (time >= moment - before) & (time < moment)
+    late = (time > moment) & (time <= moment + after)
+    if not early.any() or not late.any():
+        raise MeasurementError(f"no sample {before:.4g} s before or {after:.4g} s after {moment:.4g} s")
+    deviation = value[late] - np.mean(value[early])
+    return float(deviation[np.argmax(np.abs(deviation))])
