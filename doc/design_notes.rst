@@ -273,3 +273,71 @@ ff with wcs passives, 1.32 V, -40 C       22         251.50     48.99      263.1
 ======================================== ========== ========== ========== ========== ========== ========== ========== ===========
 
 done rises 3.063 us after release at every crossing, and every row that these benches carry is met there except the stretch row supply_pushing, which the tune bench now prints as well (1.5 to 9.8 % per 100 mV at the crossings). The fast, hot crossing now calibrates to code 7 rather than 4, which is the trim floor's gain. The calibrated frequency with slow devices and bcs passives lies 1.8 % above its lower limit, and the clean-clone CI run of f8bf855 gives 246.54 MHz at tt (code 15), 1.7 % above it, both the 6-bit step named as a risk above.
+
+Track window too coarse for 2 %
+-------------------------------
+
+Track mode must hold the clock within 2 % of 250 MHz while the die temperature moves (row track_error, track bench through the real-number model, die calibrated at 27 C, then ramped to -40 C, 125 C and -40 C at 50 C per ms, each corner's committed table). Three designs of the track window were run on that bench. Each figure is the largest distance from 250 MHz after the first track window, from the model.
+
+============================================================== ====== ======= ======= =======
+Track window                                                   tt     ss_hot  ss_cold ff_cold
+============================================================== ====== ======= ======= =======
+8 reference cycles, band 99 to 101, windows 1024 cycles apart  1.48   2.18    2.33    2.03
+the same, a confirming window at once after one outside        1.28   2.04    2.02    1.64
+32 reference cycles, band 396 to 404, windows 1024 apart       1.20   1.59    1.71    1.39
+============================================================== ====== ======= ======= =======
+
+The first design counted over the calibration's own window of 8 reference cycles. A count of 101 can be read anywhere between 250 and 255 MHz, because the count is the number of whole ring periods in the window, so the band of 99 to 101 counts holds the code anywhere within about 2 % of the target. The frequency then moves on by 0.25 % for every 51.2 us between windows at the slow corners (about 0.1 % per kelvin at 50 C per ms), and the code steps only after the second window outside the band, so the error reached 2.33 % at ss_cold. A confirming window at once after the first one outside the band removed one interval of drift and left 2.04 % at ss_hot, because the band itself still reaches 2 %. The third design counts over 32 reference cycles (1.6 us, 400 counts at 250 MHz) against 396 to 404, which is the same band of 99 to 101 counts for each 8 cycles with a quarter of the count's step. The code now holds within 1.25 % of the target plus the drift of two intervals, and the bench gives 1.20 to 1.71 %, 14.5 % inside the limit at ss_cold. Commands for each: ``signoff sim signoff/ringclock.toml track --corner CORNER --samples 0 -j 1``, the first two on copies of rtl/rc_cal.sv that were not kept.
+
+The counter grew from 8 to 10 bits for the longer window, and the phase counter from 4 to 6. A calibration trial is unchanged: its window is 8 cycles, and a count of 255 or more is a full counter, exactly as the 8-bit counter's saturation at 255 was, so every logic case and row repeats its figure. A track trial takes 34 reference cycles of the search domain, so TRACK_INTERVAL must be at least 38 cycles, which the RTL checks at elaboration.
+
+The frozen code's drift over the same ramp through the model is 1.66 % at tt, 12.59 % at ss_hot, 15.41 % at ss_cold and 4.86 % at ff_cold, against 1.75 % at tt on transistors (drift bench, clean-clone CI run of f8bf855) and 15.4 % with slow and 9.4 % with fast devices on the recorded temperature bench. The model's temperature terms are straight lines from steps of 10 C about each table's own temperature, so the ss tables, taken at 125 and -40 C, calibrate at 27 C to codes 25 and 27 through the model where the transistors give one code, and the ff table understates the drift by half. The tracking figures above rest on the same model.
+
+Reference stop inside a track window
+------------------------------------
+
+A reference that stops inside a count window stretches it while the ring keeps counting. In calibration the 8-bit counter filled after about 0.6 us and the trial was repeated. The 10-bit counter fills only after about 2.4 us at 250 MHz, so a shorter stop inside a track window reads as a valid count above the band (926 counts for a 2 us stop in the logic test). One such window sets a verdict, and the code steps once only if the next window agrees, so a single gap costs at most one step, which the following windows take back. Track mode therefore needs a reference without gaps, as calibration does, and the datasheet says so.
+
+Logic power in track mode
+-------------------------
+
+The flow's power script set each activity with -clock, and in this OpenSTA build that option does not change the clock whose period divides the activity, so every reference-domain activity was taken against the ring clock's period and came out 12.5 times too high. A clock gate's output also took its activity from its enable, so the gated clocks were neither running nor stopped. Every activity is now a transition density, and each gated clock is set at its gate's output. On the logic before track mode the corrected script gives 395.0 uW while calibrating and 4.4 uW after done, against 360.45 and 4.42 uW before the fix.
+
+Track mode keeps a third domain behind its own gate: the 10-bit interval counter, at 20 MHz between windows. Its power is computed as three states, each with its domains fully clocked or fully stopped, weighted by the reference cycles each runs in (the interval domain alone, the search domain for 34 and the counter for 37 of every 1024 cycles). The stock clock tree put three to four buffers on ref_clk for the four sinks that see it after done (the two track synchroniser flops and two gates), which ran at 20 MHz for good and took the logic after done to 12.5 uW. The tree is now built only below the three gates (CTS_ARGS with -clk_nets), at the cost of one hold delay cell on the track synchroniser.
+
+======================================== ========== ==========
+Logic state                              Before     With track
+======================================== ========== ==========
+calibrating, about 3 us after release    360 uW     436.46 uW
+done, track low                          4.4 uW     6.88 uW
+track high after done                               42.72 uW
+======================================== ========== ==========
+
+These are flow bench figures (typical Liberty, ``SIGNOFF_DIR=build/flow_track bash flow/run.sh``). The calibrating figure rose by about 35 uW with the script's fix and 41 uW with the larger logic. Done with track low rose by the two synchroniser flops that run on ref_clk for good (about 1 uW each) and the third gate's clock pin. In track mode the interval domain draws 27.68 uW between windows, the search domain 64.10 uW while it runs and the counter 410.49 uW while its gate is open. The logic grew from 210 to 373 cells (6,056 um2 on a 132.8 um die), and setup slack fell from 0.41 to 0.25 ns (slow corner, count[5] into trim[5] within the 2.7 ns crossing bound), with 0.072 ns of hold slack (fast corner, the window synchroniser).
+
+Track crossings in the flow
+---------------------------
+
+The first flow run on the track logic stopped at its setup check with track_sync[0] as an unconstrained endpoint: in this OpenSTA build a max delay from a port with no input delay gives no clocked arrival. The track pin now has a zero input delay on ref_clk, with the 2.7 ns bound of the other crossings as the real limit and a hold false path. The enable of the counter's clock gate, which track_trial drives from the reference domain, was at first timed as a synchronous path into the ring clock, and clock-tree repair met a -1.42 ns violation there. It is a crossing like the others, bounded and without a hold check, and it is safe because it changes only while count_clear holds the counter (table in the datasheet, section Track mode).
+
+Track mode on transistors
+-------------------------
+
+``make track-cosim`` runs the whole circuit at tt with the logic in co-simulation, built with a track interval of 40 reference cycles, the least that a 32-cycle window allows (the plan's 16 cycles predate the longer window), and track tied high through a kit cell (extracted rc_core, schematic V-to-I, DAC and buffer, 15.6 us in 21 min 21 s on one core). vctrl steps down by 30 mV 0.137 us after done. Code 15 at 1.5 V gives 246.54 MHz (394.5 cycles in a 1.6 us window) and 207.07 uW, and after the step 240.10 MHz (384.2 cycles) and 202.42 uW. The code steps to 16 at 5.75 us after done and to 17 at 9.75 us, each on the second window below 396 counts, and ends at 248.56 MHz (397.7 cycles, inside the band) and 208.55 uW. A second run with vctrl 30 mV up reached 252.98 MHz (404.8 cycles) and stepped once, to code 14 (248.77 MHz, 208.70 uW). At 1.5 V with no drift, code 15 at tt reads below the band in every window, so track mode moves it to 16 (about 250.7 MHz on the tune bench), which puts any corner that calibrates more than 1 % low back near the target.
+
+Steps across code 32
+--------------------
+
+Tracking can step between codes 31 and 32, where all six trim switches toggle. ``make dac-step`` runs the DAC stepped four times with the clock running at ss_cold (extracted rc_core, schematic DAC), 31 to 32 and back, each with the top bit 100 ps before and after the low bits at the register, so that the step passes through code 63 or code 0. Codes 31 and 32 settle at 248.04 and 251.14 MHz, 48 to 51 ns after each step. On every step the period shortens for a few nanoseconds, the shortest 6.5 to 8.6 % below the settled one and the highest frequency 274.9 MHz, 9.9 % above 250 MHz. The longest period stays within 0.93 % of the settled one. Three sets of trim drivers were run:
+
+=================================== ========================= ==============================
+Trim drivers (trim0 to trim5)       Shortest period (%)       Highest frequency (MHz)
+=================================== ========================= ==============================
+sg13g2_buf_1 on every bit           -6.0 to -7.9              272.8
+buf_2 on trim4, buf_4 on trim5      -6.4 to -8.5              274.4
+buf_1, 1, 2, 4, 8 and 16            -6.5 to -8.6              274.9
+=================================== ========================= ==============================
+
+The drivers are not the cause. The excursion comes in both directions and through both glitch codes, and it follows every bit that turns off. The switches sit below the source devices, so a switch that opens leaves its node floating, and the source device keeps drawing current from isum while its own source charges that node (s0 and s4 rise to 0.10 V in 5 ns and 0.27 V in 300 ns). isum falls by 30 to 40 mV, the mirror passes more current, and the ring runs fast until the node has charged. Pulling each off bit's switch node to vdd with a thin-oxide PMOS held the frequency between 246.88 and 252.41 MHz with the binary drivers in an exploration run on a copy of the DAC (not kept). That device is not taken: with vdd off the gate line rests at vdd33 and the source devices would lift their switch nodes through the PMOS into the vdd well, a path from vdd33 into vdd and a thin-oxide drain near 2 V (found by reading the netlist, not simulated). The step's excursion is therefore open and listed in signoff/pending, and the DAC's switch must be redesigned so that an off bit's source device is turned off at once in every supply order. The deck keeps the binary drivers, which hold the skew at the DAC pins to the register's own.
+
+A second hazard follows from the band. The DAC's step at code 32 is its largest under mismatch, and a step wider than the band (2 % of 250 MHz) would leave neither 31 nor 32 inside it, so the code would move between them every two windows, with the frequency still within half a step of the band. No run has shown it at the corners, where the step from 31 to 32 is 1.25 % at ss_cold.

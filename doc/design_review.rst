@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, by reading and hand calculation only, against the specification. Each finding below gives the case that fails, its severity, the change made to the plan and the test or run that covers it. Two further cases were found by a second reading of the plan (R1 and R2), four by a review of the first design, each run or read on that design (R3 to R6), two by the logic bench around the model and the logic's flow (R7 and R8), and five by a review of the signed-off design with runs at points that the project did not run (R9 to R13). No limit was eased.
+The architecture was reviewed before any design work, by reading and hand calculation only, against the specification. Each finding below gives the case that fails, its severity, the change made to the plan and the test or run that covers it. Two further cases were found by a second reading of the plan (R1 and R2), four by a review of the first design, each run or read on that design (R3 to R6), two by the logic bench around the model and the logic's flow (R7 and R8), five by a review of the signed-off design with runs at points that the project did not run (R9 to R13), and three by a reading of the track-mode plan (E2, E4 and E5). No limit was eased.
 
 Findings
 --------
@@ -133,8 +133,23 @@ Findings
    * - R11
      - With the code frozen the clock drifts 17.1 % at ss and 9.3 % at ff over -40 to 125 C, and a reset, the datasheet's cure, restarts the search at code 32 with the clock running.
      - serious
-     - Track mode, in which the code follows temperature after done. Not yet built; the datasheet states the drift at the process corners.
-     - not yet covered; the recorded temperature bench gives the frozen-code drift
+     - Track mode (pin track): after done the logic counts one window of 32 reference cycles every 1024 cycles and steps the code by one after two windows on the same side of the band, so the code follows temperature without a new search. Through the model the clock stays within 1.20 to 1.71 % of 250 MHz over a -40 to 125 C ramp at 50 C per ms at the four corners' tables, where the frozen code moves by up to 15.4 %.
+     - row track_error at every corner's table (track bench); the track cases of the logic test and the logic bench; fault track_step_reversed
+   * - E2
+     - Track mode with the reference domain clocked between windows costs about 50 uW, and the counter's clock gate cannot reopen once done_sync is set behind it.
+     - serious
+     - The reference domain is gated between windows and only the interval counter runs, behind a third gate. track_trial reopens the counter's gate from the reference domain two cycles before count_clear releases the counter and shuts it two cycles after the counter is held clear again. The logic draws 42.7 uW in track mode (flow bench, typical Liberty), and the transistors with it 249.8 uW at tt.
+     - goal power_track_uw (row power plus stretch row logic_power_track, at most 300 uW); the idle-clock checks of the track cases
+   * - E4
+     - Two track windows take about 106 us, which the whole circuit cannot show in CI.
+     - minor
+     - The interval is the RTL parameter TRACK_INTERVAL. CI shows track mode through the model (track bench, logic bench), and a recorded co-simulation at tt with a short interval shows a track step on transistors.
+     - track bench; ``make track-cosim`` (recorded in the design notes)
+   * - E5
+     - Tracking steps across code 32, where all six trim switches toggle with the clock running.
+     - minor
+     - The six trim bits leave one register. A transistor run of the step from 31 to 32 and back at ss_cold, with the bits skewed either way, gives the longest and shortest period around it.
+     - ``make dac-step`` (recorded in the design notes)
    * - R12
      - The logic bench and the model records read the committed model tables, so with the DAC's top bit at half weight model_agreement failed while logic_bench still passed on the old tables.
      - serious

@@ -10,7 +10,7 @@ The ring's diodes, which every stage shares, are series pairs of stage-sized uni
   vctrl ->[ rc_vtoi  ]--+--(isum)--[ rc_mirror ]--(iring)--[ rc_ring x5, taps ]--(tap)--[ rc_buffer ]--+--> clk_out (50 fF)
                         ^          \__________________ rc_core ___________________/                   |
   trim[5:0] ------------+                                                                              |
-  ref_clk, rst_n --------------[ rc_cal (SystemVerilog) ]<------------------ clk_out ------------------+
+  ref_clk, rst_n, track -------[ rc_cal (SystemVerilog) ]<------------------ clk_out ------------------+
                                   +--> trim[5:0], done
 ```
 
@@ -60,7 +60,7 @@ signoff/pending, the list of rows not met and parts not built, is empty.
 | Ring | cells/rc_ring.spice | sg13_lv | five identical starved stages (starving 6/3 um, switches 2/1 um, tap 0.5/0.3 um), vbn and vbp diodes of two series pairs of stage-sized units each |
 | Output buffer | cells/rc_buffer.spice | sg13_lv | taper from the n1 tap into 50 fF, first stage 0.6/0.4 um |
 | Core (drawn leaf) | cells/rc_core.spice, layout/rc_core.py | mirror and ring | drawn by script and extracted |
-| Calibration logic | rtl/rc_cal.sv | SystemVerilog | counter on clk_out, search on ref_clk |
+| Calibration logic | rtl/rc_cal.sv | SystemVerilog | counter on clk_out, search on ref_clk, track mode after done |
 | Real-number model | model/ringclock_model.sv, model/tables | SystemVerilog, not for synthesis | the whole macro from block tables, [datasheet](doc/datasheet.rst) |
 | Logic flow | flow/run.sh | OpenROAD flow scripts, ihp-sg13g2 | rc_cal placed and routed, timed at slow and fast |
 
@@ -76,7 +76,9 @@ signoff/rc_core.toml holds the core's own checks: the kit's DRC deck, LVS agains
 
 ## Calibration
 
-Reset holds the code at 32. After a two-flop release the first count window opens at code 32, which is the trial of the top bit. Each trial sets a bit, counts ring cycles over 8 reference cycles (400 ns, 100 cycles at 250 MHz), and clears the bit if the count exceeds 100. A trial lasts 10 reference cycles, so done rises on the 62nd reference edge after release (3.06 us). The first window counts as a trial only when the ring already ran while the counter was held clear before it opened. Otherwise it is discarded and run again, which brings done to 3.56 us. A trial under 16 counts is repeated with done held low, and takes back the decision before it. A trial whose counter fills at 255 is repeated too, because a reference that stopped inside the window reads that way. After done a synchronised copy of done shuts the ring domain's clock gate and done shuts the reference domain's, so only the two gates see their clocks.
+Reset holds the code at 32. After a two-flop release the first count window opens at code 32, which is the trial of the top bit. Each trial sets a bit, counts ring cycles over 8 reference cycles (400 ns, 100 cycles at 250 MHz), and clears the bit if the count exceeds 100. A trial lasts 10 reference cycles, so done rises on the 62nd reference edge after release (3.06 us). The first window counts as a trial only when the ring already ran while the counter was held clear before it opened. Otherwise it is discarded and run again, which brings done to 3.56 us. A trial under 16 counts is repeated with done held low, and takes back the decision before it. A trial whose counter fills at 255 is repeated too, because a reference that stopped inside the window reads that way. After done a synchronised copy of done shuts the ring domain's clock gate and done shuts the reference domain's, so only the gates and the track synchroniser see their clocks.
+
+With track high the code follows drift after done. Every 1,024 reference cycles (51.2 us, the RTL parameter TRACK_INTERVAL) the logic counts ring cycles over 32 reference cycles at the present code, and when two windows in a row count above 404 or below 396 (99 to 101 for each 8 cycles) it steps the code by one toward the target. Steps saturate at 0 and 63, and a window under 64 counts or with a full counter changes nothing. Between windows only the interval counter runs, behind a third clock gate, and the counter's gate is reopened from the reference domain while count_clear still holds the counter. Track mode needs a running reference and vctrl at 1.5 V. With track low the logic behaves exactly as before.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -88,7 +90,8 @@ Reset holds the code at 32. After a two-flop release the first count window open
 | ref_clk | digital in | 20 MHz reference |
 | rst_n | digital in | active low, calibration starts at its release |
 | clk_out | digital out | 250 MHz into 50 fF, and the logic's clock |
-| done | digital out | calibration finished, code frozen |
+| done | digital out | calibration finished, code frozen unless track is high |
+| track | digital in | static, high: the code follows drift after done |
 
 ## Use
 
@@ -103,6 +106,9 @@ The project needs `signoff`, the sign-off command installed on these machines (`
     make model-tables the model bench at every corner, recording model/tables
     make model-records calibration through the model over the corners and 16 mismatch samples' spread
     make record-temperature   the code held from 27 C over temperature at every corner, into doc/data
+    make record-track the track bench's ramp through the model at every corner, into doc/data
+    make track-cosim  track mode on transistors at tt, the whole circuit with a short track interval
+    make dac-step     the trim code stepped across 32 with the clock running, at ss_cold
     make curves-data  the datasheet's tables in doc/data from a signoff run folder
     make curves       the datasheet's plots from doc/data
 
