@@ -122,3 +122,39 @@ def test_garbled_line_fails(spec, tmp_path, log, line):
     assert log in done.stderr
     assert [path.name for path in data.iterdir()] == ["tune.csv"]
     assert data.joinpath("tune.csv").read_text() == "earlier table\n"
+
+
+def track_runs(tmp_path, bad_corner=None, missing_corner=None):
+    runs = []
+    header = "time_us,temp_c,f_tracking_mhz,code_tracking,f_frozen_mhz,code_frozen\n"
+    for corner in CORNERS:
+        if corner == missing_corner:
+            continue
+        runs.append(tmp_path / f"track_{corner}")
+        samples = runs[-1] / "spec/track" / corner / "track_samples.csv"
+        samples.parent.mkdir(parents=True)
+        lines = [f"{10.0 * step:.1f},{27.0 - 0.5 * step:.2f},{250.0 + 0.01 * step:.4f},15,{249.0:.4f},15"
+                 for step in range(1, 11)]
+        if corner == bad_corner:
+            lines[4] = "50.0,24.50,nan,15,249.0,15"
+        samples.write_text(header + "\n".join(lines) + "\n")
+    return runs
+
+
+def test_track_samples_every_20_us(tmp_path):
+    done = extract("track", *track_runs(tmp_path), "--out", tmp_path / "data")
+    assert done.returncode == 0, done.stderr
+    track = rows(tmp_path / "data/track.csv")
+    assert len(track) == 4 * 5
+    assert track[0] == ["tt", "10", "26.50", "250.010", "15", "249.000", "15"]
+    assert track[1][1] == "30"
+    assert track[-1][0] == "ff_cold"
+
+
+@pytest.mark.parametrize("bad, missing, message", [("ss_hot", None, "ss_hot/track_samples.csv"),
+                                                   (None, "ff_cold", "no track run at ff_cold")])
+def test_track_garbled_or_missing_fails(tmp_path, bad, missing, message):
+    done = extract("track", *track_runs(tmp_path, bad, missing), "--out", tmp_path / "data")
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert not (tmp_path / "data").exists()

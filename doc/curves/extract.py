@@ -173,25 +173,33 @@ def power_rows(spec):
     return rows
 
 
-def temperature_rows(outputs):
+def corner_files(outputs, bench, name):
+    """{corner: path} of a recorded bench's file, one run at every locked corner."""
     found = {}
     for output in outputs:
-        logs = sorted(Path(output).glob("spec/temperature/*/command.log"))
-        if not logs:
-            raise InputError(f"{output}: no spec/temperature/CORNER/command.log")
-        for path in logs:
+        paths = sorted(Path(output).glob(f"spec/{bench}/*/{name}"))
+        if not paths:
+            raise InputError(f"{output}: no spec/{bench}/CORNER/{name}")
+        for path in paths:
             corner = path.parent.name
             if corner not in CORNERS:
                 raise InputError(f"{path}: {corner} is not a locked corner")
             if corner in found:
-                raise InputError(f"{path}: corner {corner} also in {found[corner][0]}")
-            sweeps, figures = parse_sweeps(path, "C")
-            if len(sweeps) != 1 or figures.get("code") not in sweeps:
-                raise InputError(f"{path}: expected one sweep line at the printed code")
-            found[corner] = (path, sweeps)
+                raise InputError(f"{path}: corner {corner} also in {found[corner]}")
+            found[corner] = path
     missing = [corner for corner in CORNERS if corner not in found]
     if missing:
-        raise InputError(f"no temperature run at {', '.join(missing)}")
+        raise InputError(f"no {bench} run at {', '.join(missing)}")
+    return found
+
+
+def temperature_rows(outputs):
+    found = {}
+    for corner, path in corner_files(outputs, "temperature", "command.log").items():
+        sweeps, figures = parse_sweeps(path, "C")
+        if len(sweeps) != 1 or figures.get("code") not in sweeps:
+            raise InputError(f"{path}: expected one sweep line at the printed code")
+        found[corner] = (path, sweeps)
 
     rows = []
     for corner in CORNERS:
@@ -203,29 +211,17 @@ def temperature_rows(outputs):
 def track_rows(outputs, every_us):
     """Samples of the track bench's ramp at each locked corner, one every every_us."""
     found = {}
-    for output in outputs:
-        files = sorted(Path(output).glob("spec/track/*/track_samples.csv"))
-        if not files:
-            raise InputError(f"{output}: no spec/track/CORNER/track_samples.csv")
-        for path in files:
-            corner = path.parent.name
-            if corner not in CORNERS:
-                raise InputError(f"{path}: {corner} is not a locked corner")
-            if corner in found:
-                raise InputError(f"{path}: corner {corner} also in {found[corner][0]}")
-            try:
-                samples = list(csv.DictReader(read_text(path).splitlines()))
-                points = [(number(row["time_us"], path), number(row["temp_c"], path),
-                           number(row["f_tracking_mhz"], path), int(row["code_tracking"]),
-                           number(row["f_frozen_mhz"], path), int(row["code_frozen"])) for row in samples]
-            except (KeyError, TypeError, ValueError):
-                raise InputError(f"{path}: a sample is missing a column or is not a number") from None
-            if not points:
-                raise InputError(f"{path}: no samples")
-            found[corner] = (path, points)
-    missing = [corner for corner in CORNERS if corner not in found]
-    if missing:
-        raise InputError(f"no track run at {', '.join(missing)}")
+    for corner, path in corner_files(outputs, "track", "track_samples.csv").items():
+        try:
+            samples = list(csv.DictReader(read_text(path).splitlines()))
+            points = [(number(row["time_us"], path), number(row["temp_c"], path),
+                       number(row["f_tracking_mhz"], path), int(row["code_tracking"]),
+                       number(row["f_frozen_mhz"], path), int(row["code_frozen"])) for row in samples]
+        except (KeyError, TypeError, ValueError):
+            raise InputError(f"{path}: a sample is missing a column or is not a number") from None
+        if not points:
+            raise InputError(f"{path}: no samples")
+        found[corner] = (path, points)
 
     rows = []
     for corner in CORNERS:
