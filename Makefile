@@ -109,9 +109,9 @@ model-records: all
 	  --run "the model bench's recorded corner tables and $(MODEL_SAMPLES) mismatch samples at tt (make model-records)" \
 	  --out doc/data/model_records.csv
 
-# datasheet curves, from the clean-clone CI run of f8bf855 and the recorded temperature runs
-CURVES_SPEC ?= build/ci_f8bf855/spec
-CURVES_RUN ?= the clean-clone CI run of f8bf855, extracted rc_core, schematic V-to-I, DAC and buffer
+# datasheet curves, from the clean-clone CI run of cb50832 and the recorded temperature and track runs
+CURVES_SPEC ?= build/ci_cb50832/spec
+CURVES_RUN ?= the clean-clone CI run of cb50832, extracted rc_core, schematic V-to-I, DAC and buffer
 TEMPERATURE_RUN ?= the recorded temperature bench on the 60ecd6e circuit, extracted rc_core, schematic V-to-I, DAC and buffer
 TEMPERATURE_RECORDS := $(foreach corner,$(MODEL_CORNERS),record-temperature-$(corner))
 

@@ -54,13 +54,13 @@ load on clk_out                                       50        fF
 Electrical characteristics
 --------------------------
 
-Minimum, typical and maximum are taken over the four corners of the sign-off: tt (1.2 V, 3.3 V, 27 C), ss_hot (1.08 V, 3.0 V, 125 C), ss_cold (1.08 V, 3.0 V, -40 C) and ff_cold (1.32 V, 3.6 V, -40 C). Typical is tt. Unless the source column says otherwise, the figures come from the clean-clone CI run of commit f8bf855, in which rc_core is its extracted layout (capacitance only) and the V-to-I, DAC, buffer and the kit cells on the logic pins are schematics with estimated wire loads.
+Minimum, typical and maximum are taken over the four corners of the sign-off: tt (1.2 V, 3.3 V, 27 C), ss_hot (1.08 V, 3.0 V, 125 C), ss_cold (1.08 V, 3.0 V, -40 C) and ff_cold (1.32 V, 3.6 V, -40 C). Typical is tt. Unless the source column says otherwise, the figures come from the clean-clone CI run of commit cb50832, in which rc_core is its extracted layout (capacitance only) and the V-to-I, DAC, buffer and the kit cells on the logic pins are schematics with estimated wire loads.
 
 ========================================= ====== ====== ====== ======= =============================================
 Parameter                                 Min    Typ    Max    Unit    Source
 ========================================= ====== ====== ====== ======= =============================================
 calibrated frequency, vctrl 1.5 V         246.54 246.54 251.09 MHz     calibrate bench, whole circuit with the logic
-calibrated frequency, 16 mismatch samples 246.61        250.63 MHz     calibrate bench at tt
+calibrated frequency, 16 mismatch samples 246.61        250.62 MHz     calibrate bench at tt
 trim code found                           15     15     32             calibrate bench
 done after reset release                  3.063  3.063  3.063  us      calibrate bench
 duty cycle into 50 fF                     48.99  49.17  50.60  %       calibrate bench

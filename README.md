@@ -1,6 +1,6 @@
 # LatchTrim RingClock
 
-LatchTrim RingClock is a self-trimming 250 MHz clock macro on IHP SG13G2 for the PWM counter of a buck-converter controller. A five-stage current-starved ring runs on the 1.2 V core supply. Its current is the sum of a 6-bit trim DAC, fed from the 10 uA bench bias, and a source-degenerated V-to-I stage that carries the tuning share. Both sit on thick-oxide devices on the 3.3 V control rail, so the control voltage can run above the core supply, and a thick-oxide PMOS mirror moves the sum into the core domain. After reset release the calibration logic counts ring cycles over 8 reference cycles, sets the trim code by successive approximation from the top bit, and freezes it.
+LatchTrim RingClock is a self-trimming 250 MHz clock macro on IHP SG13G2 for the PWM counter of a buck-converter controller. A five-stage current-starved ring runs on the 1.2 V core supply. Its current is the sum of a 6-bit trim DAC, fed from the 10 uA bench bias, and a source-degenerated V-to-I stage that carries the tuning share. Both sit on thick-oxide devices on the 3.3 V control rail, so the control voltage can run above the core supply, and a thick-oxide PMOS mirror moves the sum into the core domain. After reset release the calibration logic counts ring cycles over 8 reference cycles, sets the trim code by successive approximation from the top bit, and freezes it. With the track pin high the logic goes on counting one window every 51.2 us after done and moves the code by one step when two windows agree that the clock has left a 1 % band, so the clock follows temperature within 2 % of 250 MHz.
 
 The ring's diodes, which every stage shares, are series pairs of stage-sized units with four units' area, so that the ends of the trim range hold to four sigma of mismatch. The ring's switches are sized so that its frequency still rises as I^0.82 at 1.08 V on slow devices, and the V-to-I carries a large share of the current at the slow corners, so the control input keeps its tuning range after the layout's capacitance is added. The transfer mirror and the ring, with a tap inverter in every stage, form the drawn core rc_core, and every row is judged with its extracted netlist in place.
 
@@ -16,7 +16,7 @@ The ring's diodes, which every stage shares, are series pairs of stage-sized uni
 
 ## Results
 
-Every figure here comes from one run of `.ci/run` on a clean clone of commit f8bf855 (34 minutes on 8 cores), with rc_core as its extracted netlist (Magic, capacitance only) and the V-to-I, DAC, output buffer and kit driver cells as schematics with the estimated wire loads outside the core. signoff calls these rows met "on the schematic", because part of the circuit has no layout. Each figure is the worst that the named bench printed at that corner. The limits are the specification's, except in the last five rows, which are the project's own. The last column is the least distance to the limit over the corners, as a share of the limit.
+Every figure here comes from one run of `.ci/run` on a clean clone of commit cb50832 (38 minutes on 8 cores), with rc_core as its extracted netlist (Magic, capacitance only) and the V-to-I, DAC, output buffer and kit driver cells as schematics with the estimated wire loads outside the core. signoff calls these rows met "on the schematic", because part of the circuit has no layout. Each figure is the worst that the named bench printed at that corner. The limits are the specification's, except in the last eight rows, which are the project's own. The three track rows come from the real-number model at each corner's committed table, not from transistors. The last column is the least distance to the limit over the corners, as a share of the limit.
 
 | Row | Bench | tt | ss_hot | ss_cold | ff_cold | Limit | Least spare |
 |---|---|---|---|---|---|---|---|
@@ -37,18 +37,21 @@ Every figure here comes from one run of `.ci/run` on a clean clone of commit f8b
 | duty_spread: duty at each sample's calibrated code, mean +/- 3 sigma of 16 samples (%) | duty | | | 47.49 to 53.63 | | 45 to 55 | 2.5 % |
 | model_tables: largest change from the committed model table, share of full scale (%) | model | 0 | 0 | 0 | 0 | at most 0.1 | |
 | supply_pushing: change with vdd 60 mV either side, calibrated code (% per 100 mV) | tune | -5.14 | +0.48 | +5.51 | -9.03 | stretch, at most 1 in magnitude | missed |
+| track_error: largest distance from 250 MHz with track high over a -40 to 125 C ramp at 50 C per ms, model (%) | track | 1.20 | 1.59 | 1.71 | 1.39 | at most 2 | 14.3 % |
+| track_frozen_drift: the same ramp with the code frozen at done, model (%) | track | 1.66 | 12.59 | 15.41 | 4.86 | stretch, no limit | |
+| power_track_uw (goal): row power plus the logic in track mode, flow's estimate (uW) | calibrate, flow | 249.8 | | | | at most 300 | 16.7 % |
 
-Under mismatch (16 fixed-seed samples at tt, calibrate bench) the calibrated frequency ran from 246.61 to 250.63 MHz (cal_mismatch, 1.7 % inside 242.5 MHz) and the duty cycle from 46.63 to 51.42 % (duty_mismatch, 3.6 % inside 45 %). The logic's own rows in the same run: logic_bench 0 failures (the logic around the model at every corner's committed tables), logic_reset 0 unknown outputs (the logic and its kit-mapped netlist in Icarus), logic_cases 0 failures, flow_routed 0 violations, flow_setup 0.41 ns and flow_hold 0.062 ns (the stock OpenROAD flow, slow and fast Liberty with a 5 % derate). The jitter figure is not a simulated jitter: ngspice has no periodic noise analysis and its devices make no noise in a transient, so the jitter bench estimates it from .noise at fixed operating points and says so. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the macro's characteristics with the run behind each figure, its calibration sequence, power by domain with the logic's share, the supply order and the model's limits.
+Under mismatch (16 fixed-seed samples at tt, calibrate bench) the calibrated frequency ran from 246.61 to 250.62 MHz (cal_mismatch, 1.7 % inside 242.5 MHz) and the duty cycle from 46.63 to 51.42 % (duty_mismatch, 3.6 % inside 45 %). The transistor figures repeat those of the run before track mode (f8bf855) to within 0.001 %, the change that the track pin's kit cell and bridge in the calibrate deck make to the simulator's time steps. The logic's own rows in the same run: logic_bench 0 failures (the logic around the model at every corner's committed tables, track cases included), logic_reset 0 unknown outputs (the logic and its kit-mapped netlist in Icarus, with track low and high), logic_cases 0 failures in 28 cases, flow_routed 0 violations, flow_setup 0.25 ns and flow_hold 0.072 ns (the stock OpenROAD flow, slow and fast Liberty with a 5 % derate). In track mode the logic draws 42.7 uW (flow's estimate, typical Liberty), so the macro draws 249.8 uW at tt with track high. The jitter figure is not a simulated jitter: ngspice has no periodic noise analysis and its devices make no noise in a transient, so the jitter bench estimates it from .noise at fixed operating points and says so. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the macro's characteristics with the run behind each figure, its calibration sequence, power by domain with the logic's share, the supply order and the model's limits.
 
 The stretch row supply_pushing is missed at every corner but ss_hot: at a held code the output moves by up to 9.0 % for 100 mV of core supply (ff_cold), because the stages swing rail to rail and the starving devices' headroom follows vdd. A regulated ring supply is the cure and is not built, so the core rail must be quiet to the degree that the clock's accuracy needs.
 
-signoff/rc_core.toml signed off with SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match (44 devices, 10 ports), 0 markers of the project's own rules, and the core alone (row core_bracket, at least 4 %) bracketing 250 MHz between 12 and 26 uA by 12.4 % (tt), 10.7 % (ss_hot), 22.1 % (ss_cold) and 21.3 % (ff_cold), and by 10.4 % with fast devices at 1.08 V and 125 C (row core_bracket_fast_hot). All five planted fault entries were caught: one ring stage drawn wider fails lvs of rc_core, the vbp copy at half width fails tune_high (276.3 MHz at ss_cold), the DAC's top bit at half its weight fails model_agreement at every corner (12.4 to 13.5 %) and model_tables at every corner (24.8 to 25.2 %), and a count window of 7 reference cycles fails logic_bench (24 failed checks). signoff/ringclock.toml signed off with SIGNOFF PASS as well.
+signoff/rc_core.toml signed off with SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match (44 devices, 10 ports), 0 markers of the project's own rules, and the core alone (row core_bracket, at least 4 %) bracketing 250 MHz between 12 and 26 uA by 12.4 % (tt), 10.7 % (ss_hot), 22.1 % (ss_cold) and 21.3 % (ff_cold), and by 10.4 % with fast devices at 1.08 V and 125 C (row core_bracket_fast_hot). All six planted fault entries were caught: one ring stage drawn wider fails lvs of rc_core, the vbp copy at half width fails tune_high (276.3 MHz at ss_cold), the DAC's top bit at half its weight fails model_agreement at every corner (12.4 to 13.5 %) and model_tables at every corner (24.8 to 25.2 %), a count window of 7 reference cycles fails logic_bench (64 failed checks), and track mode stepping the wrong way fails track_error at every corner's table (28.4 to 78.0 %). signoff/ringclock.toml signed off with SIGNOFF PASS as well.
 
 The macro holds tune_low, tune_high and cal_freq at every corner with 1 fF more on each ring node than the extracted core (`make margin`, least margins 6.3 % below 200 MHz and 3.9 % above 300 MHz at ss_cold), and every row at four crossings of the specification's ranges (`make crossings`). Both were run on this circuit and are recorded in doc/design_notes.rst.
 
 Three rows are met with less than 3 % to spare, and each is a named risk. cal_freq, function_tt and cal_mismatch lie within the step of the 6-bit trim (1.0 to 1.5 % an LSB), with the search ending between one LSB low and one count high, which no layout can take away. duty_spread keeps 1.37 points (2.5 %) at ss_cold, because the core's tap inverter sets most of the duty's spread and a larger one costs tuning margin on every ring node (design notes, "Duty cycle spread at ss_cold"). Every other row keeps at least 3.6 %.
 
-signoff/pending, the list of rows not met and parts not built, is empty.
+signoff/pending, the list of rows not met and parts not built, holds one item, track_step_period. At ss_cold a track step from code 32 to 31 shortens the next few periods by up to 8.6 % (274.9 MHz), and every step that turns a DAC bit off does the same to a lesser degree, because the bit's switch node floats and its source device draws from isum until the node has charged (`make dac-step`, design notes, "Steps across code 32"). Larger trim drivers did not help, and the DAC's switch needs a redesign that holds in both supply orders.
 
 ## Blocks
 
@@ -128,11 +131,13 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 | duty | command, the logic's trim search at 1.5 V on 110 ns transients, then 150 ns at the code found | duty_spread | about 1 min a sample, 16 samples |
 | logic | command, the self-checking Icarus bench of the logic around the model, at every corner's recorded tables | logic_bench | about 10 s |
 | reset | command, the logic and its kit-mapped netlist in Icarus from reset assertion through a calibration, ring clock absent and present | logic_reset | a few seconds |
-| flow | command, rc_cal through the stock OpenROAD flow and timed on the final database at slow and fast Liberty | flow_routed, flow_setup, flow_hold | about 1.5 min |
-| logic_cases | command, the Icarus test of the logic with behavioural rings | logic_cases | under 1 s |
+| flow | command, rc_cal through the stock OpenROAD flow and timed on the final database at slow and fast Liberty, and its power in each mode | flow_routed, flow_setup, flow_hold, logic_power_track | about 2 min |
+| logic_cases | command, the Icarus test of the logic with behavioural rings | logic_cases | about 9 s |
 | core (rc_core.toml) | deck and post script, the extracted core from a thick-oxide current sink at 12 and 26 uA, loaded by the buffer and 50 fF | core_bracket, core_bracket_fast_hot | 13 s for five runs |
 | rules (rc_core.toml) | command, rules/check.py on the drawn GDS | rules_markers | a few seconds |
-| dac_settle | deck, the DAC stepped from code 31 to 32 with the ring running (recorded run, no row) | | not run in CI |
+| track | command, the model in Icarus with track high and a second die with the code frozen, calibrated at 27 C, then ramped to -40, 125 and -40 C at 50 C per ms | track_error, track_frozen_drift | about 30 s a corner |
+| track_cosim | deck and post script, the whole circuit at tt with the logic built for a 40-cycle track interval, vctrl stepped 30 mV after done (recorded run, no row) | | not run in CI, 21 min |
+| dac_settle | deck, the DAC stepped between codes 31 and 32 four times with the ring running, the top bit 100 ps before or after the low bits (recorded run, no row) | | not run in CI, 2.3 min |
 | sequence | deck, vdd33 before vdd and vdd before vdd33 (recorded run, no row) | | not run in CI |
 
-The spec check of signoff/ringclock.toml took 23.5 of the 34 minutes and its four planted faults a further 9, the DAC fault's two entries each rerunning the model bench at every corner. Benches start from ramped supplies or from an operating point with one ring node held, never from an operating point alone, because a ring can rest at its metastable point there. Every logic pin reaches the macro through a kit standard cell (sg13g2_buf_1), the reference clock has 0.5 ns edges through 50 ohm, the control has 1 kohm of source impedance, and the bench bias is a thick-oxide PMOS mirror on vdd33. The decks hold no supply values of their own: signoff sets them at each corner, and the project's own scripts read the same corners from signoff/ringclock.limits.toml.
+The spec check of signoff/ringclock.toml took 22.6 of the 38 minutes and its five planted faults a further 14, the DAC fault's two entries each rerunning the model bench at every corner. Benches start from ramped supplies or from an operating point with one ring node held, never from an operating point alone, because a ring can rest at its metastable point there. Every logic pin reaches the macro through a kit standard cell (sg13g2_buf_1), the reference clock has 0.5 ns edges through 50 ohm, the control has 1 kohm of source impedance, and the bench bias is a thick-oxide PMOS mirror on vdd33. The decks hold no supply values of their own: signoff sets them at each corner, and the project's own scripts read the same corners from signoff/ringclock.limits.toml.
