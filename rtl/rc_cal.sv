@@ -139,7 +139,7 @@ module rc_cal #(
     end
 
   // search sequencer
-  // A trial lasts ten reference cycles. The window is open for eight, the window
+  // A calibration trial lasts ten reference cycles. The window is open for eight, the window
   // synchroniser drains in the ninth, and the DAC settles on the new code in the
   // tenth. The count is sampled as the ninth ends. A ring slower than about
   // 45 MHz can still be counting then, but such a count is below 20, so a
