@@ -46,7 +46,9 @@ vhigh high 0 pwl(0 0
 + {t4} {vdd} {t4 + 0.1n} 0)
 
 * trim drivers, standing for the logic's output cells
-* they are sized in step with the switches that they drive, so the skew at the DAC stays near the register's
+* They are sized in step with the switches that they drive, so the skew at the DAC stays near the register's.
+* The flow does not size its trim outputs this way. Its SDC loads each with 40 fF, and the design notes give
+* the same steps with buf_1 on every bit, which differ by under 2 points of period.
 xtrim0 trim0 low vpins 0 sg13g2_buf_1
 xtrim1 trim1 low vpins 0 sg13g2_buf_1
 xtrim2 trim2 low vpins 0 sg13g2_buf_2
