@@ -66,15 +66,32 @@ def core_supply(vdd=None):
     return float(vdd)
 
 
-def point_deck(code, vctrl, stop=110e-9, temp=None, vdd=None):
-    """Deck of one point. vdd moves the core supply from the corner's, with the trim drivers on it."""
+def control_supply(vdd33=None):
+    """Control-domain supply in V: the corner's, or a moved value given as vdd33."""
+    if vdd33 is None:
+        return supplies()[1]
+    if not isinstance(vdd33, (int, float)) or not 2 < vdd33 < 4:
+        raise ValueError(f"control supply {vdd33!r} V is not a supply for the thick-oxide domain")
+    return float(vdd33)
+
+
+def point_deck(code, vctrl, stop=110e-9, temp=None, vdd=None, vdd33=None):
+    """Deck of one point. vdd moves the core supply from the corner's, with the trim drivers on it. vdd33 moves
+    the control domain and the bench bias's own supply together, as both are fed from {vdd33}."""
     supply = core_supply(vdd)
+    control = control_supply(vdd33)
     bits = "\n".join(f"vt{k} tsrc{k} 0 {supply if code >> k & 1 else 0}\n"
                      f"xdrive{k} trim{k} tsrc{k} vdd 0 sg13g2_buf_1" for k in range(6))
 
-    # the last .param of a name holds, so this one overrides the corner's
-    moved = "" if vdd is None else f"\n\n* core supply moved from the corner's\n.param vdd={supply:.6g}"
-    title = "" if vdd is None else f", core supply {supply:.6g} V"
+    # the last .param of a name holds, so these override the corner's
+    moved = ""
+    title = ""
+    if vdd is not None:
+        moved += f"\n\n* core supply moved from the corner's\n.param vdd={supply:.6g}"
+        title += f", core supply {supply:.6g} V"
+    if vdd33 is not None:
+        moved += f"\n\n* control supply moved from the corner's\n.param vdd33={control:.6g}"
+        title += f", control supply {control:.6g} V"
     return f"""* ringclock at code {code}, {vctrl} V control{title}
 {preamble(temp)}{moved}
 
@@ -99,12 +116,12 @@ write point.raw v(clk_out)
 """
 
 
-def frequency(code, vctrl, folder, temp=None, stop=110e-9, settle=30e-9, vdd=None):
+def frequency(code, vctrl, folder, temp=None, stop=110e-9, settle=30e-9, vdd=None, vdd33=None):
     """Output frequency in Hz at a trim code and control voltage, from a short transient.
 
-    vdd moves the core supply from the corner's. The vdd33 domain and the bench bias stay where they are.
+    vdd moves the core supply from the corner's, and vdd33 the control domain with the bench bias.
     """
     folder = Path(folder)
-    ngspice.run(point_deck(code, vctrl, stop, temp, vdd), folder)
+    ngspice.run(point_deck(code, vctrl, stop, temp, vdd, vdd33), folder)
     wave = raw.read(folder / "point.raw")
     return measure.frequency(wave["time"], wave["v(clk_out)"], core_supply(vdd) / 2, start=settle)

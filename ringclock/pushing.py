@@ -1,4 +1,4 @@
-"""Supply pushing: the change of output frequency with the core supply at a held trim code."""
+"""Supply pushing: the change of output frequency with a supply at a held trim code."""
 
 import math
 
@@ -15,20 +15,16 @@ def _frequency(name, value):
     return value
 
 
+def _volts(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{name} supply {value!r} V is not a number")
+    return float(value)
+
+
 def _offset(offset):
     if not isinstance(offset, (int, float)) or not math.isfinite(offset) or offset <= 0:
         raise ValueError(f"supply offset {offset!r} V must be a positive number")
     return float(offset)
-
-
-def slope(low, nominal, high, offset):
-    """Signed slope in % per 100 mV from the frequencies offset volts below and above the nominal supply.
-
-    The difference is taken across both sides and scaled by the frequency at the nominal supply.
-    """
-    low, nominal, high = (_frequency(name, value) for name, value in
-                          (("low", low), ("nominal", nominal), ("high", high)))
-    return 100 * (high - low) / nominal * PER / (2 * _offset(offset))
 
 
 def side(frequency, nominal, offset):
@@ -36,6 +32,38 @@ def side(frequency, nominal, offset):
     frequency, nominal = _frequency("moved", frequency), _frequency("nominal", nominal)
     step = _offset(abs(offset) if isinstance(offset, (int, float)) else offset)
     return 100 * (frequency - nominal) / nominal * PER / math.copysign(step, offset)
+
+
+def sides(points, nominal, low, high):
+    """{supply: slope in % per 100 mV} of every moved point against the nominal one.
+
+    points maps the supply in volts to the frequency in Hz and holds the nominal supply. Every point must lie
+    inside [low, high], and at least one besides the nominal.
+    """
+    low, high, nominal = _volts("lowest", low), _volts("highest", high), _volts("nominal", nominal)
+    if not low < high:
+        raise ValueError(f"supply range {low} to {high} V is empty")
+    try:
+        points = {_volts("point", supply): frequency for supply, frequency in points.items()}
+    except AttributeError:
+        raise ValueError(f"points {points!r} are not a mapping of supply to frequency") from None
+    outside = sorted(supply for supply in points if not low <= supply <= high)
+    if outside:
+        raise ValueError(f"supply {', '.join(f'{supply:g}' for supply in outside)} V lies outside "
+                         f"{low:g} to {high:g} V")
+    if nominal not in points:
+        raise ValueError(f"no point at the nominal supply {nominal:g} V")
+    reference = _frequency(f"{nominal:g} V", points[nominal])
+    moved = sorted(supply for supply in points if supply != nominal)
+    if not moved:
+        raise ValueError(f"no point beside the nominal supply {nominal:g} V inside {low:g} to {high:g} V")
+    return {supply: side(_frequency(f"{supply:g} V", points[supply]), reference, supply - nominal)
+            for supply in moved}
+
+
+def one_sided(points, nominal, low, high):
+    """(magnitude, signed slope, moved supply) of the worse one-sided slope, in % per 100 mV."""
+    return worst(sides(points, nominal, low, high))
 
 
 def worst(slopes):

@@ -45,9 +45,7 @@ def spec(tmp_path):
         tune.joinpath("command.log").write_text(
             "code 13: 1.0V=142.32 1.5V=246.37 2.0V=350.85\n"
             "code 14: 1.0V=146.75 1.5V=250.41 2.0V=354.48\n"
-            "codes = 2\ncode_low = 13\nf_2v0_mhz = 350.855\n"
-            "code 13 supply: 1.140V=252.77 1.200V=246.50 1.260V=237.56 MHz, below -4.240 above -6.042 "
-            "across -5.141 %/100mV\n")
+            "codes = 2\ncode_low = 13\nf_2v0_mhz = 350.855\n")
     for name in (*CORNERS, "tt_sample_1", "tt_sample_2"):
         post = spec / "calibrate" / name
         post.mkdir(parents=True)

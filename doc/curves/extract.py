@@ -20,7 +20,6 @@ CALIBRATE_PERIODS = 25
 TRACK_EVERY_US = 20.0
 FIGURE = re.compile(r"(\w+) = (\S+)$")
 SWEEP = re.compile(r"code (\d+): (.+)$")
-SUPPLY = re.compile(r"code \d+ supply: (\S+V=\S+ ){3}MHz, below \S+ above \S+ across \S+ %/100mV$")
 
 
 class InputError(Exception):
@@ -67,8 +66,7 @@ def parse_sweeps(path, unit):
             sweeps[code] = points
         elif figure:
             figures[figure[1]] = number(figure[2], where)
-        elif not SUPPLY.match(line):
-            # the tune bench's supply pushing lines carry no sweep
+        else:
             raise InputError(f"{where}: garbled line {line[:60]!r}")
     if not sweeps:
         raise InputError(f"{path}: no sweep line")
