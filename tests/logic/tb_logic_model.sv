@@ -416,18 +416,16 @@ module tb_logic_model;
     faults = "";
   endtask
 
-  // count over a window at a code, with the table's supplies and temperature
+  // count over a window at a code, with the table's supplies and the model's die temperature
   function automatic real model_count(input int code, input real vctrl_v, input real ibias_a);
-    real heat;
     real i_vi;
     real i_dac;
     real f;
-    heat = model.temp - model.at_temp;
-    i_vi = model.lookup(0, vctrl_v) * (1.0 + model.vtoi_temp * heat);
+    i_vi = model.lookup(0, vctrl_v);
     if (i_vi < 0.0) i_vi = 0.0;
-    i_dac = model.lookup(1, code) * (ibias_a / model.at_ibias) * (1.0 + model.dac_temp * heat);
+    i_dac = model.lookup(1, code) * (ibias_a / model.at_ibias);
     if (i_dac < 0.0) i_dac = 0.0;
-    f = model.lookup(2, model.mirror * (i_vi + i_dac)) * (1.0 + model.core_temp * heat);
+    f = model.lookup(2, model.mirror * (i_vi + i_dac));
     return f * WINDOW_NS * 1.0e-9;
   endfunction
 
@@ -469,15 +467,29 @@ module tb_logic_model;
     return (low + high) / 2.0;
   endfunction
 
-  // the search ends at the largest code counting at most 100, or one above it when that
-  // one counts under 101
+  // Whether the search can end at a code. A trial keeps its bit on a read of at most 100
+  // and clears it on 101 or more, and a count between 100 and 101 can be read either way,
+  // so every such trial is followed down both branches. Where one DAC step is worth less
+  // than a count (a small ibias at ff_cold), more than two codes can be reached.
+  function automatic bit search_reaches(input int code, input int trial_code, input int bit_index,
+                                        input real vctrl_v, input real ibias_a);
+    real count;
+    int  next_bit;
+    bit  reached;
+    if (bit_index < 0) return trial_code == code;
+    count = model_count(trial_code, vctrl_v, ibias_a);
+    next_bit = (bit_index > 0) ? (1 << (bit_index - 1)) : 0;
+    reached = 1'b0;
+    if (count < 101.0)
+      reached = search_reaches(code, trial_code | next_bit, bit_index - 1, vctrl_v, ibias_a);
+    if (!reached && count > 100.0)
+      reached = search_reaches(code, (trial_code & ~(1 << bit_index)) | next_bit, bit_index - 1, vctrl_v,
+                               ibias_a);
+    return reached;
+  endfunction
+
   function automatic bit code_accepted(input int code, input real vctrl_v, input real ibias_a);
-    int best;
-    int candidate;
-    best = 0;
-    for (candidate = 0; candidate < 64; candidate++)
-      if (model_count(candidate, vctrl_v, ibias_a) <= 100.0) best = candidate;
-    return code == best || (code == best + 1 && model_count(code, vctrl_v, ibias_a) < 101.0);
+    return search_reaches(code, 32, 5, vctrl_v, ibias_a);
   endfunction
 
   function automatic real track_count(input int code, input real vctrl_v, input real ibias_a);
