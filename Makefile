@@ -22,6 +22,7 @@ signoff: all
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
+	  $(PYTHON) -m ringclock.run_times build/signoff/$$(basename $$config .toml) || exit 1; \
 	done
 	@echo "== signoff/pending"; cat signoff/pending
 
@@ -74,25 +75,35 @@ $(CROSSING_RUNS): all
 	  > build/crossings/$(crossing)-$(bench).log 2>&1 || { tail -5 build/crossings/$(crossing)-$(bench).log; exit 1; }
 	@tail -n +1 build/crossings/$(crossing)-$(bench).log | grep -E '^(calibrate|tune|startup|core) '
 
-# model tables for the logic bench, each recorded from the model bench at its corner
+# model tables for the logic bench and the track bench: the set at each corner's own temperature from the model
+# bench, then the sets at the other temperatures from the temperature bench, which runs the model on them
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold
 MODEL_TABLES := $(foreach corner,$(MODEL_CORNERS),model-table-$(corner))
 
 .PHONY: model-tables $(MODEL_TABLES)
 model-tables: $(MODEL_TABLES)
 
-# model_tables misses whenever the committed table is stale, so the table that the run wrote is recorded whatever
-# the verdict, and the run's rows are printed to be read
+# model_tables and model_temperature_tables miss whenever the committed table is stale, so what each run wrote is
+# recorded whatever the verdict, and the runs' rows are printed to be read
 $(MODEL_TABLES): all
-	@mkdir -p build/model model/tables
+	@mkdir -p build/model build/model_temperature model/tables
 	$(eval corner := $(@:model-table-%=%))
-	rm -rf build/model/$(corner)
+	$(eval own := build/model/$(corner)/spec/model/$(corner)/ringclock_table.txt)
+	$(eval sets := build/model_temperature/$(corner)/spec/model_temperature/$(corner)/temperature_sets.txt)
+	rm -rf build/model/$(corner) build/model_temperature/$(corner)
 	-signoff sim signoff/ringclock.toml model --corner $(corner) --samples 0 -j 1 --out build/model/$(corner) \
 	  > build/model/$(corner).log 2>&1
 	@grep -E '^(model|row) ' build/model/$(corner).log || tail -5 build/model/$(corner).log
-	test -s build/model/$(corner)/spec/model/$(corner)/ringclock_table.txt
-	{ echo "# recorded by make model-tables from the model bench at $(corner)"; \
-	  cat build/model/$(corner)/spec/model/$(corner)/ringclock_table.txt; } > model/tables/$(corner).txt
+	test -s $(own)
+	{ echo "# recorded by make model-tables from the model bench at $(corner)"; cat $(own); } > model/tables/$(corner).txt
+	-signoff sim signoff/ringclock.toml model_temperature --corner $(corner) --samples 0 -j 1 \
+	  --out build/model_temperature/$(corner) > build/model_temperature/$(corner).log 2>&1
+	@grep -E '^(model_temperature|row) ' build/model_temperature/$(corner).log || tail -5 build/model_temperature/$(corner).log
+	test -s $(sets)
+	$(PYTHON) -m ringclock.model_table merge $(own) $(sets) \
+	  --note "recorded by make model-tables from the model bench and the temperature bench at $(corner)" \
+	  > model/tables/$(corner).txt.new
+	mv model/tables/$(corner).txt.new model/tables/$(corner).txt
 
 # calibration through the model over the corners' tables and 16 mismatch samples' spread at tt
 MODEL_SAMPLES ?= 16
@@ -108,6 +119,12 @@ model-records: all
 	  --samples build/model_records/mismatch/spec/model/tt_sample_*/ringclock_table.txt \
 	  --run "the model bench's recorded corner tables and $(MODEL_SAMPLES) mismatch samples at tt (make model-records)" \
 	  --out doc/data/model_records.csv
+
+# the code held from 27 C through the model at each corner's table, at the points of the transistors' temperature
+# record, into doc/data
+.PHONY: record-temperature-model
+record-temperature-model:
+	$(PYTHON) model/temperature.py
 
 # datasheet curves, from the clean-clone CI run of cb50832 and the recorded temperature and track runs
 CURVES_SPEC ?= build/ci_cb50832/spec

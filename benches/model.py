@@ -1,20 +1,20 @@
 """Block runs for the real-number model, the model at code 32 and 1.5 V, and the whole circuit at the same point.
 
 The V-to-I is run alone over control voltage, the DAC alone over codes, and the core with its buffer over a forced
-summing current. The grids leave out 1.5 V and code 32, so the comparison with the whole circuit at that point
-tests the interpolation rather than repeating a grid value. Supply and temperature terms come from runs a step
-either side of the corner, at the grid points next to the compared point. The table built here is then compared
-with the corner's committed table in model/tables, which the logic bench reads, so a stale one shows.
+summing current, at the corner's own temperature. The grids leave out 1.5 V and code 32, so the comparison with the
+whole circuit at that point tests the interpolation rather than repeating a grid value. Supply terms come from runs
+a step either side of the corner, at the grid points next to the compared point. The table built here is then
+compared with the same set of the corner's committed table in model/tables, which the logic bench reads, so a stale
+one shows. The sets at other temperatures come from the temperature bench (benches/model_temperature.py).
 """
 
-import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-from ringclock import bench, measure, ngspice, raw
+from ringclock import bench, measure, model_table, ngspice, raw
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ["model/tb_model_point.sv", "model/ringclock_model.sv", "rtl/rc_cal.sv", "rtl/rc_clock_gate.sv"]
@@ -28,24 +28,19 @@ TERM_CONTROLS = (1.4, 1.6)
 TERM_CODES = (31, 33)
 VDD33_STEP = 0.15
 VDD_STEP = 0.05
-TEMP_STEP = 10.0
 
 # the mirror's design ratio; its own error is inside the core table, which is taken against the summing current
 MIRROR = 1.0
 
-CORE_STOP = 140e-9
-CORE_SETTLE = 40e-9
-
-# key fields and value fields of each kind of data line in a table
-TABLE_FIELDS = {"corner": (1, 0), "at": (1, 1), "mirror": (0, 1), "vtoi": (1, 1), "dac": (1, 1), "core": (1, 2),
-                "term": (1, 1)}
+CORE_STOP = 90e-9
+CORE_SETTLE = 20e-9
 
 
-def block_deck(vdd, vdd33, code_bits):
+def block_deck(vdd, vdd33, code_bits, temp=None):
     """V-to-I and DAC, each into a diode like the mirror's input, and the core with its buffer on a forced current."""
     trims = "\n".join(f"vtrim{k} trim{k} 0 {vdd if code_bits >> k & 1 else 0}" for k in range(6))
     return f"""* ringclock blocks for the model
-{bench.preamble()}
+{bench.preamble(temp)}
 
 * supplies and bench bias
 vsup vdd 0 {vdd}
@@ -110,8 +105,8 @@ def core_point(folder, name, vdd):
             measure.duty_cycle(time, clock, vdd / 2, start=CORE_SETTLE))
 
 
-def block_runs(folder, vdd, vdd33, temp):
-    """Grids at the corner: {control: A}, {code: A}, {current: (Hz, duty)}."""
+def block_runs(folder, vdd, vdd33, temp=None):
+    """Grids at the corner, or at another die temperature: {control: A}, {code: A}, {current: (Hz, duty)}."""
     control = []
     for vctrl in CONTROLS:
         control += op_lines(f"vtoi:{vctrl:g}", [("vcontrol", vctrl)], "vmeter_vi")
@@ -119,7 +114,7 @@ def block_runs(folder, vdd, vdd33, temp):
         control += op_lines(f"dac:{code}", code_changes(code, vdd), "vmeter_dac")
     for microamps in CURRENTS_UA:
         control += tran_lines(f"core_{microamps}u", [("iforce", f"{microamps}u")])
-    deck = block_deck(vdd, vdd33, 0) + ".control\n" + "\n".join(control) + "\n.endc\n"
+    deck = block_deck(vdd, vdd33, 0, temp) + ".control\n" + "\n".join(control) + "\n.endc\n"
     found = readings(ngspice.run(deck, folder, name="blocks"))
     try:
         vtoi = {vctrl: found[f"vtoi:{vctrl:g}"] for vctrl in CONTROLS}
@@ -130,25 +125,18 @@ def block_runs(folder, vdd, vdd33, temp):
     return vtoi, dac, core
 
 
-def term_runs(folder, vdd, vdd33, temp, core_current):
-    """Relative sensitivities to vdd33, vdd and temperature from central differences."""
-    steps = {"vdd33": [(vdd33 - VDD33_STEP, temp), (vdd33 + VDD33_STEP, temp)],
-             "temp": [(vdd33, temp - TEMP_STEP), (vdd33, temp + TEMP_STEP)]}
+def term_runs(folder, vdd, vdd33, core_current):
+    """Relative sensitivities to vdd33 and vdd from central differences."""
     control = []
-    for kind, pair in steps.items():
-        for side, (supply, die) in zip(("low", "high"), pair):
-            control += [f"option temp={die:g}", f"alter vsup33 dc={supply:g}", f"alter vbench dc={supply:g}"]
-            for vctrl in TERM_CONTROLS:
-                control += op_lines(f"vtoi_{kind}_{side}:{vctrl:g}", [("vcontrol", vctrl)], "vmeter_vi")
-            for code in TERM_CODES:
-                control += op_lines(f"dac_{kind}_{side}:{code}", code_changes(code, vdd), "vmeter_dac")
-    control += [f"option temp={temp:g}", f"alter vsup33 dc={vdd33:g}", f"alter vbench dc={vdd33:g}",
-                f"alter iforce dc={core_current:.6g}"]
+    for side, supply in (("low", vdd33 - VDD33_STEP), ("high", vdd33 + VDD33_STEP)):
+        control += [f"alter vsup33 dc={supply:g}", f"alter vbench dc={supply:g}"]
+        for vctrl in TERM_CONTROLS:
+            control += op_lines(f"vtoi_vdd33_{side}:{vctrl:g}", [("vcontrol", vctrl)], "vmeter_vi")
+        for code in TERM_CODES:
+            control += op_lines(f"dac_vdd33_{side}:{code}", code_changes(code, vdd), "vmeter_dac")
+    control += [f"alter vsup33 dc={vdd33:g}", f"alter vbench dc={vdd33:g}", f"alter iforce dc={core_current:.6g}"]
     for side, supply in (("low", vdd - VDD_STEP), ("high", vdd + VDD_STEP)):
         control += tran_lines(f"core_vdd_{side}", [("vsup", f"{supply:g}")])
-    control += [f"alter vsup dc={vdd:g}"]
-    for side, die in (("low", temp - TEMP_STEP), ("high", temp + TEMP_STEP)):
-        control += [f"option temp={die:g}"] + tran_lines(f"core_temp_{side}", [])
     deck = block_deck(vdd, vdd33, 0) + ".control\n" + "\n".join(control) + "\n.endc\n"
     found = readings(ngspice.run(deck, folder, name="terms"))
 
@@ -161,13 +149,10 @@ def term_runs(folder, vdd, vdd33, temp, core_current):
             raise ngspice.SimulationError(f"{folder}/terms.log: no reading {missing}") from None
 
     terms = {"vtoi_vdd33": relative("vtoi", "vdd33", TERM_CONTROLS, 2 * VDD33_STEP),
-             "vtoi_temp": relative("vtoi", "temp", TERM_CONTROLS, 2 * TEMP_STEP),
-             "dac_vdd33": relative("dac", "vdd33", TERM_CODES, 2 * VDD33_STEP),
-             "dac_temp": relative("dac", "temp", TERM_CODES, 2 * TEMP_STEP)}
-    for kind, span, at_vdd in (("vdd", 2 * VDD_STEP, (vdd - VDD_STEP, vdd + VDD_STEP)), ("temp", 2 * TEMP_STEP, (vdd, vdd))):
-        low = core_point(folder, f"core_{kind}_low", at_vdd[0])[0]
-        high = core_point(folder, f"core_{kind}_high", at_vdd[1])[0]
-        terms[f"core_{kind}"] = (high - low) / (high + low) * 2 / span
+             "dac_vdd33": relative("dac", "vdd33", TERM_CODES, 2 * VDD33_STEP)}
+    low = core_point(folder, "core_vdd_low", vdd - VDD_STEP)[0]
+    high = core_point(folder, "core_vdd_high", vdd + VDD_STEP)[0]
+    terms["core_vdd"] = (high - low) / (high + low) * 2 / (2 * VDD_STEP)
     return terms
 
 
@@ -186,86 +171,9 @@ def write_table(path, corner, vdd, vdd33, temp, vtoi, dac, core, terms):
              f"# {provenance(os.environ.get('SIGNOFF_NETLIST'))}",
              f"corner {corner}", f"at vdd {vdd:g}", f"at vdd33 {vdd33:g}", f"at temp {temp:g}", "at ibias 1e-05",
              f"mirror {MIRROR:g}"]
-    lines += [f"vtoi {vctrl:g} {current:.6e}" for vctrl, current in sorted(vtoi.items())]
-    lines += [f"dac {code} {current:.6e}" for code, current in sorted(dac.items())]
-    lines += [f"core {MIRROR * current:.6e} {f:.6e} {duty:.5f}" for current, (f, duty) in sorted(core.items())]
     lines += [f"term {name} {value:.6e}" for name, value in terms.items()]
+    lines += model_table.set_lines(temp, vtoi, dac, core, MIRROR)
     path.write_text("\n".join(lines) + "\n")
-
-
-def table_entries(text, source):
-    """[(key, values)] of a table's data lines in order, such as ("dac 5", [1.86e-06]); comments are skipped."""
-    entries = []
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields or fields[0].startswith("#"):
-            continue
-        shape = TABLE_FIELDS.get(fields[0])
-        if shape is None or len(fields) != 1 + sum(shape):
-            raise ValueError(f"{source} line {number}: unreadable '{line.strip()}'")
-        try:
-            values = [float(field) for field in fields[1 + shape[0]:]]
-        except ValueError:
-            values = []
-        if len(values) != shape[1] or not all(math.isfinite(value) for value in values):
-            raise ValueError(f"{source} line {number}: unreadable '{line.strip()}'")
-        entries.append((" ".join(fields[:1 + shape[0]]), values))
-    if not entries:
-        raise ValueError(f"{source}: no data lines")
-    return entries
-
-
-def column(key, index):
-    """Name of the column that a value belongs to: its kind and place, with the terms grouped by what they follow."""
-    kind = key.split()[0]
-    if kind == "term":
-        return "term " + key.rsplit("_", 1)[-1]
-    if kind in ("at", "mirror", "corner"):
-        return key
-    return f"{kind} {index}"
-
-
-def table_change(built, committed):
-    """Largest difference between two tables' values as a share of its column's full scale, and its line's key.
-
-    The full scale is the largest magnitude in the column over both tables (the top DAC current, the highest core
-    frequency, the largest temperature term), so a value near zero, such as the DAC's leakage at code 0, is judged
-    by what it does to the model rather than against itself. The tables must hold the same keys in the same order,
-    else ValueError names the first line that differs. The key is None for equal tables.
-    """
-    for index in range(max(len(built), len(committed))):
-        built_key = built[index][0] if index < len(built) else "no line"
-        committed_key = committed[index][0] if index < len(committed) else "no line"
-        if built_key != committed_key:
-            raise ValueError(f"data line {index + 1} is '{built_key}' built and '{committed_key}' committed")
-
-    scales = {}
-    for key, values in built + committed:
-        for index, value in enumerate(values):
-            name = column(key, index)
-            scales[name] = max(scales.get(name, 0.0), abs(value))
-
-    largest, where = 0.0, None
-    for (key, new), (_, old) in zip(built, committed):
-        for index, (value, recorded) in enumerate(zip(new, old)):
-            scale = scales[column(key, index)]
-            change = abs(value - recorded) / scale if scale > 0 else 0.0
-            if change > largest:
-                largest, where = change, key
-    return largest, where
-
-
-def committed_change(table, committed):
-    """table_change of a built table file against a committed one, which must exist."""
-    table, committed = Path(table), Path(committed)
-    if not committed.is_file():
-        raise ValueError(f"{committed}: no committed table")
-    built_entries = table_entries(table.read_text(), table)
-    committed_entries = table_entries(committed.read_text(), committed)
-    try:
-        return table_change(built_entries, committed_entries)
-    except ValueError as error:
-        raise ValueError(f"{committed} against {table}: {error}") from None
 
 
 def model_point(folder, table):
@@ -291,7 +199,7 @@ def main():
 
     vtoi, dac, core = block_runs(folder, vdd, vdd33, temp)
     nearest = min(core, key=lambda current: abs(core[current][0] - 250e6))
-    terms = term_runs(folder, vdd, vdd33, temp, nearest)
+    terms = term_runs(folder, vdd, vdd33, nearest)
     table = folder / "ringclock_table.txt"
     write_table(table, corner, vdd, vdd33, temp, vtoi, dac, core, terms)
 
@@ -308,7 +216,7 @@ def main():
     print(f"error_pct = {abs(model_f - circuit_f) / circuit_f * 100:.3f}")
 
     # against the committed table that the logic bench reads
-    change, where = committed_change(table, ROOT / "model" / "tables" / f"{corner}.txt")
+    change, where = model_table.committed_change(table, ROOT / "model" / "tables" / f"{corner}.txt")
     if where:
         print(f"largest table change at '{where}'", file=sys.stderr)
     print(f"table_change_pct = {change * 100:.4f}")

@@ -1,7 +1,8 @@
 """Calibration through the real-number model, over the corners' tables and the mismatch samples' spread.
 
-Each mismatch sample's block tables at tt are divided by the nominal tt tables point by point, and that ratio is
-applied to every corner's table, so each corner is calibrated once as recorded and once for each sample's spread.
+Each mismatch sample's block rows at tt are divided by the nominal tt rows point by point, and that ratio is applied
+to every set of every corner's table, so each corner is calibrated once as recorded and once for each sample's
+spread.
 Writes a CSV of every calibration and prints the trim error's distribution.
 """
 
@@ -22,41 +23,57 @@ class RecordError(RuntimeError):
 
 
 def read_table(path):
-    """(lines kept as they are, {section: [[numbers]]}) of a model table; sections vtoi, dac and core."""
-    kept, sections = [], {"vtoi": [], "dac": [], "core": []}
+    """(named lines kept as they are, {temperature: {block: [[numbers]]}}) of a model table, sets in their order."""
+    kept, sets, current = [], {}, None
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         words = line.split()
-        if words and words[0] in sections:
+        if words and words[0] == "temp":
+            current = sets.setdefault(words[1], {"vtoi": [], "dac": [], "core": []})
+        elif words and words[0] in ("vtoi", "dac", "core"):
+            if current is None:
+                raise RecordError(f"{path}:{number}: block row before the first temp line")
             try:
-                sections[words[0]].append([float(word) for word in words[1:]])
+                current[words[0]].append([float(word) for word in words[1:]])
             except ValueError:
                 raise RecordError(f"{path}:{number}: not a number in {line!r}") from None
         else:
             kept.append(line)
-    if not all(sections.values()):
-        raise RecordError(f"{path}: a section is empty")
-    return kept, sections
+    if not sets or not all(rows for blocks in sets.values() for rows in blocks.values()):
+        raise RecordError(f"{path}: a block is empty")
+    return kept, sets
+
+
+def only_set(sets, path):
+    if len(sets) != 1:
+        raise RecordError(f"{path}: a mismatch table holds one set, not {len(sets)}")
+    return next(iter(sets.values()))
 
 
 def spread(nominal, sample):
-    """{section: [ratio of each row's values]} of a sample's table against the nominal one, on the same grid."""
+    """{block: [ratio of each row's values]} of a sample's set against the nominal one, on the same grid."""
     ratios = {}
-    for section, rows in nominal.items():
-        other = sample[section]
+    for block, rows in nominal.items():
+        other = sample[block]
         if [row[0] for row in rows] != [row[0] for row in other]:
-            raise RecordError(f"the {section} grids of the sample and the nominal table differ")
-        ratios[section] = [[b / a for a, b in zip(row[1:], row_other[1:])] for row, row_other in zip(rows, other)]
+            raise RecordError(f"the {block} grids of the sample and the nominal table differ")
+        ratios[block] = [[b / a for a, b in zip(row[1:], row_other[1:])] for row, row_other in zip(rows, other)]
     return ratios
 
 
-def apply(kept, sections, ratios, note):
+def apply(kept, sets, ratios, note):
+    """Table text with a sample's ratios applied to every set, the spread taken as the same at every temperature."""
     lines = [line for line in kept if line.startswith("#")] + [f"# {note}"]
     lines += [line for line in kept if line and not line.startswith("#")]
-    for section, rows in sections.items():
-        for row, factors in zip(rows, ratios[section] if ratios else [[1.0] * (len(row) - 1) for row in rows]):
-            values = [value * factor for value, factor in zip(row[1:], factors)]
-            first = f"{int(row[0])}" if section == "dac" else f"{row[0]:.6e}"
-            lines.append(f"{section} {first} " + " ".join(f"{value:.6e}" for value in values))
+    for temp, blocks in sets.items():
+        lines.append(f"temp {temp}")
+        for block, rows in blocks.items():
+            factors_of = ratios[block] if ratios else [[1.0] * (len(row) - 1) for row in rows]
+            if len(factors_of) != len(rows):
+                raise RecordError(f"the {block} grid at {temp} C differs from the mismatch tables'")
+            for row, factors in zip(rows, factors_of):
+                values = [value * factor for value, factor in zip(row[1:], factors)]
+                first = f"{int(row[0])}" if block == "dac" else f"{row[0]:.6e}"
+                lines.append(f"{block} {first} " + " ".join(f"{value:.6e}" for value in values))
     return "\n".join(lines) + "\n"
 
 
@@ -88,10 +105,10 @@ def main():
     if compiled.returncode != 0:
         raise RecordError(f"iverilog: {compiled.stderr.strip()}")
 
-    _, nominal = read_table(options.nominal)
+    nominal = only_set(read_table(options.nominal)[1], options.nominal)
     ratios = {"recorded": None}
     for path in options.samples:
-        _, sample = read_table(path)
+        sample = only_set(read_table(path)[1], path)
         ratios[Path(path).parent.name] = spread(nominal, sample)
 
     rows = []

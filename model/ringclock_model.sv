@@ -16,6 +16,7 @@ module ringclock_model #(
 );
 
   localparam int ROWS_MAX = 64;
+  localparam int TEMPS_MAX = 3;
   localparam int VTOI = 0;
   localparam int DAC = 1;
   localparam int CORE = 2;
@@ -38,19 +39,20 @@ module ringclock_model #(
   real   at_ibias;
   real   mirror;
   real   vtoi_vdd33;
-  real   vtoi_temp;
   real   dac_vdd33;
-  real   dac_temp;
   real   core_vdd;
-  real   core_temp;
 
-  real   row_x[3][ROWS_MAX];
-  real   row_y[3][ROWS_MAX];
-  real   row_duty[ROWS_MAX];
-  int    rows[3];
+  // block tables, one set for each die temperature of the table
+  int    temps;
+  real   temp_at[TEMPS_MAX];
+  real   row_x[TEMPS_MAX][3][ROWS_MAX];
+  real   row_y[TEMPS_MAX][3][ROWS_MAX];
+  real   row_duty[TEMPS_MAX][ROWS_MAX];
+  int    rows[TEMPS_MAX][3];
 
   real   temp;
   logic  loaded = 1'b0;
+  logic  temp_warned = 1'b0;
 
   // present state of the circuit
   real   i_vi;
@@ -84,14 +86,15 @@ module ringclock_model #(
   );
 
   // table reading
-  // Every named line is required once.
+  // Every named line is required once. Block rows follow a line "temp T", which opens
+  // the set taken at die temperature T, and the sets ascend in temperature.
 
-  localparam int NAMED_LINES = 12;
+  localparam int NAMED_LINES = 9;
 
   function automatic string line_name(input int index);
     string names[NAMED_LINES];
     names = '{"corner", "mirror", "at vdd", "at vdd33", "at temp", "at ibias", "term vtoi_vdd33",
-              "term vtoi_temp", "term dac_vdd33", "term dac_temp", "term core_vdd", "term core_temp"};
+              "term dac_vdd33", "term core_vdd"};
     return names[index];
   endfunction
 
@@ -122,6 +125,7 @@ module ringclock_model #(
     real   y;
     real   z;
     int    known;
+    int    set;
     bit    seen[NAMED_LINES];
 
     if (!$value$plusargs("ringclock_table=%s", table_path))
@@ -129,9 +133,7 @@ module ringclock_model #(
     file = $fopen(table_path, "r");
     if (file == 0) $fatal(1, "model: cannot read table %s", table_path);
 
-    rows[VTOI] = 0;
-    rows[DAC] = 0;
-    rows[CORE] = 0;
+    temps = 0;
     line_number = 0;
 
     while ($fgets(line, file) > 0) begin
@@ -141,23 +143,44 @@ module ringclock_model #(
       if ($sscanf(line, "%s", keyword) < 1) continue;
       if (keyword.substr(0, 0) == "#") continue;
 
+      if (keyword == "temp") begin
+        if ($sscanf(line, "%s %f %s", keyword, x, extra) != 2)
+          $fatal(1, "model: %s line %0d not understood: %s", table_path, line_number, line);
+        if (temps == TEMPS_MAX)
+          $fatal(1, "model: %s has more than %0d temperatures", table_path, TEMPS_MAX);
+        if (temps > 0 && x <= temp_at[temps - 1])
+          $fatal(1, "model: %s line %0d, temperatures must ascend", table_path, line_number);
+        if (temps > 0) check_set(temps - 1);
+        temp_at[temps] = x;
+        rows[temps][VTOI] = 0;
+        rows[temps][DAC] = 0;
+        rows[temps][CORE] = 0;
+        temps++;
+        continue;
+      end
+
       section = section_of(keyword);
       if (section >= 0) begin
+        if (temps == 0)
+          $fatal(1, "model: %s line %0d, %s row before the first temp line", table_path, line_number,
+                 keyword);
+        set = temps - 1;
         if (section == CORE) fields = $sscanf(line, "%s %f %f %f %s", keyword, x, y, z, extra);
         else                 fields = $sscanf(line, "%s %f %f %s", keyword, x, y, extra);
         if (fields != (section == CORE ? 4 : 3))
           $fatal(1, "model: %s line %0d not understood: %s", table_path, line_number, line);
-        if (rows[section] == ROWS_MAX)
-          $fatal(1, "model: %s has more than %0d %s rows", table_path, ROWS_MAX, keyword);
-        if (rows[section] > 0 && x <= row_x[section][rows[section] - 1])
+        if (rows[set][section] == ROWS_MAX)
+          $fatal(1, "model: %s has more than %0d %s rows at one temperature", table_path, ROWS_MAX,
+                 keyword);
+        if (rows[set][section] > 0 && x <= row_x[set][section][rows[set][section] - 1])
           $fatal(1, "model: %s line %0d, %s rows must ascend", table_path, line_number, keyword);
         if (section == CORE && (y < 0.0 || z <= 0.0 || z >= 1.0))
           $fatal(1, "model: %s line %0d, core frequency or duty out of range", table_path,
                  line_number);
-        row_x[section][rows[section]] = x;
-        row_y[section][rows[section]] = y;
-        if (section == CORE) row_duty[rows[section]] = z;
-        rows[section]++;
+        row_x[set][section][rows[set][section]] = x;
+        row_y[set][section][rows[set][section]] = y;
+        if (section == CORE) row_duty[set][rows[set][section]] = z;
+        rows[set][section]++;
         continue;
       end
 
@@ -186,19 +209,15 @@ module ringclock_model #(
       else if (name == "at temp")         at_temp = x;
       else if (name == "at ibias")        at_ibias = x;
       else if (name == "term vtoi_vdd33") vtoi_vdd33 = x;
-      else if (name == "term vtoi_temp")  vtoi_temp = x;
       else if (name == "term dac_vdd33")  dac_vdd33 = x;
-      else if (name == "term dac_temp")   dac_temp = x;
       else if (name == "term core_vdd")   core_vdd = x;
-      else if (name == "term core_temp")  core_temp = x;
     end
     $fclose(file);
 
     for (known = 0; known < NAMED_LINES; known++)
       if (!seen[known]) $fatal(1, "model: %s has no %s line", table_path, line_name(known));
-    if (rows[VTOI] == 0) $fatal(1, "model: %s has no vtoi rows", table_path);
-    if (rows[DAC] == 0)  $fatal(1, "model: %s has no dac rows", table_path);
-    if (rows[CORE] == 0) $fatal(1, "model: %s has no core rows", table_path);
+    if (temps == 0) $fatal(1, "model: %s has no temp line", table_path);
+    check_set(temps - 1);
     if (at_ibias <= 0.0) $fatal(1, "model: %s, at ibias must be above zero", table_path);
 
     temp = at_temp;
@@ -206,13 +225,20 @@ module ringclock_model #(
       $fatal(1, "model: +temp=%s is not a number", name);
   endtask
 
-  // interpolation
-  // Linear between rows, and off either end along the nearest two rows.
+  task automatic check_set(input int set);
+    if (rows[set][VTOI] == 0 || rows[set][DAC] == 0 || rows[set][CORE] == 0)
+      $fatal(1, "model: %s lacks vtoi, dac or core rows at %.1f C", table_path, temp_at[set]);
+  endtask
 
-  function automatic int segment(input int section, input real x);
+  // interpolation
+  // Along each block's rows: linear between rows, and off either end along the nearest two
+  // rows. Along temperature: the polynomial through the table's temperatures (a parabola
+  // through three), with the die temperature held inside their range.
+
+  function automatic int segment(input int set, input int section, input real x);
     int k;
     k = 1;
-    while (k < rows[section] - 1 && x > row_x[section][k]) k++;
+    while (k < rows[set][section] - 1 && x > row_x[set][section][k]) k++;
     return k;
   endfunction
 
@@ -221,19 +247,54 @@ module ringclock_model #(
     return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
   endfunction
 
-  function automatic real lookup(input int section, input real x);
+  function automatic real lookup_at(input int set, input int section, input real x);
     int k;
-    if (rows[section] == 1) return row_y[section][0];
-    k = segment(section, x);
-    return along(row_x[section][k - 1], row_y[section][k - 1], row_x[section][k],
-                 row_y[section][k], x);
+    if (rows[set][section] == 1) return row_y[set][section][0];
+    k = segment(set, section, x);
+    return along(row_x[set][section][k - 1], row_y[set][section][k - 1], row_x[set][section][k],
+                 row_y[set][section][k], x);
+  endfunction
+
+  function automatic real duty_at(input int set, input real x);
+    int k;
+    if (rows[set][CORE] == 1) return row_duty[set][0];
+    k = segment(set, CORE, x);
+    return along(row_x[set][CORE][k - 1], row_duty[set][k - 1], row_x[set][CORE][k],
+                 row_duty[set][k], x);
+  endfunction
+
+  function automatic real die_temp();
+    if (temp < temp_at[0]) return temp_at[0];
+    if (temp > temp_at[temps - 1]) return temp_at[temps - 1];
+    return temp;
+  endfunction
+
+  // Lagrange weight of a set at the present die temperature
+  function automatic real weight(input int set);
+    real t;
+    real w;
+    int  other;
+    t = die_temp();
+    w = 1.0;
+    for (other = 0; other < temps; other++)
+      if (other != set) w = w * (t - temp_at[other]) / (temp_at[set] - temp_at[other]);
+    return w;
+  endfunction
+
+  function automatic real lookup(input int section, input real x);
+    real sum;
+    int  set;
+    sum = 0.0;
+    for (set = 0; set < temps; set++) sum += weight(set) * lookup_at(set, section, x);
+    return sum;
   endfunction
 
   function automatic real lookup_duty(input real x);
-    int k;
-    if (rows[CORE] == 1) return row_duty[0];
-    k = segment(CORE, x);
-    return along(row_x[CORE][k - 1], row_duty[k - 1], row_x[CORE][k], row_duty[k], x);
+    real sum;
+    int  set;
+    sum = 0.0;
+    for (set = 0; set < temps; set++) sum += weight(set) * duty_at(set, x);
+    return sum;
   endfunction
 
   // circuit equations
@@ -242,7 +303,6 @@ module ringclock_model #(
   task automatic evaluate();
     real v12;
     real v33;
-    real heat;
     logic was_running;
 
     if (evaluated && vdd == last_vdd && vdd33 == last_vdd33 && vss == last_vss && vctrl == last_vctrl
@@ -259,18 +319,21 @@ module ringclock_model #(
 
     v12 = vdd - vss;
     v33 = vdd33 - vss;
-    heat = temp - at_temp;
+    if (temp != die_temp() && !temp_warned) begin
+      $display("model: die at %.1f C, outside the table's %.1f to %.1f C, is taken at the nearer end",
+               temp, temp_at[0], temp_at[temps - 1]);
+      temp_warned = 1'b1;
+    end
 
-    i_vi = lookup(VTOI, vctrl - vss) * (1.0 + vtoi_vdd33 * (v33 - at_vdd33) + vtoi_temp * heat);
+    i_vi = lookup(VTOI, vctrl - vss) * (1.0 + vtoi_vdd33 * (v33 - at_vdd33));
     if (i_vi < 0.0) i_vi = 0.0;
 
     if ($isunknown(trim)) i_dac = 0.0;
-    else i_dac = lookup(DAC, trim) * (ibias / at_ibias)
-                 * (1.0 + dac_vdd33 * (v33 - at_vdd33) + dac_temp * heat);
+    else i_dac = lookup(DAC, trim) * (ibias / at_ibias) * (1.0 + dac_vdd33 * (v33 - at_vdd33));
     if (i_dac < 0.0) i_dac = 0.0;
 
     iring = mirror * (i_vi + i_dac);
-    f_hz = lookup(CORE, iring) * (1.0 + core_vdd * (v12 - at_vdd) + core_temp * heat);
+    f_hz = lookup(CORE, iring) * (1.0 + core_vdd * (v12 - at_vdd));
     duty = lookup_duty(iring);
     if (duty < DUTY_MIN) duty = DUTY_MIN;
     if (duty > DUTY_MAX) duty = DUTY_MAX;

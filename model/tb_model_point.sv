@@ -15,6 +15,7 @@ module tb_model_point;
   logic rst_n;
   logic clk_out;
   logic done;
+  logic [5:0] held_code;
 
   ringclock_model model (
     .vdd    (vdd),
@@ -52,12 +53,23 @@ module tb_model_point;
       high_total += $realtime - last_rise;
 
   initial begin
-    int edges;
+    int    edges;
+    int    code;
+    string text;
+    string extra;
 
     rst_n = 1'b1;
     #0.5 rst_n = 1'b0;
     #1.0;
     if (!model.loaded) $fatal(1, "model: table not loaded");
+
+    // a held code in place of reset's mid-scale
+    if ($value$plusargs("code=%s", text)) begin
+      if ($sscanf(text, "%d %s", code, extra) != 1 || code < 0 || code > 63)
+        $fatal(1, "model: +code=%s is not a code from 0 to 63", text);
+      held_code = code[5:0];
+      force model.trim = held_code;
+    end
     vdd = model.at_vdd;
     vdd33 = model.at_vdd33;
     ibias = model.at_ibias;

@@ -16,15 +16,19 @@ RESULT = ("track: code_cal = 15 f_cal_mhz = 247.1671 error_pct = 1.2033 drift_pc
 SUMMARY = "track: 155 windows, 3 steps, codes 15 to 16, worst error at 20.0 C"
 
 
-def table_text(core_temp):
-    """Straight-line blocks: 12.5 uA and 250 MHz at code 10 and 1.5 V, 0.15 uA a code, 20 MHz a microamp."""
+def table_text(per_kelvin):
+    """Straight-line blocks: 12.5 uA and 250 MHz at code 10 and 1.5 V, 0.15 uA a code, 20 MHz a microamp at 27 C.
+
+    The core's frequency moves per_kelvin of its 27 C value a kelvin, in sets at -40, 27 and 125 C.
+    """
     lines = ["# straight-line blocks", "corner tt", "at vdd 1.2", "at vdd33 3.3", "at temp 27", "at ibias 1e-05",
-             "mirror 1"]
-    lines += [f"vtoi {v} {(11.0 + 13.5 * (v - 1.5)) * 1e-6:.6e}" for v in (1.0, 1.2, 1.4, 1.6, 1.8, 2.0)]
-    lines += [f"dac {code} {0.15 * code * 1e-6:.6e}" for code in range(64)]
-    lines += [f"core {amps * 1e-6:.6e} {20e6 * amps:.6e} 0.5" for amps in (5, 10, 15, 20, 25, 30)]
-    lines += ["term vtoi_vdd33 0", "term vtoi_temp 0", "term dac_vdd33 0", "term dac_temp 0", "term core_vdd 0",
-              f"term core_temp {core_temp}"]
+             "mirror 1", "term vtoi_vdd33 0", "term dac_vdd33 0", "term core_vdd 0"]
+    for temp in (-40, 27, 125):
+        scale = 1 + per_kelvin * (temp - 27)
+        lines += [f"temp {temp}"]
+        lines += [f"vtoi {v} {(11.0 + 13.5 * (v - 1.5)) * 1e-6:.6e}" for v in (1.0, 1.2, 1.4, 1.6, 1.8, 2.0)]
+        lines += [f"dac {code} {0.15 * code * 1e-6:.6e}" for code in range(64)]
+        lines += [f"core {amps * 1e-6:.6e} {20e6 * amps * scale:.6e} 0.5" for amps in (5, 10, 15, 20, 25, 30)]
     return "\n".join(lines) + "\n"
 
 
