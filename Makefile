@@ -126,9 +126,9 @@ model-records: all
 record-temperature-model:
 	$(PYTHON) model/temperature.py
 
-# datasheet curves, from the clean-clone CI run of cb50832 and the recorded temperature and track runs
-CURVES_SPEC ?= build/ci_cb50832/spec
-CURVES_RUN ?= the clean-clone CI run of cb50832, extracted rc_core, schematic V-to-I, DAC and buffer
+# datasheet curves, from the clean-clone CI run of 3a3dac1 and the recorded temperature and track runs
+CURVES_SPEC ?= build/ci_3a3dac1/spec
+CURVES_RUN ?= the clean-clone CI run of 3a3dac1, extracted rc_core, schematic V-to-I, DAC and buffer
 TEMPERATURE_RUN ?= the recorded temperature bench on the 60ecd6e circuit, extracted rc_core, schematic V-to-I, DAC and buffer
 TEMPERATURE_RECORDS := $(foreach corner,$(MODEL_CORNERS),record-temperature-$(corner))
 

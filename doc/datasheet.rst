@@ -54,7 +54,7 @@ load on clk_out                                       50        fF
 Electrical characteristics
 --------------------------
 
-Minimum, typical and maximum are taken over the four corners of the sign-off: tt (1.2 V, 3.3 V, 27 C), ss_hot (1.08 V, 3.0 V, 125 C), ss_cold (1.08 V, 3.0 V, -40 C) and ff_cold (1.32 V, 3.6 V, -40 C). Typical is tt. Unless the source column says otherwise, the figures come from the clean-clone CI run of commit cb50832, in which rc_core is its extracted layout (capacitance only) and the V-to-I, DAC, buffer and the kit cells on the logic pins are schematics with estimated wire loads.
+Minimum, typical and maximum are taken over the four corners of the sign-off: tt (1.2 V, 3.3 V, 27 C), ss_hot (1.08 V, 3.0 V, 125 C), ss_cold (1.08 V, 3.0 V, -40 C) and ff_cold (1.32 V, 3.6 V, -40 C). Typical is tt. Unless the source column says otherwise, the figures come from the clean-clone CI run of commit 3a3dac1, in which rc_core is its extracted layout (capacitance only) and the V-to-I, DAC, buffer and the kit cells on the logic pins are schematics with estimated wire loads.
 
 ========================================= ====== ====== ====== ======= =============================================
 Parameter                                 Min    Typ    Max    Unit    Source
@@ -69,19 +69,21 @@ duty cycle at ss_cold, mean -/+ 3 sigma   47.49         53.63  %       duty benc
 frequency at vctrl 1.0 V                  134.0  146.3  179.3  MHz     tune bench, calibrated codes
 frequency at vctrl 2.0 V                  321.0  352.1  373.4  MHz     tune bench, calibrated codes
 least rise over a 0.1 V control step      13.7   20.0   21.4   MHz     tune bench
-supply pushing, vdd +/- 60 mV             -9.03  -5.14  +5.51  %/100mV tune bench, calibrated code
+supply pushing against vdd, worse side    -9.00  -6.05  +5.01  %/100mV pushing bench, calibrated codes
+supply pushing against vdd33, worse side  +0.12  +0.14  +0.18  %/100mV pushing bench, calibrated codes
 code 0, fast 1.08 V 125 C, mean + 3 sigma               234.9  MHz     trim_floor bench, 16 samples
 code 63, ss_cold + 1 fF, mean - 3 sigma   291.3                MHz     trim_ceiling bench, 16 samples
 drift, -40 to 125 C, code held from 27 C         1.75          %       drift bench at tt
 drift at the process corners              9.4           15.4   %       temperature record (below)
-error in track mode, 50 C per ms ramp     1.20   1.20   1.71   %       track bench, model (below)
+error in track mode, 50 C per ms ramp     1.28   1.28   1.71   %       track bench, model (below)
 start-up, end of core ramp to fifth edge  60.8   60.8   80.0   ns      startup bench
 period jitter, estimate from .noise       5.9    8.2    8.2    ps      jitter bench
 power, both domains, code frozen          178.7  207.1  260.8  uW      calibrate bench, transistors
 model against the whole circuit, code 32  0.21   0.27   0.34   %       model bench
+model against the circuit, -40 to 125 C   0.25   0.29   0.43   %       model_temperature bench
 ========================================= ====== ====== ====== ======= =============================================
 
-The calibrated frequency lies between one trim step low and one count (1 %) high of 250 MHz, and one trim step moves the output by 1.0 to 1.5 %, so the error is set by the 6-bit step rather than by the analog blocks. The ends of the trim range hold to four sigma of mismatch: code 0 stays below 250 MHz where the ring runs fastest for its current, and code 63 above 250 MHz where it runs slowest, with 1 fF more on each ring node. At a held code the output moves with the core supply, by -5.1 % per 100 mV at tt, +0.5 % at ss_hot, +5.5 % at ss_cold and -9.0 % at ff_cold (the change across vdd 60 mV either side of the corner's, so the outer points of the slow corners and of ff_cold lie outside the core supply range). A 40 mV step on vdd therefore moves the clock by up to 3.6 %, and a design that needs the clock's accuracy must hold the core rail accordingly. At the process corners the code held from 27 C drifts further than at tt, 15.4 % with slow devices at 1.08 V and 9.4 % with fast devices at 1.32 V, because the ring's delay and the V-to-I then move the same way with temperature. The drift limit of the specification is set at tt, and a design that must hold its frequency over temperature at these corners should use track mode. The jitter is not a simulated figure: ngspice has no periodic noise analysis and its devices make no noise in a transient, so the jitter bench estimates the period jitter from .noise at fixed operating points.
+The calibrated frequency lies between one trim step low and one count (1 %) high of 250 MHz, and one trim step moves the output by 1.0 to 1.5 %, so the error is set by the 6-bit step rather than by the analog blocks. The ends of the trim range hold to four sigma of mismatch: code 0 stays below 250 MHz where the ring runs fastest for its current, and code 63 above 250 MHz where it runs slowest, with 1 fF more on each ring node. At a held code the output moves with the core supply, by -6.05 % per 100 mV at tt, -0.70 % at ss_hot, +5.01 % at ss_cold and -9.00 % at ff_cold, each the worse side of a 60 mV step from the corner's supply with both points inside 1.08 to 1.32 V. A 40 mV step on vdd therefore moves the clock by up to 3.6 %, and a design that needs the clock's accuracy must hold the core rail accordingly. Against vdd33 the output moves by +0.14 % per 100 mV at tt, +0.12 % at ss_hot, +0.18 % at ss_cold and +0.16 % at ff_cold (the worse side of a 0.15 V step with both points inside 3.0 to 3.6 V). These are the pushing bench's figures at the calibrated codes. At the process corners the code held from 27 C drifts further than at tt, 15.4 % with slow devices at 1.08 V and 9.4 % with fast devices at 1.32 V, because the ring's delay and the V-to-I then move the same way with temperature. The drift limit of the specification is set at tt, and a design that must hold its frequency over temperature at these corners should use track mode. The jitter is not a simulated figure: ngspice has no periodic noise analysis and its devices make no noise in a transient, so the jitter bench estimates the period jitter from .noise at fixed operating points.
 
 .. figure:: datasheet_tune.png
 
@@ -89,7 +91,17 @@ The calibrated frequency lies between one trim step low and one count (1 %) high
 
 .. figure:: datasheet_temperature.png
 
-   Output frequency against temperature at the code found at 27 C and 1.5 V (recorded temperature bench, ``make record-temperature``). ss_hot and ss_cold share one curve, because the bench sets the temperature itself and the two corners differ only in temperature.
+   Output frequency against temperature at the code found at 27 C and 1.5 V (recorded temperature bench, ``make record-temperature``), and through the real-number model at the same codes and each corner's table (dashed, ``make record-temperature-model``). ss_hot and ss_cold share one curve, because the bench sets the temperature itself and the two corners differ only in temperature.
+
+=========== ====== ==================== ==================== ========================
+Corner      Code   Drift, transistors   Drift, model         Largest difference
+=========== ====== ==================== ==================== ========================
+tt          15     1.78 %               1.81 %               0.30 %
+ss          26     15.43 %              15.40 %              0.33 %
+ff_cold     17     9.42 %               9.38 %               0.44 %
+=========== ====== ==================== ==================== ========================
+
+The drift is the range over -40 to 125 C at the held code as a share of the frequency at 27 C, and the last column is the largest distance of the model from the transistors over the eight temperatures.
 
 .. figure:: datasheet_duty.png
 
@@ -120,13 +132,13 @@ The track bench calibrates the die at 27 C through the real-number model, ramps 
 ========= ============ ============== ====== ============= ==============
 Table     Code at 27 C Codes tracking Steps  Track error   Frozen drift
 ========= ============ ============== ====== ============= ==============
-tt        15           15 to 16       3      1.20 %        1.66 %
-ss_hot    25           20 to 29       22     1.59 %        12.59 %
-ss_cold   27           20 to 31       26     1.71 %        15.41 %
-ff_cold   16           15 to 18       7      1.39 %        4.86 %
+tt        15           15 to 16       1      1.28 %        1.81 %
+ss_hot    27           20 to 31       26     1.71 %        15.34 %
+ss_cold   27           20 to 31       26     1.71 %        15.34 %
+ff_cold   17           15 to 21       14     1.52 %        9.38 %
 ========= ============ ============== ====== ============= ==============
 
-The track error is the largest distance of any period from 250 MHz after the first track window, and the frozen drift is the frozen die's range over the ramp as a share of its frequency at 27 C. At tt the error is the calibration's own, 247.2 MHz at code 15, which lies inside the band. The model's temperature terms are straight lines about each table's own temperature, so its frozen drift differs from the transistors' (1.75 % at tt on the drift bench, 15.4 % at ss and 9.4 % at ff on the recorded temperature bench), and the tracking figures carry the same approximation.
+The track error is the largest distance of any period from 250 MHz after the first track window, and the frozen drift is the frozen die's range over the ramp as a share of its frequency at 27 C. At tt the die steps once, to code 16, when the ramp first takes it below the band, and the error is the calibration's own, 247.2 MHz at code 15 before that step. The ss_hot and ss_cold tables hold the same temperature sets, so they give the same figures. The model's frozen drift lies within 0.04 points of the transistors' record at every corner (table above).
 
 .. figure:: datasheet_track.png
 
@@ -176,15 +188,20 @@ model/ringclock_model.sv is a real-number SystemVerilog model of the whole macro
 
     f = F_core(M (I_vi(vctrl) + I_dac(code) ibias / 10 uA))
 
-with a first-order term in vdd33 for each current, in vdd for the core, and in temperature for all three. Each function is interpolated linearly from a table of that block's own runs at one corner, written by the model bench (benches/model.py). model/tables holds the tables of the four corners, recorded by ``make model-tables``. The table is given by the plusarg +ringclock_table=PATH and the die temperature by +temp=C. A testbench can move the temperature during a run by writing the model's variable temp, as the track bench does. The parameter TRACK_INTERVAL sets the track interval of the logic inside it (1024 reference cycles, at least 38). The model evaluates its equations again only when a pin, the code or the temperature has changed since the last half period.
+with a first-order term in vdd33 for each current and in vdd for the core. Each function is interpolated linearly from a table of that block's own runs at one corner's process, supplies and passives, in one set for each of -40, 27 and 125 C. Along temperature the model passes a parabola through the three sets' values,
 
-At code 32 and 1.5 V the model lies within 0.34 % of the whole circuit at every corner (model bench), and around the model the logic finds codes 15, 20, 32 and 15, the codes that the whole circuit finds (logic bench and calibrate bench). The model bench also compares the table that it builds at each corner with the committed one, so tables left behind by a change of the circuit fail the row model_tables.
+    F(x, T) = sum over the sets i of F_i(x) prod over j /= i of (T - T_j) / (T_i - T_j)
+
+with the die temperature T held inside the sets' range (a message says so once when it is not). The set at the corner's own temperature and the supply terms are written by the model bench (benches/model.py), the other sets by the temperature bench (benches/model_temperature.py). model/tables holds the tables of the four corners, recorded by ``make model-tables``. The table is given by the plusarg +ringclock_table=PATH and the die temperature by +temp=C. A testbench can move the temperature during a run by writing the model's variable temp, as the track bench does. The parameter TRACK_INTERVAL sets the track interval of the logic inside it (1024 reference cycles, at least 38). The model evaluates its equations again only when a pin, the code or the temperature has changed since the last half period.
+
+At code 32 and 1.5 V the model lies within 0.34 % of the whole circuit at every corner (model bench), and around the model the logic finds codes 15, 20, 32 and 15, the codes that the whole circuit finds (logic bench and calibrate bench). With the code that the model calibrates to held at -40, 75 and 125 C, the model lies within 0.43 % of the whole circuit (model_temperature bench, row model_temperature at most 1 %). Both benches also compare the sets that they build at each corner with the committed ones, so tables left behind by a change of the circuit fail the rows model_tables and model_temperature_tables.
 
 Calibration runs too long for transistors go through the model. ``make model-records`` calibrates each corner's recorded table as it is and with the spread of each of 16 mismatch samples at tt applied point by point, 68 calibrations in all. The trim error against 250 MHz has a mean of -0.31 % and a standard deviation of 0.54 %, and lies between -1.83 % and +0.80 %. done rises 3.062 us after release in every one (doc/data/model_records.csv).
 
 The model has these limits:
 
-- The supply and temperature terms are linear about the corner of the table, taken from steps of 0.15 V, 0.05 V and 10 C. Far from that point they are estimates only.
+- The supply terms are linear about the corner of the table at its own temperature, taken from steps of 0.15 V and 0.05 V, and are applied unchanged at every temperature. Far from that point they are estimates only.
+- Outside -40 to 125 C the die is taken at the nearer end.
 - Off the ends of a table the functions are extrapolated along the last two rows, and a current below zero is taken as zero.
 - The ring stops when vdd33 is below 2.5 V, vdd below 0.8 V, or the ring current at zero. It restarts at the next change of a pin with no start-up delay.
 - A change of code or pin takes effect at the next clk_out edge. The DAC settles at once, and the logic draws no power.

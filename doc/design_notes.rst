@@ -141,18 +141,18 @@ Code, frequency, duty and power come from the calibrate bench (done 3.063 us at 
 Real-number model and its agreement
 -----------------------------------
 
-model/ringclock_model.sv composes the blocks as the circuit does, f = F_core(M (I_vi(vctrl) + I_dac(code))), with first-order vdd, vdd33 and temperature terms, and each function interpolated linearly from a table of that block's own runs. The model bench (benches/model.py) takes the tables at the corner it runs at, in one ngspice run of the V-to-I and the DAC each into a copy of the mirror's diode and of rc_core with its buffer on a forced summing current, and a second run for the terms a step either side (vdd33 0.15 V, vdd 0.05 V, 10 C). The control grid leaves out 1.5 V and the code grid leaves out code 32. M is the mirror's design ratio of 1, because the core is run from isum and its table already holds the mirror's own error. The DAC's trim inputs are held at the rails by DC sources there, which is what the kit drivers give them at DC. The bench then runs the model in Icarus at code 32 and 1.5 V and the whole circuit at the same point.
+model/ringclock_model.sv composes the blocks as the circuit does, f = F_core(M (I_vi(vctrl) + I_dac(code))), with first-order vdd and vdd33 terms, and each function interpolated linearly from a table of that block's own runs (along temperature, see "Model over temperature"). The model bench (benches/model.py) takes the tables at the corner it runs at, in one ngspice run of the V-to-I and the DAC each into a copy of the mirror's diode and of rc_core with its buffer on a forced summing current, and a second run for the terms a step either side (vdd33 0.15 V, vdd 0.05 V). The control grid leaves out 1.5 V and the code grid leaves out code 32. M is the mirror's design ratio of 1, because the core is run from isum and its table already holds the mirror's own error. The DAC's trim inputs are held at the rails by DC sources there, which is what the kit drivers give them at DC. The bench then runs the model in Icarus at code 32 and 1.5 V and the whole circuit at the same point.
 
 ================ ============== ============== ==========
 Corner           Model (MHz)    Circuit (MHz)  Error (%)
 ================ ============== ============== ==========
-tt               321.36         320.36         0.31
-ss_hot           292.93         292.08         0.29
-ss_cold          248.69         247.91         0.32
-ff_cold          335.53         334.30         0.37
+tt               316.35         315.50         0.27
+ss_hot           291.78         291.19         0.21
+ss_cold          251.73         251.12         0.24
+ff_cold          320.78         319.70         0.34
 ================ ============== ============== ==========
 
-These are ``make model-tables`` runs (extracted rc_core, schematic V-to-I, DAC and buffer), which also recorded the tables in model/tables that the logic bench reads. Around the model the logic calibrates to codes 14, 19, 32 and 10, against 14, 19, 33 and 11 in the calibrate bench on transistors.
+These are the ``make model-tables`` runs of the present circuit (extracted rc_core, schematic V-to-I, DAC and buffer), which also recorded the tables in model/tables that the logic bench reads. Around the model the logic calibrates to codes 15, 20, 32 and 15 (logic bench), the codes of the calibrate bench on transistors.
 
 The first term run moved only the vdd33 source and left the bench bias's reference branch on its own supply, so the two halves of the bias mirror sat 0.15 V apart and the DAC's supply term read 4 per volt. The term run now moves both, as the benches' supply parameter does.
 
@@ -240,12 +240,25 @@ A wider tap NMOS cuts the sigma by an eighth, but once the mean is centred again
 Supply pushing
 --------------
 
-At a held code the ring's frequency moves with the core supply, because its stages swing rail to rail and the starving devices' headroom changes with vdd. The tune bench now runs the calibrated codes at 1.5 V control with vdd 60 mV either side of the corner's, and prints the change across the two points in % per 100 mV (stretch row supply_pushing, at most 1 %). On the signed-off circuit it gave -4.10 % at tt, +1.15 % at ss_hot, +6.17 % at ss_cold and -7.56 % at ff_cold (``signoff sim signoff/ringclock.toml tune``, each corner, extracted core), in line with the model tables' supply terms. The curve bends at ss_hot, where the frequency peaks between 1.08 and 1.14 V, so the figure across both points understates the slope below the corner's supply there. The outer points at the slow corners (1.02 V) and at ff_cold (1.38 V) lie outside the core supply range. On the present circuit the clean-clone CI run of f8bf855 gives -5.14 % at tt, +0.48 % at ss_hot, +5.51 % at ss_cold and -9.03 % at ff_cold, so the trim-range change raised the pushing at the typical and fast corners by a fifth to a quarter and lowered it at the slow ones. The cause was not traced further. The stretch row is missed at every corner but ss_hot, where the peak of the curve lies inside the two points. A supply of the ring's own, regulated from vdd, is the cure and is not built.
+At a held code the ring's frequency moves with the core supply. The ring is fully starved from the vdd33 domain, so its current does not follow vdd, while the charge per edge follows C vdd, and at ss_cold the starving devices run out of headroom at 1.08 V, so the sign turns there. The tune bench first took the change across vdd 60 mV either side of the corner's supply. That figure hid a slope where the curve bends: at ss_hot the two sides nearly cancelled (+0.48 % per 100 mV across both points in the clean-clone CI run of cb50832) while the side below the corner's supply is -0.70 %. At the slow corners and at ff_cold its outer point (1.02 and 1.38 V) lay outside the core supply range.
+
+The pushing bench (benches/pushing.py) now runs the trim search at 1.5 V control and then moves one supply at a time by a step either side of the corner's, keeping only points inside the specification's ranges, which it takes from the extremes of the locked corners: 60 mV on vdd inside 1.08 to 1.32 V, and 0.15 V on vdd33 inside 3.0 to 3.6 V. Each side's slope is its change from the corner's point as a share of that point, per 100 mV, and the figure is the worse side over every code that the search gives (stretch rows supply_pushing and supply_pushing_vdd33, each at most 1 % per 100 mV). The measure refuses a point outside the range (tests/test_pushing.py). The tune bench no longer takes these points, so the planted vbp fault, which reruns it at every corner, runs two fewer transients for every code that it sweeps.
+
+======== ======= ===================== ================= ====================== =================
+Corner   Codes   vdd points (V)        vdd, worse side   vdd33 points (V)       vdd33, worse side
+======== ======= ===================== ================= ====================== =================
+tt       15, 16  1.14, 1.20, 1.26      -6.05 (1.26 V)    3.15, 3.30, 3.45       +0.14
+ss_hot   20      1.08, 1.14            -0.70             3.00, 3.15             +0.12
+ss_cold  31, 32  1.08, 1.14            +5.01             3.00, 3.15             +0.18
+ff_cold  15      1.26, 1.32            -9.00             3.45, 3.60             +0.16
+======== ======= ===================== ================= ====================== =================
+
+Slopes are in % per 100 mV, from ``signoff sim signoff/ringclock.toml pushing --corner CORNER`` (extracted rc_core, schematic V-to-I, DAC and buffer). At tt the side above the corner's supply is the worse one, -6.05 % against -4.24 % below. The design review's figure for ss_hot (-1.21 % below 1.14 V, from 246.82 MHz at 1.08 V at code 20) belongs to another state of the circuit: here code 20 runs at 249.25 MHz at 1.08 V. These figures are the baseline for the ring rail regulated from vdd33. Against vdd33 the clock moves by under 0.2 % per 100 mV, through the output resistance of the V-to-I and the DAC, so the row on vdd33 is met with five times its margin, and supply_pushing is missed at every corner but ss_hot.
 
 Stale model tables
 ------------------
 
-The logic bench and the model records read the committed tables in model/tables, while the model bench built its own at every CI run and compared only the point at code 32 and 1.5 V with the whole circuit. With the DAC's top bit at half weight, model_agreement failed and logic_bench still passed on the old tables. The model bench now compares the table it builds with the committed table of its corner, line by line, and prints the largest change of a value as a share of its column's full scale (the top DAC current, the highest core frequency, the largest temperature or supply term). The row model_tables holds it to 0.1 %. Repeated runs on one machine give exactly zero, the tables print seven significant digits, and one trim step is worth 1.0 to 1.5 % of frequency. A value near zero, such as the DAC's leakage at code 0 now that the base is gone, would otherwise set the figure against itself. The DAC fault fails the row at every corner (24.8 to 25.2 %, clean-clone CI run of f8bf855), and a second [[fault]] entry names it. ``make model-tables`` now records the table whatever the run's verdict, since model_tables misses whenever the tables are stale.
+The logic bench and the model records read the committed tables in model/tables, while the model bench built its own at every CI run and compared only the point at code 32 and 1.5 V with the whole circuit. With the DAC's top bit at half weight, model_agreement failed and logic_bench still passed on the old tables. The model bench now compares the table it builds with the committed table of its corner, line by line, and prints the largest change of a value as a share of its column's full scale (the top DAC current, the highest core frequency, the largest supply term of its kind). The row model_tables holds it to 0.1 %. Repeated runs on one machine give exactly zero, the tables print seven significant digits, and one trim step is worth 1.0 to 1.5 % of frequency. A value near zero, such as the DAC's leakage at code 0 now that the base is gone, would otherwise set the figure against itself. The DAC fault fails the row at every corner (24.8 to 25.2 %, clean-clone CI run of f8bf855), and a second [[fault]] entry names it. ``make model-tables`` now records the table whatever the run's verdict, since model_tables misses whenever the tables are stale.
 
 Margin and crossings after the trim-range change
 ------------------------------------------------
@@ -291,7 +304,7 @@ The first design counted over the calibration's own window of 8 reference cycles
 
 The counter grew from 8 to 10 bits for the longer window, and the phase counter from 4 to 6. A calibration trial is unchanged: its window is 8 cycles, and a count of 255 or more is a full counter, exactly as the 8-bit counter's saturation at 255 was, so every logic case and row repeats its figure. A track trial takes 34 reference cycles of the search domain, so TRACK_INTERVAL must be at least 38 cycles, which the RTL checks at elaboration.
 
-The frozen code's drift over the same ramp through the model is 1.66 % at tt, 12.59 % at ss_hot, 15.41 % at ss_cold and 4.86 % at ff_cold, against 1.75 % at tt on transistors (drift bench, clean-clone CI run of f8bf855) and 15.4 % with slow and 9.4 % with fast devices on the recorded temperature bench. The model's temperature terms are straight lines from steps of 10 C about each table's own temperature, so the ss tables, taken at 125 and -40 C, calibrate at 27 C to codes 25 and 27 through the model where the transistors give one code, and the ff table understates the drift by half. The tracking figures above rest on the same model.
+The frozen code's drift over the same ramp through the model is 1.66 % at tt, 12.59 % at ss_hot, 15.41 % at ss_cold and 4.86 % at ff_cold, against 1.75 % at tt on transistors (drift bench, clean-clone CI run of f8bf855) and 15.4 % with slow and 9.4 % with fast devices on the recorded temperature bench. The model's temperature terms are straight lines from steps of 10 C about each table's own temperature, so the ss tables, taken at 125 and -40 C, calibrate at 27 C to codes 25 and 27 through the model where the transistors give one code, and the ff table understates the drift by half. The tracking figures above rest on the same model. On the tables with temperature sets (see "Model over temperature") the track bench gives track errors of 1.28, 1.71, 1.71 and 1.52 % and frozen drifts of 1.81, 15.34, 15.34 and 9.38 % at tt, ss_hot, ss_cold and ff_cold (clean-clone CI run of 3a3dac1), and the ss tables calibrate to one code, 27.
 
 Reference stop inside a track window
 ------------------------------------
@@ -341,3 +354,36 @@ buf_1, 1, 2, 4, 8 and 16            -6.5 to -8.6              274.9
 The drivers are not the cause. The excursion comes in both directions and through both glitch codes, and it follows every bit that turns off. The switches sit below the source devices, so a switch that opens leaves its node floating, and the source device keeps drawing current from isum while its own source charges that node (s0 and s4 rise to 0.10 V in 5 ns and 0.27 V in 300 ns). isum falls by 30 to 40 mV, the mirror passes more current, and the ring runs fast until the node has charged. Pulling each off bit's switch node to vdd with a thin-oxide PMOS held the frequency between 246.88 and 252.41 MHz with the binary drivers in an exploration run on a copy of the DAC (not kept). That device is not taken: with vdd off the gate line rests at vdd33 and the source devices would lift their switch nodes through the PMOS into the vdd well, a path from vdd33 into vdd and a thin-oxide drain near 2 V (found by reading the netlist, not simulated). The step's excursion is therefore open and listed in signoff/pending, and the DAC's switch must be redesigned so that an off bit's source device is turned off at once in every supply order. The deck keeps the binary drivers, which hold the skew at the DAC pins to the register's own.
 
 A second hazard follows from the band. The DAC's step at code 32 is its largest under mismatch, and a step wider than the band (2 % of 250 MHz) would leave neither 31 nor 32 inside it, so the code would move between them every two windows, with the frequency still within half a step of the band. No run has shown it at the corners, where the step from 31 to 32 is 1.25 % at ss_cold.
+
+Model over temperature
+----------------------
+
+The model first took each block's temperature dependence as a straight line from runs 10 C either side of its table's own temperature. Against the transistors' record of the code held from 27 C it read +2.9 % at 125 C at tt (code 15, 249.6 against 242.6 MHz), +3.1 % at -40 C at ss_hot (code 26) and +5.1 % at 125 C at ff_cold (code 17), and at tt it rose above 50 C where the transistors fall. The track bench's frozen drift and every temperature record through the model carried that error.
+
+Each corner's table now holds the V-to-I, DAC and core rows in three sets, taken at -40, 27 and 125 C with the corner's process, supplies and passives. The model evaluates each set at the present control voltage, code and current and passes a parabola through the three values along temperature (Lagrange interpolation, written out in the model), with the die temperature held inside -40 to 125 C. A parabola was chosen over straight lines between the sets on the transistors' record at eight temperatures (doc/data/temperature.csv): through the recorded points at -40, 27 and 125 C, straight lines miss the frequency at 75 C by 0.60 % at tt, a parabola by 0.01 % (0.16 % at ss and 0.10 % at ff). That check was made by hand on the composed frequency, not on each block. The supply terms stay, taken about the corner at its own temperature, and the temperature terms and their runs are gone.
+
+The set at the corner's own temperature comes from the model bench and the other two from a bench of their own, model_temperature (benches/model_temperature.py), which no planted fault names, so the DAC faults rerun only the model bench. The temperature bench compares its sets with the same sets of the committed table (row model_temperature_tables, at most 0.1 % of full scale, as model_tables). It then runs the model on the committed table with its own sets in place, lets the model calibrate at the corner, and holds that code at -40, 75 and 125 C beside the whole circuit at 1.5 V control (row model_temperature, at most 1 %). 75 C lies between the sets, so that point tests the parabola.
+
+======== ====== ===================== ===================== ===================== ===========
+Corner   Code   -40 C, model/circuit  75 C, model/circuit   125 C, model/circuit  Largest (%)
+======== ====== ===================== ===================== ===================== ===========
+tt       15     242.89 / 242.27       246.80 / 246.09       243.32 / 242.63       0.29
+ss_hot   20     213.65 / 213.10       239.27 / 239.10       249.89 / 249.25       0.26
+ss_cold  31     248.66 / 248.04       276.40 / 276.19       288.43 / 287.83       0.25
+ff_cold  15     249.58 / 248.82       235.49 / 234.48       226.63 / 225.87       0.43
+======== ====== ===================== ===================== ===================== ===========
+
+Frequencies are in MHz, from the ``make model-tables`` runs (extracted rc_core, schematic V-to-I, DAC and buffer). The model reads high by 0.07 to 0.43 % at every point, as it does at its own temperature (model_agreement). At the codes and temperatures of the transistors' temperature record, the model's frozen-code drift is 1.81 % at tt, 15.40 % at ss and 9.38 % at ff against 1.78, 15.43 and 9.42 % on transistors, and no point lies more than 0.44 % from the record (``make record-temperature-model``, doc/data/temperature_model.csv). The ss_hot and ss_cold tables now hold the same three sets, because the two corners differ only in temperature, so the track bench gives them the same figures.
+
+The block runs' core transients were shortened from 140 ns with 40 ns of settling to 90 ns with 20 ns, so that the temperature sets fit the CI time. On the core runs of the tt table the frequency measured over the shorter window lies within 0.0008 % of that over the longer one, and the rebuilt tt table moved by 0.0033 % of full scale. In the ``make model-tables`` runs, one at a time, the model bench took 104 to 109 s a corner (about 190 s before) and the temperature bench 174 to 207 s. ``make model-records`` on the new tables repeats the figures of "Trim error through the model" to within 0.001 MHz for every calibration, because each calibrates at its table's own temperature, where the set differs from the earlier table only by the shorter core transients.
+
+Search check with a DAC step under one count
+--------------------------------------------
+
+The logic bench checks each calibration around the model against the codes that the search can reach. It accepted the largest code that counts at most 100, or the one above it when that counts under 101, which holds while one DAC step is worth more than one count. The case track_ceiling places code 61 at 99.9 counts by lowering the bias current, to 2.48 uA at ff_cold, where one step is worth about 0.4 counts. On the tables with temperature sets the search ended at code 63, with 62 and 63 both counting between 100 and 101, which either reading allows, and the case failed on its calibration. The check now follows the search's own trials and takes both branches of every trial whose count lies between 100 and 101, so it accepts exactly the codes that the search can end at. With steps of more than one count it accepts the same one or two codes as before. At ff_cold the case now starts at code 63 and holds it over its six windows below the band, which still shows the saturation, and at the other tables it starts at 62 and steps once.
+
+CI time with the temperature sets
+---------------------------------
+
+The clean-clone CI run of 3a3dac1 took 37 min 22 s on 8 cores, against 38 min 22 s for cb50832. The spec check grew from 22.6 to 24.1 minutes with the model_temperature bench (189 to 196 s a corner) and the pushing bench (53 to 123 s a corner), less the model bench's shorter core runs (101 to 111 s a corner, from 186 to 209 s) and the tune bench's supply points (107 to 212 s a corner, from 132 to 256 s). The planted faults fell from 14.0 to 11.6 minutes, because both of their longest chains, the vbp fault's four tune runs and the DAC fault's four model runs, are shorter. The model-records run shared two cores with the first ten minutes of this CI run. ``make signoff`` now prints each bench's run times after each configuration, so the README's bench table is read from the CI log.
+

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, by reading and hand calculation only, against the specification. Each finding below gives the case that fails, its severity, the change made to the plan and the test or run that covers it. Two further cases were found by a second reading of the plan (R1 and R2), four by a review of the first design, each run or read on that design (R3 to R6), two by the logic bench around the model and the logic's flow (R7 and R8), five by a review of the signed-off design with runs at points that the project did not run (R9 to R13), and three by a reading of the track-mode plan (E2, E4 and E5). No limit was eased.
+The architecture was reviewed before any design work, by reading and hand calculation only, against the specification. Each finding below gives the case that fails, its severity, the change made to the plan and the test or run that covers it. Two further cases were found by a second reading of the plan (R1 and R2), four by a review of the first design, each run or read on that design (R3 to R6), two by the logic bench around the model and the logic's flow (R7 and R8), five by a review of the signed-off design with runs at points that the project did not run (R9 to R13), three by a reading of the track-mode plan (E2, E4 and E5), and ten by a reading of the plan beyond the specification with runs on a schematic copy (R14 to R23). No limit was eased. The findings R14, R16 and R19 to R22 are covered by the ring rail and spread spectrum, which are not built yet.
 
 Findings
 --------
@@ -133,7 +133,7 @@ Findings
    * - R11
      - With the code frozen the clock drifts 17.1 % at ss and 9.3 % at ff over -40 to 125 C, and a reset, the datasheet's cure, restarts the search at code 32 with the clock running.
      - serious
-     - Track mode (pin track): after done the logic counts one window of 32 reference cycles every 1024 cycles and steps the code by one after two windows on the same side of the band, so the code follows temperature without a new search. Through the model the clock stays within 1.20 to 1.71 % of 250 MHz over a -40 to 125 C ramp at 50 C per ms at the four corners' tables, where the frozen code moves by up to 15.4 %.
+     - Track mode (pin track): after done the logic counts one window of 32 reference cycles every 1024 cycles and steps the code by one after two windows on the same side of the band, so the code follows temperature without a new search. Through the model the clock stays within 1.28 to 1.71 % of 250 MHz over a -40 to 125 C ramp at 50 C per ms at the four corners' tables with temperature sets, where the frozen code moves by up to 15.3 %.
      - row track_error at every corner's table (track bench); the track cases of the logic test and the logic bench; fault track_step_reversed
    * - E2
      - Track mode with the reference domain clocked between windows costs about 50 uW, and the counter's clock gate cannot reopen once done_sync is set behind it.
@@ -160,3 +160,53 @@ Findings
      - serious
      - The taper's first stage is 0.6/0.4 um, which loads the core's tap inverter less and centres the corners. Mean plus three sigma at ss_cold is 53.63 % (16 samples at each sample's own code), met with 2.5 % of the limit to spare, named as a risk in the design notes.
      - row duty_spread (ss_cold, 16 samples, statistic 3sigma); rows duty and duty_mismatch
+   * - R14
+     - The spread-spectrum fingers cannot sit beside the ring's diode. The smallest finger with the unit's threshold adds 50 % to the diode and drops the frequency by about 28 %, and a shorter or narrower finger copies another threshold and brings back the shared mismatch that trim_floor removed.
+     - serious
+     - The modulation moves the transfer mirror's ratio instead, with fingers built of the mirror's own unit (R22).
+     - not built: spread spectrum (depth rows at every corner, trim_floor and trim_ceiling at mid-scale, the spectrum through the model)
+   * - R15
+     - The model took each block's temperature dependence as a straight line from steps of 10 C about its table's temperature, and read +2.9 % at 125 C at tt, +3.1 % at -40 C at ss_hot and +5.1 % at 125 C at ff_cold against the transistors' record of the code held from 27 C.
+     - serious
+     - Each corner's table holds the blocks' rows at -40, 27 and 125 C, and the model passes a parabola through them. The model now lies within 0.07 to 0.43 % of the whole circuit at -40, 75 and 125 C, and its frozen-code drift within 0.04 points of the transistors' record.
+     - rows model_temperature and model_temperature_tables at every corner (model_temperature bench)
+   * - R16
+     - At a held code the clock moves with the core supply, by -6.05 % per 100 mV at tt, +5.01 % at ss_cold and -9.00 % at ff_cold (worse side inside the supply range), because the ring's current comes from the vdd33 domain while its charge per edge follows vdd. A rail regulated down from vdd would cost tune_high's margin at ss_cold.
+     - serious
+     - A ring rail regulated from vdd33.
+     - not built: the ring rail (row supply_pushing, power row at tt in every mode, every tune and drift row)
+   * - R17
+     - The pushing figure was the change across vdd 60 mV either side, which at ss_hot cancels the two sides, and whose outer point lies outside 1.08 to 1.32 V at the slow corners and at ff_cold.
+     - minor
+     - The pushing bench takes the worse one-sided slope with both points inside the supply range, against vdd and against vdd33.
+     - stretch rows supply_pushing and supply_pushing_vdd33 (pushing bench); tests/test_pushing.py
+   * - R18
+     - The clean-clone CI run took 34 minutes on 8 cores against an aim of 30, and every later part adds runs.
+     - minor
+     - Each new part brings its bench time, the README's bench table gives each bench's time from the CI log, and the whole run stays within 40 minutes on 8 cores.
+     - the run-time lines that ``make signoff`` prints after each configuration, in the CI log
+   * - R19
+     - A ring rail set by the bench bias through rppd spreads from 0.89 to 1.12 times its setting over the passive corners, so trim_floor and tune_high fail at the passive crossings.
+     - serious
+     - The rail is set from a bandgap on the kit's pnpMPA, scaled by an rppd ratio.
+     - not built: the ring rail (row on the rail's window at both passive crossings, trim_floor and tune_high there)
+   * - R20
+     - With every ring current from vdd33 the transistors draw 300.1 uW at tt with the rail at 1.20 V, before the reference's own branch.
+     - serious
+     - The vbp copy leg at a quarter of iring, and the reference at 2 uA or less.
+     - not built: the ring rail (power row at tt in every mode)
+   * - R21
+     - With vdd off a reference copy tied to ground put the rail at 2.04 V, a copy switched from vdd let it peak at 1.31 V on the vdd ramp, and a finger's thick-oxide drain with its switches off floats to vdd33.
+     - serious
+     - The reference is enabled from vdd with its current limited, the rail has a bleed, and no node that thin-oxide devices see is left to float.
+     - not built: the ring rail and spread spectrum (rows on the peak of the rail and of every finger drain in both supply orders)
+   * - R22
+     - Mirror fingers of one long length do not scale by their width: against the 8/2 um diode a 0.3/6 um finger is 9 to 33 % off its share over the corners.
+     - serious
+     - The mirror's diode and fixed output are drawn as 0.5/2 um units, and each finger as a series stack of the same unit.
+     - not built: spread spectrum (DC run of each finger at every corner, depth rows)
+   * - R23
+     - Tripling the model bench's core runs for -40, 27 and 125 C, with both DAC fault entries rerunning that bench at every corner, would take the CI run near 50 minutes.
+     - minor
+     - The temperature sets come from the model_temperature bench, which no fault names, and the block runs' core transients are 90 ns instead of 140 ns, which moves a table by 0.0033 % of full scale at tt.
+     - the fault list in signoff/ringclock.toml; the CI log

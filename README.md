@@ -16,7 +16,7 @@ The ring's diodes, which every stage shares, are series pairs of stage-sized uni
 
 ## Results
 
-Every figure here comes from one run of `.ci/run` on a clean clone of commit cb50832 (38 minutes on 8 cores), with rc_core as its extracted netlist (Magic, capacitance only) and the V-to-I, DAC, output buffer and kit driver cells as schematics with the estimated wire loads outside the core. signoff calls these rows met "on the schematic", because part of the circuit has no layout. Each figure is the worst that the named bench printed at that corner. The limits are the specification's, except in the last eight rows, which are the project's own. The three track rows come from the real-number model at each corner's committed table, not from transistors. The last column is the least distance to the limit over the corners, as a share of the limit.
+Every figure here comes from one run of `.ci/run` on a clean clone of commit 3a3dac1 (37 minutes on 8 cores), with rc_core as its extracted netlist (Magic, capacitance only) and the V-to-I, DAC, output buffer and kit driver cells as schematics with the estimated wire loads outside the core. signoff calls these rows met "on the schematic", because part of the circuit has no layout. Each figure is the worst that the named bench printed at that corner. The limits are the specification's, except in the last eleven rows, which are the project's own. The three track rows come from the real-number model at each corner's committed table, not from transistors. The last column is the least distance to the limit over the corners, as a share of the limit.
 
 | Row | Bench | tt | ss_hot | ss_cold | ff_cold | Limit | Least spare |
 |---|---|---|---|---|---|---|---|
@@ -36,16 +36,19 @@ Every figure here comes from one run of `.ci/run` on a clean clone of commit cb5
 | trim_ceiling: code 63, 1 fF more a ring node, mean - 3 sigma of 16 samples (MHz) | trim_ceiling | | | 291.3 | | at least 250 | 16.5 % |
 | duty_spread: duty at each sample's calibrated code, mean +/- 3 sigma of 16 samples (%) | duty | | | 47.49 to 53.63 | | 45 to 55 | 2.5 % |
 | model_tables: largest change from the committed model table, share of full scale (%) | model | 0 | 0 | 0 | 0 | at most 0.1 | |
-| supply_pushing: change with vdd 60 mV either side, calibrated code (% per 100 mV) | tune | -5.14 | +0.48 | +5.51 | -9.03 | stretch, at most 1 in magnitude | missed |
-| track_error: largest distance from 250 MHz with track high over a -40 to 125 C ramp at 50 C per ms, model (%) | track | 1.20 | 1.59 | 1.71 | 1.39 | at most 2 | 14.3 % |
-| track_frozen_drift: the same ramp with the code frozen at done, model (%) | track | 1.66 | 12.59 | 15.41 | 4.86 | stretch, no limit | |
+| supply_pushing: worse side of vdd 60 mV from the corner's, both points inside 1.08 to 1.32 V, calibrated code (% per 100 mV) | pushing | -6.05 | -0.70 | +5.01 | -9.00 | stretch, at most 1 in magnitude | missed |
+| supply_pushing_vdd33: worse side of vdd33 0.15 V from the corner's, both points inside 3.0 to 3.6 V (% per 100 mV) | pushing | +0.14 | +0.12 | +0.18 | +0.16 | stretch, at most 1 in magnitude | 82 % |
+| model_temperature: model against the whole circuit at -40, 75 and 125 C, code held from the model's calibration (%) | model_temperature | 0.29 | 0.26 | 0.25 | 0.43 | at most 1 | 57 % |
+| model_temperature_tables: largest change from the committed sets at the other temperatures, share of full scale (%) | model_temperature | 0 | 0 | 0 | 0 | at most 0.1 | |
+| track_error: largest distance from 250 MHz with track high over a -40 to 125 C ramp at 50 C per ms, model (%) | track | 1.28 | 1.71 | 1.71 | 1.52 | at most 2 | 14.5 % |
+| track_frozen_drift: the same ramp with the code frozen at done, model (%) | track | 1.81 | 15.34 | 15.34 | 9.38 | stretch, no limit | |
 | power_track_uw (goal): row power plus the logic in track mode, flow's estimate (uW) | calibrate, flow | 249.8 | | | | at most 300 | 16.7 % |
 
-Under mismatch (16 fixed-seed samples at tt, calibrate bench) the calibrated frequency ran from 246.61 to 250.62 MHz (cal_mismatch, 1.7 % inside 242.5 MHz) and the duty cycle from 46.63 to 51.42 % (duty_mismatch, 3.6 % inside 45 %). The transistor figures repeat those of the run before track mode (f8bf855) to within 0.001 %, the change that the track pin's kit cell and bridge in the calibrate deck make to the simulator's time steps. The logic's own rows in the same run: logic_bench 0 failures (the logic around the model at every corner's committed tables, track cases included), logic_reset 0 unknown outputs (the logic and its kit-mapped netlist in Icarus, with track low and high), logic_cases 0 failures in 28 cases, flow_routed 0 violations, flow_setup 0.25 ns and flow_hold 0.072 ns (the stock OpenROAD flow, slow and fast Liberty with a 5 % derate). In track mode the logic draws 42.7 uW (flow's estimate, typical Liberty), so the macro draws 249.8 uW at tt with track high. The jitter figure is not a simulated jitter: ngspice has no periodic noise analysis and its devices make no noise in a transient, so the jitter bench estimates it from .noise at fixed operating points and says so. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the macro's characteristics with the run behind each figure, its calibration sequence, power by domain with the logic's share, the supply order and the model's limits.
+Under mismatch (16 fixed-seed samples at tt, calibrate bench) the calibrated frequency ran from 246.61 to 250.62 MHz (cal_mismatch, 1.7 % inside 242.5 MHz) and the duty cycle from 46.63 to 51.42 % (duty_mismatch, 3.6 % inside 45 %). The transistor figures of the rows that the run of cb50832 also had repeat it exactly. The logic's own rows in the same run: logic_bench 0 failures (the logic around the model at every corner's committed tables, track cases included), logic_reset 0 unknown outputs (the logic and its kit-mapped netlist in Icarus, with track low and high), logic_cases 0 failures in 28 cases, flow_routed 0 violations, flow_setup 0.25 ns and flow_hold 0.072 ns (the stock OpenROAD flow, slow and fast Liberty with a 5 % derate). In track mode the logic draws 42.7 uW (flow's estimate, typical Liberty), so the macro draws 249.8 uW at tt with track high. The jitter figure is not a simulated jitter: ngspice has no periodic noise analysis and its devices make no noise in a transient, so the jitter bench estimates it from .noise at fixed operating points and says so. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the macro's characteristics with the run behind each figure, its calibration sequence, power by domain with the logic's share, the supply order and the model's limits.
 
-The stretch row supply_pushing is missed at every corner but ss_hot: at a held code the output moves by up to 9.0 % for 100 mV of core supply (ff_cold), because the stages swing rail to rail and the starving devices' headroom follows vdd. A regulated ring supply is the cure and is not built, so the core rail must be quiet to the degree that the clock's accuracy needs.
+The stretch row supply_pushing is missed at every corner but ss_hot: at a held code the output moves by up to 9.0 % for 100 mV of core supply (ff_cold), because the ring's current comes from the vdd33 domain while its charge per edge follows vdd. Each figure is the worse of the two sides of the corner's supply with both points inside the specification's range. A ring rail regulated from vdd33 is the cure and is not built, so the core rail must be quiet to the degree that the clock's accuracy needs. Against vdd33 the output moves by under 0.2 % per 100 mV.
 
-signoff/rc_core.toml signed off with SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match (44 devices, 10 ports), 0 markers of the project's own rules, and the core alone (row core_bracket, at least 4 %) bracketing 250 MHz between 12 and 26 uA by 12.4 % (tt), 10.7 % (ss_hot), 22.1 % (ss_cold) and 21.3 % (ff_cold), and by 10.4 % with fast devices at 1.08 V and 125 C (row core_bracket_fast_hot). All six planted fault entries were caught: one ring stage drawn wider fails lvs of rc_core, the vbp copy at half width fails tune_high (276.3 MHz at ss_cold), the DAC's top bit at half its weight fails model_agreement at every corner (12.4 to 13.5 %) and model_tables at every corner (24.8 to 25.2 %), a count window of 7 reference cycles fails logic_bench (64 failed checks), and track mode stepping the wrong way fails track_error at every corner's table (28.4 to 78.0 %). signoff/ringclock.toml signed off with SIGNOFF PASS as well.
+signoff/rc_core.toml signed off with SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match (44 devices, 10 ports), 0 markers of the project's own rules, and the core alone (row core_bracket, at least 4 %) bracketing 250 MHz between 12 and 26 uA by 12.4 % (tt), 10.7 % (ss_hot), 22.1 % (ss_cold) and 21.3 % (ff_cold), and by 10.4 % with fast devices at 1.08 V and 125 C (row core_bracket_fast_hot). All six planted fault entries were caught: one ring stage drawn wider fails lvs of rc_core, the vbp copy at half width fails tune_high (276.3 MHz at ss_cold), the DAC's top bit at half its weight fails model_agreement at every corner (12.4 to 13.5 %) and model_tables at every corner (24.8 to 25.2 %), a count window of 7 reference cycles fails logic_bench (64 failed checks), and track mode stepping the wrong way fails track_error at every corner's table (29.5 to 78.0 %). signoff/ringclock.toml signed off with SIGNOFF PASS as well.
 
 The macro holds tune_low, tune_high and cal_freq at every corner with 1 fF more on each ring node than the extracted core (`make margin`, least margins 6.3 % below 200 MHz and 3.9 % above 300 MHz at ss_cold), and every row at four crossings of the specification's ranges (`make crossings`). Both were run on this circuit and are recorded in doc/design_notes.rst.
 
@@ -106,9 +109,10 @@ The project needs `signoff`, the sign-off command installed on these machines (`
     make crossings    calibrate, tune, startup and core benches at four crossings of the specification's ranges
     make tables       gm/ID and stage-delay tables under build/tables, and their plots in doc/
     make layout       rc_core's GDS under build/layout and its picture in doc/
-    make model-tables the model bench at every corner, recording model/tables
+    make model-tables the model and temperature benches at every corner, recording model/tables
     make model-records calibration through the model over the corners and 16 mismatch samples' spread
     make record-temperature   the code held from 27 C over temperature at every corner, into doc/data
+    make record-temperature-model   the same codes and temperatures through the model, into doc/data
     make record-track the track bench's ramp through the model at every corner, into doc/data
     make track-cosim  track mode on transistors at tt, the whole circuit with a short track interval
     make dac-step     the trim code stepped across 32 with the clock running, at ss_cold
@@ -121,23 +125,25 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 
 | Bench | Form | Rows | CI time |
 |---|---|---|---|
-| calibrate | deck and post script, whole circuit with the logic in d_cosim, ramped supplies, reset release to 25 periods after done | function_tt, cal_freq, cal_mismatch, done_time, duty, duty_mismatch, power | 5.5 to 7 min a run, 20 runs (4 corners, 16 samples) |
-| tune | command, trim search at 1.5 V on 110 ns transients with the count rounded down and up, then 1.0 to 2.0 V in 0.1 V steps at every code found, and 1.5 V with vdd 60 mV either side | tune_low, tune_high, tune_monotonic, supply_pushing | 2.5 to 5 min a corner |
-| drift | command, trim search at 27 C, code held at -40 and 125 C | drift, drift_stretch | 1.4 min |
-| startup | deck and post script, core ramped from zero after vdd33 and bias, code 0, 1.0 V control, no initial condition | startup | 0.7 min a corner |
-| jitter | command, trim search, then .noise of two held ring stages and the transient of the same circuit | jitter | 1 min a corner |
-| model | command, V-to-I, DAC and extracted core with buffer on their grids, terms a step either side, the model in Icarus and the whole circuit at code 32 and 1.5 V, and the built table against the committed one | model_agreement, model_tables | about 3.5 min a corner |
-| trim_floor, trim_ceiling | command, one 110 ns transient a sample at code 0 or 63 and 1.5 V | trim_floor, trim_ceiling | about 10 s a sample, 16 samples each |
-| duty | command, the logic's trim search at 1.5 V on 110 ns transients, then 150 ns at the code found | duty_spread | about 1 min a sample, 16 samples |
-| logic | command, the self-checking Icarus bench of the logic around the model, at every corner's recorded tables | logic_bench | about 10 s |
-| reset | command, the logic and its kit-mapped netlist in Icarus from reset assertion through a calibration, ring clock absent and present | logic_reset | a few seconds |
-| flow | command, rc_cal through the stock OpenROAD flow and timed on the final database at slow and fast Liberty, and its power in each mode | flow_routed, flow_setup, flow_hold, logic_power_track | about 2 min |
-| logic_cases | command, the Icarus test of the logic with behavioural rings | logic_cases | about 9 s |
-| core (rc_core.toml) | deck and post script, the extracted core from a thick-oxide current sink at 12 and 26 uA, loaded by the buffer and 50 fF | core_bracket, core_bracket_fast_hot | 13 s for five runs |
-| rules (rc_core.toml) | command, rules/check.py on the drawn GDS | rules_markers | a few seconds |
-| track | command, the model in Icarus with track high and a second die with the code frozen, calibrated at 27 C, then ramped to -40, 125 and -40 C at 50 C per ms | track_error, track_frozen_drift | about 30 s a corner |
+| calibrate | deck and post script, whole circuit with the logic in d_cosim, ramped supplies, reset release to 25 periods after done | function_tt, cal_freq, cal_mismatch, done_time, duty, duty_mismatch, power | 327 to 435 s a run, 20 runs (4 corners, 16 samples) |
+| tune | command, trim search at 1.5 V on 110 ns transients with the count rounded down and up, then 1.0 to 2.0 V in 0.1 V steps at every code found | tune_low, tune_high, tune_monotonic | 107 to 212 s a corner |
+| pushing | command, the same trim search, then 1.5 V at every code found with vdd 60 mV and vdd33 0.15 V either side of the corner's, points inside the supply ranges only | supply_pushing, supply_pushing_vdd33 | 53 to 123 s a corner |
+| drift | command, trim search at 27 C, code held at -40 and 125 C | drift, drift_stretch | 96 s |
+| startup | deck and post script, core ramped from zero after vdd33 and bias, code 0, 1.0 V control, no initial condition | startup | 35 to 37 s a corner |
+| jitter | command, trim search, then .noise of two held ring stages and the transient of the same circuit | jitter | 47 to 52 s a corner |
+| model | command, V-to-I, DAC and extracted core with buffer on their grids at the corner's temperature, supply terms a step either side, the model in Icarus and the whole circuit at code 32 and 1.5 V, and the built set against the committed one | model_agreement, model_tables | 101 to 111 s a corner |
+| model_temperature | command, the same grids at the other two of -40, 27 and 125 C, the built sets against the committed ones, then the model's calibrated code held at -40, 75 and 125 C in the model and in the whole circuit | model_temperature, model_temperature_tables | 189 to 196 s a corner |
+| trim_floor, trim_ceiling | command, one 110 ns transient a sample at code 0 or 63 and 1.5 V | trim_floor, trim_ceiling | 7 to 8 s a sample, 16 samples each |
+| duty | command, the logic's trim search at 1.5 V on 110 ns transients, then 150 ns at the code found | duty_spread | 50 to 51 s a sample, 16 samples |
+| logic | command, the self-checking Icarus bench of the logic around the model, at every corner's recorded tables | logic_bench | 9 s |
+| reset | command, the logic and its kit-mapped netlist in Icarus from reset assertion through a calibration, ring clock absent and present | logic_reset | 1 s |
+| flow | command, rc_cal through the stock OpenROAD flow and timed on the final database at slow and fast Liberty, and its power in each mode | flow_routed, flow_setup, flow_hold, logic_power_track | 98 s |
+| logic_cases | command, the Icarus test of the logic with behavioural rings | logic_cases | 9 s |
+| core (rc_core.toml) | deck and post script, the extracted core from a thick-oxide current sink at 12 and 26 uA, loaded by the buffer and 50 fF | core_bracket, core_bracket_fast_hot | 10 to 13 s a run, five runs |
+| rules (rc_core.toml) | command, rules/check.py on the drawn GDS | rules_markers | 2 s |
+| track | command, the model in Icarus with track high and a second die with the code frozen, calibrated at 27 C, then ramped to -40, 125 and -40 C at 50 C per ms | track_error, track_frozen_drift | 28 to 30 s a corner |
 | track_cosim | deck and post script, the whole circuit at tt with the logic built for a 40-cycle track interval, vctrl stepped 30 mV after done (recorded run, no row) | | not run in CI, 21 min |
 | dac_settle | deck, the DAC stepped between codes 31 and 32 four times with the ring running, the top bit 100 ps before or after the low bits (recorded run, no row) | | not run in CI, 2.3 min |
 | sequence | deck, vdd33 before vdd and vdd before vdd33 (recorded run, no row) | | not run in CI |
 
-The spec check of signoff/ringclock.toml took 22.6 of the 38 minutes and its five planted faults a further 14, the DAC fault's two entries each rerunning the model bench at every corner. Benches start from ramped supplies or from an operating point with one ring node held, never from an operating point alone, because a ring can rest at its metastable point there. Every logic pin reaches the macro through a kit standard cell (sg13g2_buf_1), the reference clock has 0.5 ns edges through 50 ohm, the control has 1 kohm of source impedance, and the bench bias is a thick-oxide PMOS mirror on vdd33. The decks hold no supply values of their own: signoff sets them at each corner, and the project's own scripts read the same corners from signoff/ringclock.limits.toml.
+The CI times are the run-time lines that `make signoff` prints after each configuration, taken from the first to the last file that a run wrote, so they leave out any wait for a free core. The spec check of signoff/ringclock.toml took 24.1 of the 37 minutes and its five planted faults a further 11.6. The faults run side by side, each over its row's corners one after another, and the longest is the vbp fault's four tune runs. No fault names the model_temperature bench. Benches start from ramped supplies or from an operating point with one ring node held, never from an operating point alone, because a ring can rest at its metastable point there. Every logic pin reaches the macro through a kit standard cell (sg13g2_buf_1), the reference clock has 0.5 ns edges through 50 ohm, the control has 1 kohm of source impedance, and the bench bias is a thick-oxide PMOS mirror on vdd33. The decks hold no supply values of their own: signoff sets them at each corner, and the project's own scripts read the same corners from signoff/ringclock.limits.toml.
