@@ -56,11 +56,12 @@ layout:
 	$(PYTHON_EXE) layout/rc_core.py $(LAYOUT_GDS) $(LAYOUT_PICTURE)
 
 # crossings of the specification's ranges, run outside CI, each bench at each crossing in its own folder
-CROSSINGS := ss_hv_cold ff_lv_hot ss_bcs_hot ff_wcs_cold
+CROSSINGS := ss_hv_cold ff_lv_hot ss_bcs_hot ff_wcs_cold ss_bcs_cold
 CROSSING_ss_hv_cold := --corner ss_cold --at vdd=1.32 --at vdd33=3.6
 CROSSING_ff_lv_hot := --corner ff_cold --at vdd=1.08 --at vdd33=3.0 --at temp=125
 CROSSING_ss_bcs_hot := --corner ss_bcs_hot
 CROSSING_ff_wcs_cold := --corner ff_wcs_cold
+CROSSING_ss_bcs_cold := --corner ss_bcs_cold
 CROSSING_RUNS := $(foreach crossing,$(CROSSINGS),$(foreach bench,calibrate tune startup core,crossing-$(crossing)-$(bench)))
 
 .PHONY: crossings $(CROSSING_RUNS)
@@ -148,6 +149,15 @@ $(TEMPERATURE_RECORDS): all
 	  --out build/records/$(@:record-%=%) > build/records/$(@:record-%=%).log 2>&1 \
 	  || { tail -5 build/records/$(@:record-%=%).log; exit 1; }
 	@grep -E '^temperature ' build/records/$(@:record-%=%).log
+
+# power by block and by domain at the calibrated code, a recorded run at tt
+.PHONY: record-power
+record-power: all
+	@mkdir -p build/records
+	rm -rf build/records/power
+	signoff sim benches/records/ringclock.toml power --corner tt --samples 0 -j 1 --out build/records/power \
+	  > build/records/power.log 2>&1 || { tail -5 build/records/power.log; exit 1; }
+	@grep -E '^power ' build/records/power.log
 
 # track mode over the die ramp through the model at each corner's table, the data of the datasheet's track curve
 TRACK_RUN ?= the track bench through the real-number model on the committed model tables

@@ -2,6 +2,8 @@ LatchTrim RingClock calibration from reset release, whole circuit with the logic
 
 .include ../cells/rc_vtoi.spice
 .include ../cells/rc_dac.spice
+.include ../cells/rc_bgr.spice
+.include ../cells/rc_vring.spice
 .include ../cells/rc_mirror.spice
 .include ../cells/rc_ring.spice
 .include ../cells/rc_core.spice

@@ -8,6 +8,9 @@ LatchTrim RingClock core alone, fed from a bench current sink at the ends of the
 
 vsup33 vdd33 0 {vdd33}
 vsup vdd 0 {vdd}
+* the ring's rail from a bench supply at the level that rc_vring regulates to
+.param ring_rail=1.1
+vring vring 0 {ring_rail}
 
 * bench current sink, a thick-oxide NMOS mirror like the V-to-I and DAC that the core sees in the macro
 * l 4 um, because at 1 um its output sat 1 V above its diode and gave 5 % more than the reference
@@ -18,7 +21,7 @@ xsink isum ref 0 0 sg13_hv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16
 cwsum isum 0 10f
 
 * core, loaded as in the macro
-xcore isum tap n1 n2 n3 n4 n5 vdd vdd33 0 rc_core
+xcore isum tap n1 n2 n3 n4 n5 vring vdd33 0 rc_core
 cwtap tap 0 3f
 xbuffer tap clk_out vdd 0 rc_buffer
 cload clk_out 0 50f

@@ -2,6 +2,8 @@ LatchTrim RingClock DAC steps between codes 31 and 32 with the ring running at 1
 
 .include ../cells/rc_vtoi.spice
 .include ../cells/rc_dac.spice
+.include ../cells/rc_bgr.spice
+.include ../cells/rc_vring.spice
 .include ../cells/rc_mirror.spice
 .include ../cells/rc_ring.spice
 .include ../cells/rc_core.spice

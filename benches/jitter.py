@@ -37,8 +37,8 @@ SPOTS = [1e6, 1e8, 1e9]
 BLOCKS = [("xvtoi.", "V-to-I"), ("xdac.", "DAC"), ("xcore.xmirror.", "mirror"), ("xcore.xring.x1.", "held stages"),
           ("xcore.xring.x3.", "held stages"), ("xcore.xring.x2.", "other stages"), ("xcore.xring.x4.", "other stages"),
           ("xcore.xring.x5.", "other stages"), ("xcore.xring.", "ring bias"), ("xbuffer.", "buffer"),
-          ("xdrive", "trim drivers")]
-CASES = {"rise": ("0", "{vdd}"), "fall": ("{vdd}", "0"), "mixed": ("0", "0")}
+          ("xbgr.", "reference"), ("xrail.", "rail"), ("xdrive", "trim drivers")]
+CASES = {"rise": ("0", "$rail_level"), "fall": ("$rail_level", "0"), "mixed": ("0", "0")}
 
 folder = Path(os.environ.get("SIGNOFF_DIR", f"build/jitter/{bench.corner_name()}"))
 
@@ -82,7 +82,7 @@ write {name}_diff.raw onoise_spectrum""")
     # device by device at a few spot frequencies, rise case
     # a one-point noise run leaves no integrated plot, so its spectrum is the current plot
     spots = "\n".join(f"""alter vhold2 dc = 0
-alter vhold4 dc = {vdd}
+alter vhold4 dc = $rail_level
 noise v(sum) vctrl lin 1 {spot:g} {spot:g} 1
 echo spot {spot:g}
 print all""" for spot in SPOTS)
@@ -116,6 +116,8 @@ tran 25p {STOP:.4g}
 write jitter_tran.raw v(n1) v(n2) v(n3) v(n4) v(n5)
 op
 let trip = (v(n1) + v(n2) + v(n3) + v(n4) + v(n5)) / 5
+let rail = v(vring)
+set rail_level = "$&rail"
 let trip_spread = abs(v(n1) - trip) + abs(v(n2) - trip) + abs(v(n3) - trip) + abs(v(n4) - trip) + abs(v(n5) - trip)
 print trip trip_spread
 alter vhold1 dc = trip

@@ -27,7 +27,6 @@ CURRENTS_UA = [4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 18, 20, 22, 25, 28,
 TERM_CONTROLS = (1.4, 1.6)
 TERM_CODES = (31, 33)
 VDD33_STEP = 0.15
-VDD_STEP = 0.05
 
 # the mirror's design ratio; its own error is inside the core table, which is taken against the summing current
 MIRROR = 1.0
@@ -62,10 +61,13 @@ vmeter_dac vdd33 load_dac 0
 xload_dac isum_dac isum_dac load_dac load_dac sg13_hv_pmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=9.52u ps=17.36u
 xdac ibias isum_dac trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 rc_dac
 
-* core on a forced summing current, loaded as in the macro
+* core on a forced summing current, on its rail and loaded as in the macro
 iforce isum 0 12u
 cwsum isum 0 10f
-xcore isum tap n1 n2 n3 n4 n5 vdd vdd33 0 rc_core
+xbgr vg vref pbias vdd33 0 rc_bgr
+xrail vg vref pbias vring vdd vdd33 0 rc_vring
+cwring vring 0 10f
+xcore isum tap n1 n2 n3 n4 n5 vring vdd33 0 rc_core
 cwtap tap 0 3f
 xbuffer tap clk_out vdd 0 rc_buffer
 cload clk_out 0 50f
@@ -126,7 +128,7 @@ def block_runs(folder, vdd, vdd33, temp=None):
 
 
 def term_runs(folder, vdd, vdd33, core_current):
-    """Relative sensitivities to vdd33 and vdd from central differences."""
+    """Relative sensitivities to vdd33 from central differences."""
     control = []
     for side, supply in (("low", vdd33 - VDD33_STEP), ("high", vdd33 + VDD33_STEP)):
         control += [f"alter vsup33 dc={supply:g}", f"alter vbench dc={supply:g}"]
@@ -134,9 +136,10 @@ def term_runs(folder, vdd, vdd33, core_current):
             control += op_lines(f"vtoi_vdd33_{side}:{vctrl:g}", [("vcontrol", vctrl)], "vmeter_vi")
         for code in TERM_CODES:
             control += op_lines(f"dac_vdd33_{side}:{code}", code_changes(code, vdd), "vmeter_dac")
-    control += [f"alter vsup33 dc={vdd33:g}", f"alter vbench dc={vdd33:g}", f"alter iforce dc={core_current:.6g}"]
-    for side, supply in (("low", vdd - VDD_STEP), ("high", vdd + VDD_STEP)):
-        control += tran_lines(f"core_vdd_{side}", [("vsup", f"{supply:g}")])
+    # the core follows vdd33 through its rail and its mirror, and vdd only through the buffer
+    control += [f"alter iforce dc={core_current:.6g}"]
+    for side, supply in (("low", vdd33 - VDD33_STEP), ("high", vdd33 + VDD33_STEP)):
+        control += tran_lines(f"core_vdd33_{side}", [("vsup33", f"{supply:g}"), ("vbench", f"{supply:g}")])
     deck = block_deck(vdd, vdd33, 0) + ".control\n" + "\n".join(control) + "\n.endc\n"
     found = readings(ngspice.run(deck, folder, name="terms"))
 
@@ -150,9 +153,9 @@ def term_runs(folder, vdd, vdd33, core_current):
 
     terms = {"vtoi_vdd33": relative("vtoi", "vdd33", TERM_CONTROLS, 2 * VDD33_STEP),
              "dac_vdd33": relative("dac", "vdd33", TERM_CODES, 2 * VDD33_STEP)}
-    low = core_point(folder, "core_vdd_low", vdd - VDD_STEP)[0]
-    high = core_point(folder, "core_vdd_high", vdd + VDD_STEP)[0]
-    terms["core_vdd"] = (high - low) / (high + low) * 2 / (2 * VDD_STEP)
+    low = core_point(folder, "core_vdd33_low", vdd)[0]
+    high = core_point(folder, "core_vdd33_high", vdd)[0]
+    terms["core_vdd33"] = (high - low) / (high + low) * 2 / (2 * VDD33_STEP)
     return terms
 
 

@@ -2,6 +2,8 @@ LatchTrim RingClock start-up from rest, core supply ramped with the control doma
 
 .include ../cells/rc_vtoi.spice
 .include ../cells/rc_dac.spice
+.include ../cells/rc_bgr.spice
+.include ../cells/rc_vring.spice
 .include ../cells/rc_mirror.spice
 .include ../cells/rc_ring.spice
 .include ../cells/rc_core.spice

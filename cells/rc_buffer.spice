@@ -7,7 +7,8 @@
 * (duty bench, 16 samples each, extracted core). Its own threshold spread alone gives a sigma of 0.25 points
 xp2 b tap vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xn2 b tap vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-* last stage near a fanout of 3 into 50 fF and the clock pin
-xp3 clk_out b vdd vdd sg13_lv_pmos w=9u l=0.13u ng=2 ad=1.53p as=2.75p pd=9.68u ps=19.36u
-xn3 clk_out b vss vss sg13_lv_nmos w=4.5u l=0.13u ng=2 ad=0.77p as=1.38p pd=5.18u ps=10.36u
+* last stage near a fanout of 4 into 50 fF and the clock pin. 9/4.5 um drew 3.8 uA more at tt, most of it
+* crowbar while the first stage slews its gate, which the power row with track high could not spare
+xp3 clk_out b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02p as=1.84p pd=6.68u ps=13.36u
+xn3 clk_out b vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.51p as=0.92p pd=3.68u ps=7.36u
 .ends rc_buffer

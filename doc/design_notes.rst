@@ -255,6 +255,41 @@ ff_cold  15      1.26, 1.32            -9.00             3.45, 3.60             
 
 Slopes are in % per 100 mV, from ``signoff sim signoff/ringclock.toml pushing --corner CORNER`` (extracted rc_core, schematic V-to-I, DAC and buffer). At tt the side above the corner's supply is the worse one, -6.05 % against -4.24 % below. The design review's figure for ss_hot (-1.21 % below 1.14 V, from 246.82 MHz at 1.08 V at code 20) belongs to another state of the circuit: here code 20 runs at 249.25 MHz at 1.08 V. These figures are the baseline for the ring rail regulated from vdd33. Against vdd33 the clock moves by under 0.2 % per 100 mV, through the output resistance of the V-to-I and the DAC, so the row on vdd33 is met with five times its margin, and supply_pushing is missed at every corner but ss_hot.
 
+Ring rail from vdd33
+--------------------
+
+The ring, its bias diodes and the core's taps now run on a rail of their own, vring, which a thick-oxide NMOS follower (cells/rc_vring.spice) makes from vdd33. Its gate sits at the reference's vref (cells/rc_bgr.spice) plus the gate-source voltage of a replica device, and a MIM capacitor and a bleed hold the rail. The buffer stays on vdd and takes the tap's 0 to vring swing. Two other rails were rejected before any was built. A rail regulated down from vdd keeps its dropout, about 70 mV at ss_cold, which uses up tune_high's margin there. A rail set by the bench bias through rppd carries rppd's sheet spread (234 to 286 ohm/sq) and its 170 ppm/K, and moves from 0.89 to 1.12 times its setting over the passive corners, which fails trim_floor with fast devices and bcs passives at 125 C and tune_high with slow devices and bcs passives at -40 C. The reference is therefore a bandgap on pnpMPA devices, whose level is a ratio of rppd resistors.
+
+The window that the rows need was taken on the whole circuit with an ideal rail in place of the follower (extracted rc_core, exploration runs not kept). With the rail near 0.97 V, f(2.0 V) with slow devices, bcs passives, -40 C and 1 fF more a ring node was 307.9 MHz, and code 0 with fast devices at 1.08 V, vdd33 3.0 V and 125 C gave 231.8 MHz, which with the trim_floor bench's sigma of about 2.3 % comes close to 250 MHz at three sigma. Near 1.07 V the same points gave 322.6 and 218.9 MHz. The rail's window was therefore kept at 1.05 to 1.32 V, the upper end being the thin-oxide devices' limit, and the rail is set near 1.13 V at tt. The same runs gave 0.01 % per 100 mV against vdd, the buffer's delay being the only path left.
+
+The ring's current now comes from 3.3 V. On the first whole circuit with the rail the transistors drew 248.96 uW at tt (calibrate bench, schematic rail and reference), with the vbp copy leg already at a quarter of iring as one stack of four NMOS units into one stack of four PMOS units. Raising the rail for the cold corners and the reference's start-up current (below) took it to 252.66 uW, which with the logic's 42.72 uW in track mode left 1.5 % of the 300 uW limit. Two changes restored the margin. The buffer's last stage went from 9/4.5 um to 6/3 um, which saved 3.8 uA of vdd current, most of it crowbar current while the small first stage slews its gate. The logic's interval counter was split, and its upper six bits now run behind a clock gate of their own that opens once in sixteen reference cycles, which took the logic in track mode from 42.72 to 37.03 uW (flow bench). The clock gate sits on ref_clk with the track gate's enable, because a gate below track_clk made clock-tree synthesis split that clock's tree and cost 1.6 uW. Setup slack went from 0.25 to 0.28 ns and hold slack from 0.072 to 0.061 ns.
+
+Follower size and the reference network
+---------------------------------------
+
+A follower of 50 um held the rail better across the load, but after the code stepped from 0 to 63 the rail took 56 ns to come back within 1 % (rail bench, tt), and its ripple at the calibrated code doubled to 11 mV. The follower's gate-source capacitance kicked vg, the replica passed the kick on to vref, and vref's network, about 5 Mohm of rppd, returned it slowly. The follower is now 25 um, and a 0.2 pF MIM capacitor on vg, five times the follower's gate-source capacitance, takes the kick. The rail then settled in 21 to 31 ns with 4 to 7 mV of ripple at the corners. The replica sits at the follower's current density at 31 uA, near the load at 1.5 V control, and the rail moves by about 60 mV between codes 0 and 63 and by about 40 mV across the control range.
+
+Rail peak on the vdd ramp
+-------------------------
+
+The first rail was enabled by a thick-oxide PMOS switch in the follower's drain, driven from a detector of vdd in the vdd33 domain. With vdd33 up first the rail peaked at 1.43 V on the vdd ramp (sequence bench, tt), against 1.15 V settled. At enable the drain jumped from ground to vdd33 and the rail from ground to its level, and both kicked vg up through the follower's capacitances, which the reference network then held for hundreds of nanoseconds. The switch now sits between the follower's source and vring, with the drain always up, and a copy of its drop at the replica's density sits in the replica's branch. The source falls to ground at enable and rises back to its level, so its kicks on vg cancel, and the peak is 1.15 V at tt and 1.12 V at ff_cold. The follower then drew 1 mA from vdd33 while it charged the capacitor, and a thick-oxide PMOS in its drain, always on, now limits the current to about 170 uA (the peak of vdd33's current on the ramp, the DAC's surge included, fell from 1037 to 423 uA at tt).
+
+Reference start-up
+------------------
+
+The reference is a self-biased PTAT core without an amplifier (a PMOS mirror over a matched NMOS pair, one pnpMPA against 24 with R1, 0.25 uA a branch) with a start-up of a MIM kick capacitor, a long pull-up, a small grounded sense device and an injector on pbias. The calibration starts 200 ns after vdd33 and decides its last trim bit 2.8 us after it, so vref must settle within 0.5 % by then (row reference_startup). Its first form missed this in three ways, each found on the reference bench:
+
+- A sense device of 8/4 um on a pnp sat in triode after start-up and its drain crept up for 2 us, which coupled 15 nA into the core's NMOS gate line and lifted vref 3 % near 2 us. The sense device is now 1/2 um and grounded, so its drain rests at 0 V.
+- The core climbed on its own slow pole, set by the mirror's gate load at 0.25 uA. The pnp ratio went from 8 to 24, which lowers the core's loop gain and the pair's offset gain, and the mirror devices went from 1/10 to 0.5/10 um, which halves their gate load. Shorter mirror devices settled faster but raised the estimated mismatch of vref to 11 to 16 mV, and a gate resistor on the output mirror overshot with the present start-up.
+- vref was a zero-coefficient bandgap scaled to 1.1 V by a 4 Mohm divider, whose 1 pF to substrate gave a time constant near 300 ns, and vref still took 2.6 us at ss_hot. The divider is gone. vref is now VEB plus I R2 with R2 short of zero coefficient, 1.083 V at tt falling 0.4 mV/K, and the rail's level resistor adds a drop that rises with the same PTAT current. The rail then varies by 11 mV from -40 to 125 C at tt (it varied by 54 mV with the zero-coefficient vref), and vref settles within 0.5 % in 0.77 us at tt and 1.96 us at ss_hot.
+
+The core's positive-feedback loop gain is below one at its operating point and the reference has no amplifier, so there is no phase margin to show. After a 20 fC kick into its NMOS gate line vref returns on one side with a single time constant of 330 to 450 ns and no ringing at any corner (row reference_kick). A fixed-seed run of 16 samples at tt gave a sigma of 10.3 mV on vref, with the first form of the output network (``signoff sim signoff/ringclock.toml reference --corner tt --samples 16``).
+
+Supply-order bench as one macro a run
+-------------------------------------
+
+The sequence deck ran its four cases as four macros in one netlist, so every case took the time steps of the one whose ring was running, and with the reference's start-up inside the run it took 12 minutes at tt. The bench now runs each case as a deck of its own (benches/sequence.py) with a longer print step, so a case whose ring is stopped takes long steps, and the whole bench takes about 3 minutes a corner. Case c, vdd33 100 ns before vdd, is dropped, because the calibrate bench runs that order. With the rail it is a bench with rows and runs in CI.
+
 Stale model tables
 ------------------
 

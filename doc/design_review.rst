@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, by reading and hand calculation only, against the specification. Each finding below gives the case that fails, its severity, the change made to the plan and the test or run that covers it. Two further cases were found by a second reading of the plan (R1 and R2), four by a review of the first design, each run or read on that design (R3 to R6), two by the logic bench around the model and the logic's flow (R7 and R8), five by a review of the signed-off design with runs at points that the project did not run (R9 to R13), three by a reading of the track-mode plan (E2, E4 and E5), and ten by a reading of the plan beyond the specification with runs on a schematic copy (R14 to R23). No limit was eased. The findings R14, R16 and R19 to R22 are covered by the ring rail and spread spectrum, which are not built yet.
+The architecture was reviewed before any design work, by reading and hand calculation only, against the specification. Each finding below gives the case that fails, its severity, the change made to the plan and the test or run that covers it. Two further cases were found by a second reading of the plan (R1 and R2), four by a review of the first design, each run or read on that design (R3 to R6), two by the logic bench around the model and the logic's flow (R7 and R8), five by a review of the signed-off design with runs at points that the project did not run (R9 to R13), three by a reading of the track-mode plan (E2, E4 and E5), and ten by a reading of the plan beyond the specification with runs on a schematic copy (R14 to R23). No limit was eased. R16 and R19 to R21 are covered by the ring rail. R14 and R22, and R21's finger drains, are covered by spread spectrum, which is not built yet.
 
 Findings
 --------
@@ -173,13 +173,13 @@ Findings
    * - R16
      - At a held code the clock moves with the core supply, by -6.05 % per 100 mV at tt, +5.01 % at ss_cold and -9.00 % at ff_cold (worse side inside the supply range), because the ring's current comes from the vdd33 domain while its charge per edge follows vdd. A rail regulated down from vdd would cost tune_high's margin at ss_cold.
      - serious
-     - A ring rail regulated from vdd33.
-     - not built: the ring rail (row supply_pushing, power row at tt in every mode, every tune and drift row)
+     - The ring, its bias and its taps run on vring, a thick-oxide follower from vdd33 set by a bandgap reference and a replica of its own gate-source voltage. The buffer stays on vdd.
+     - rows supply_pushing and supply_pushing_vdd33 at every corner, at most 1 % per 100 mV (pushing bench); every tune and drift row; ``make margin``
    * - R17
      - The pushing figure was the change across vdd 60 mV either side, which at ss_hot cancels the two sides, and whose outer point lies outside 1.08 to 1.32 V at the slow corners and at ff_cold.
      - minor
      - The pushing bench takes the worse one-sided slope with both points inside the supply range, against vdd and against vdd33.
-     - stretch rows supply_pushing and supply_pushing_vdd33 (pushing bench); tests/test_pushing.py
+     - rows supply_pushing and supply_pushing_vdd33 (pushing bench); tests/test_pushing.py
    * - R18
      - The clean-clone CI run took 34 minutes on 8 cores against an aim of 30, and every later part adds runs.
      - minor
@@ -188,18 +188,18 @@ Findings
    * - R19
      - A ring rail set by the bench bias through rppd spreads from 0.89 to 1.12 times its setting over the passive corners, so trim_floor and tune_high fail at the passive crossings.
      - serious
-     - The rail is set from a bandgap on the kit's pnpMPA, scaled by an rppd ratio.
-     - not built: the ring rail (row on the rail's window at both passive crossings, trim_floor and tune_high there)
+     - The rail is set from a bandgap on the kit's pnpMPA (rc_bgr), whose level is a ratio of rppd resistors, and the rail's window is held at 1.05 to 1.32 V.
+     - rows rail_low and rail_high at the four corners and at ss and ff with bcs and wcs passives, cold and hot, at 1.0, 1.5 and 2.0 V control (rail bench, signoff/rc_vring.toml); row trim_floor; tune at the slow crossing with bcs passives (``make crossings``)
    * - R20
      - With every ring current from vdd33 the transistors draw 300.1 uW at tt with the rail at 1.20 V, before the reference's own branch.
      - serious
-     - The vbp copy leg at a quarter of iring, and the reference at 2 uA or less.
-     - not built: the ring rail (power row at tt in every mode)
+     - The vbp copy leg at a quarter of iring as one stack of four units each side, the reference at 1.86 uA, the buffer's last stage at 6/3 um, and the logic's interval counter behind a second clock gate.
+     - row power and goal power_track_uw at tt (calibrate and flow benches)
    * - R21
      - With vdd off a reference copy tied to ground put the rail at 2.04 V, a copy switched from vdd let it peak at 1.31 V on the vdd ramp, and a finger's thick-oxide drain with its switches off floats to vdd33.
      - serious
-     - The reference is enabled from vdd with its current limited, the rail has a bleed, and no node that thin-oxide devices see is left to float.
-     - not built: the ring rail and spread spectrum (rows on the peak of the rail and of every finger drain in both supply orders)
+     - The rail's path is enabled from vdd by a switch between the follower's source and vring, the follower's drain current is limited to about 170 uA, the rail has a bleed, and with vdd off the rail is held at ground. The reference runs from vdd33 and is settled when vdd arrives.
+     - rows vring_peak_vdd33_first, vring_peak_vdd_first and vring_vdd_off at every corner (sequence bench); the finger drains are not built (spread spectrum)
    * - R22
      - Mirror fingers of one long length do not scale by their width: against the 8/2 um diode a 0.3/6 um finger is 9 to 33 % off its share over the corners.
      - serious

@@ -30,11 +30,11 @@ export CTS_BUF_DISTANCE = 100
 # Buffers ahead of the ring clock's gate keep running at 250 MHz after done, so they are kept small.
 # buf_2 gave 71 ps of clock-pin slew at typical, buf_1 128 ps.
 export CTS_BUF_LIST = sg13g2_buf_2
-# Trees are built below the three clock gates only. ref_clk itself feeds two gates and the
+# Trees are built below the four clock gates only. ref_clk itself feeds three gates and the
 # two track synchroniser flops, and the stock tree with its latency-balancing buffers there ran
 # at 20 MHz for good, which took the logic after done from 6.9 to 12.5 uW.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
-  -sink_clustering_size $(CTS_CLUSTER_SIZE) -buf_list $(CTS_BUF_LIST) -clk_nets {search_clk track_clk count_clk}
+  -sink_clustering_size $(CTS_CLUSTER_SIZE) -buf_list $(CTS_BUF_LIST) -clk_nets {search_clk track_clk interval_clk count_clk}
 
 # repair
 export HOLD_SLACK_MARGIN = 0.05

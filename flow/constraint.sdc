@@ -72,5 +72,6 @@ set_false_path -hold -from [get_ports track]
 set_max_delay $crossing_bound -ignore_clock_latency -from [get_cells {track_trial$*}] -to [get_clocks ring_clk]
 set_false_path -hold -from [get_cells {track_trial$*}] -to [get_clocks ring_clk]
 
-# search_run, track_trial, track_sync and the verdicts into the enables of search_gate and
-# track_gate, and the verdicts into trim, stay on ref_clk and are timed as single-clock paths.
+# search_run, track_trial, track_sync and the verdicts into the enables of search_gate,
+# track_gate and interval_gate, and the verdicts into trim, stay on ref_clk and are timed as
+# single-clock paths.

@@ -64,12 +64,19 @@ proc report_state {report text} {
 }
 
 # interval domain, running in track mode
+# The high bits are clocked once every carry of the low bits, and at 1024 cycles the wrap
+# is one of them.
 proc interval_running {} {
   global ref_period track_interval
   set_gated_clock track_gate $ref_period
-  set bits [register_bits interval]
-  for {set bit 0} {$bit < $bits} {incr bit} {
-    set_activity [outputs_of "interval\[$bit\]*"] [expr {1.0 / (1 << $bit)}] $ref_period
+  set low_bits [register_bits interval_low]
+  set high_bits [register_bits interval_high]
+  set_gated_clock interval_gate [expr {$ref_period * (1 << $low_bits)}]
+  for {set bit 0} {$bit < $low_bits} {incr bit} {
+    set_activity [outputs_of "interval_low\[$bit\]*"] [expr {1.0 / (1 << $bit)}] $ref_period
+  }
+  for {set bit 0} {$bit < $high_bits} {incr bit} {
+    set_activity [outputs_of "interval_high\[$bit\]*"] [expr {1.0 / (1 << ($low_bits + $bit))}] $ref_period
   }
   set_activity [outputs_of {track_trial$* search_run$*}] [expr {2.0 / $track_interval}] $ref_period
 }
@@ -115,7 +122,9 @@ set_power_activity -input -density 0.0
 # 0.8 / 2^k times a ring cycle, and it stays under 256. The interval domain stays gated
 # until done.
 static_registers
-set_gated_clock track_gate 0
+foreach gate {track_gate interval_gate} {
+  set_gated_clock $gate 0
+}
 search_running $calibration_window
 set_gated_clock count_gate $ring_period
 for {set bit 0} {$bit < 8} {incr bit} {
@@ -130,10 +139,10 @@ interval domain gated, rst_n and track static"]
 
 # done, track low
 static_registers
-foreach gate {search_gate count_gate track_gate} {
+foreach gate {search_gate count_gate track_gate interval_gate} {
   set_gated_clock $gate 0
 }
-set done [report_state $report "done, track low: all three gated clocks stopped, every register output static,
+set done [report_state $report "done, track low: all four gated clocks stopped, every register output static,
 both clocks running up to the gates and ref_clk into the track synchroniser"]
 
 # track mode
@@ -147,7 +156,7 @@ foreach gate {search_gate count_gate} {
 }
 interval_running
 set track_idle [report_state $report "track mode between windows: interval\[k\] 1/2^k a reference cycle,
-search and count domains gated"]
+the high interval bits' clock 1/2^low_bits of the reference, search and count domains gated"]
 
 search_running $track_window
 set track_search [report_state $report "track mode, search window: the interval domain as above, phase\[k\] as counted

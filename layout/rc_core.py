@@ -137,7 +137,7 @@ class Core:
 
         # rails and starved sources
         for device in (ps, pt):
-            self.upright('metal1', device.left, device.y2, self.vdd_rail)
+            self.upright('metal1', device.left, device.y2, self.vring_rail)
         for device in (ns, nt):
             self.upright('metal1', device.left, device.y1, self.vss_rail)
         self.rect('metal1', ps.right[0], pi.y1, pi.left[1], pi.y2)
@@ -172,43 +172,43 @@ class Core:
             self.label('metal1', tap, centre(pt.right), level[0] - 300)
         return in_x, out_x
 
-    def series_pair(self, bottom, top, x, pmos):
-        # two equal units in series, the lower one's source on the rail and the link between them on metal1
+    def series_stack(self, names, x, pmos):
+        # equal units in series from the rail up, the links between them on metal1
         if pmos:
-            low, high = (self.place(name, x + slot, y=self.pmos_bottom) for name, slot in ((bottom, 0), (top, self.pair_step)))
-            self.upright('metal1', low.left, low.y2, self.vdd_rail)
+            units = [self.place(name, x + self.pair_step * index, y=self.pmos_bottom) for index, name in enumerate(names)]
+            self.upright('metal1', units[0].left, units[0].y2, self.vring_rail)
         else:
-            low, high = (self.place(name, x + slot, top_at=self.nmos_top) for name, slot in ((bottom, 0), (top, self.pair_step)))
-            self.upright('metal1', low.left, low.y1, self.vss_rail)
-        self.rect('metal1', low.right[0], high.y1, high.left[1], high.y2)
-        return low, high
+            units = [self.place(name, x + self.pair_step * index, top_at=self.nmos_top) for index, name in enumerate(names)]
+            self.upright('metal1', units[0].left, units[0].y1, self.vss_rail)
+        for low, high in zip(units, units[1:]):
+            self.rect('metal1', low.right[0], high.y1, high.left[1], high.y2)
+        return units
 
     def bias_block(self, x):
-        # iring diode pairs in the middle, vbp copy pairs outside them, vbp diode pairs over the copies
+        # vbp copy stack between the iring diode pairs, its vbp diode stack over it
         level = self.levels
-        step = self.pair_step + self.extent('xdn1').right + COLUMN_GAP
-        cn_a = self.series_pair('xcn2', 'xcn1', x, False)
-        dn_a = self.series_pair('xdn2', 'xdn1', x + step, False)
-        dn_b = self.series_pair('xdn4', 'xdn3', x + 2 * step, False)
-        cn_b = self.series_pair('xcn4', 'xcn3', x + 3 * step, False)
-        dp_a = self.series_pair('xdp2', 'xdp1', x, True)
-        dp_b = self.series_pair('xdp4', 'xdp3', x + 3 * step, True)
+        pair_width = self.pair_step + self.extent('xdn1').right
+        copy_x = x + pair_width + COLUMN_GAP
+        dn_a = self.series_stack(('xdn2', 'xdn1'), x, False)
+        copy = self.series_stack(('xcn4', 'xcn3', 'xcn2', 'xcn1'), copy_x, False)
+        diode = self.series_stack(('xdp4', 'xdp3', 'xdp2', 'xdp1'), copy_x, True)
+        dn_b_x = copy[-1].x2 + COLUMN_GAP
+        dn_b = self.series_stack(('xdn4', 'xdn3'), dn_b_x, False)
 
         # every gate on its bias line
         gates = {}
-        for device, y, edge in [(device, level[6], self.nmos_top) for device in (*cn_a, *dn_a, *dn_b, *cn_b)] + \
-                [(device, level[0], self.pmos_bottom) for device in (*dp_a, *dp_b)]:
+        for device, y, edge in [(device, level[6], self.nmos_top) for device in (*dn_a, *copy, *dn_b)] + \
+                [(device, level[0], self.pmos_bottom) for device in diode]:
             gates[id(device)] = self.gate_contact(device.gate, y, edge)
             self.via(gates[id(device)], y)
 
-        # diode connections, and the vbp copies' drains up to their diodes
-        for pair, copy in ((dp_a, cn_a), (dp_b, cn_b)):
-            self.rect('metal1', gates[id(pair[1])], level[0] - 130, pair[1].right[1], level[0] + 130)
-            self.upright('metal1', pair[1].right, copy[1].y2, pair[1].y1)
+        # diode connections, and the vbp copy's drain up to its diode
+        self.rect('metal1', gates[id(diode[-1])], level[0] - 130, diode[-1].right[1], level[0] + 130)
+        self.upright('metal1', diode[-1].right, copy[-1].y2, diode[-1].y1)
         for pair in (dn_a, dn_b):
             self.upright('metal1', pair[1].right, pair[1].y2, level[6])
             self.rect('metal1', gates[id(pair[1])], level[6] - 130, pair[1].right[1], level[6] + 130)
-        return centre(cn_a[0].gate), centre(dn_a[1].right), x + 4 * step - COLUMN_GAP
+        return centre(dn_a[0].gate), centre(dn_b[1].right), dn_b_x + pair_width
 
     def mirror(self, output_x, top_edge):
         # one thick-oxide row: drain strips alternate xout, xdiode, xout, with shorted dummies at the ends
@@ -282,7 +282,7 @@ class Core:
         self.levels = [self.nmos_top + GATE_CLEAR + LEVEL_PITCH * (6 - index) for index in range(7)]
         self.pmos_bottom = self.levels[0] + GATE_CLEAR
         pmos_top = self.pmos_bottom + pmos_row
-        self.vdd_rail = pmos_top + 360
+        self.vring_rail = pmos_top + 360
 
         # bias block, then columns: dummy, the five stages folded, dummy
         line_x, iring_x, bias_end = self.bias_block(0)
@@ -321,12 +321,12 @@ class Core:
 
         # rails, ties and the core's nwell
         self.tie('n', -160, right_edge - 240, pmos_top + 400, pmos_top + 820)
-        self.rect('metal1', -400, self.vdd_rail, right_edge, pmos_top + 860)
+        self.rect('metal1', -400, self.vring_rail, right_edge, pmos_top + 860)
         self.rect('psd', -180, self.pmos_bottom - 300, right_edge - 220, pmos_top + 300)
         self.rect('nwell', -400, self.pmos_bottom - 310, right_edge, pmos_top + 1060)
         ptap_bottom = -820
         self.tie('p', -400, right_edge, ptap_bottom, -400)
-        self.label('metal1', 'vdd', right_edge // 2, pmos_top + 610)
+        self.label('metal1', 'vring', right_edge // 2, pmos_top + 610)
         self.label('metal1', 'vss', right_edge // 2, -610)
 
         # mirror under the ring, its xout drain under the iring diode

@@ -40,7 +40,7 @@ module ringclock_model #(
   real   mirror;
   real   vtoi_vdd33;
   real   dac_vdd33;
-  real   core_vdd;
+  real   core_vdd33;
 
   // block tables, one set for each die temperature of the table
   int    temps;
@@ -94,7 +94,7 @@ module ringclock_model #(
   function automatic string line_name(input int index);
     string names[NAMED_LINES];
     names = '{"corner", "mirror", "at vdd", "at vdd33", "at temp", "at ibias", "term vtoi_vdd33",
-              "term dac_vdd33", "term core_vdd"};
+              "term dac_vdd33", "term core_vdd33"};
     return names[index];
   endfunction
 
@@ -210,7 +210,7 @@ module ringclock_model #(
       else if (name == "at ibias")        at_ibias = x;
       else if (name == "term vtoi_vdd33") vtoi_vdd33 = x;
       else if (name == "term dac_vdd33")  dac_vdd33 = x;
-      else if (name == "term core_vdd")   core_vdd = x;
+      else if (name == "term core_vdd33") core_vdd33 = x;
     end
     $fclose(file);
 
@@ -333,7 +333,7 @@ module ringclock_model #(
     if (i_dac < 0.0) i_dac = 0.0;
 
     iring = mirror * (i_vi + i_dac);
-    f_hz = lookup(CORE, iring) * (1.0 + core_vdd * (v12 - at_vdd));
+    f_hz = lookup(CORE, iring) * (1.0 + core_vdd33 * (v33 - at_vdd33));
     duty = lookup_duty(iring);
     if (duty < DUTY_MIN) duty = DUTY_MIN;
     if (duty > DUTY_MAX) duty = DUTY_MAX;

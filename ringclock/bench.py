@@ -6,7 +6,7 @@ from pathlib import Path
 from . import measure, ngspice, raw
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["rc_vtoi", "rc_dac", "rc_mirror", "rc_ring", "rc_core", "rc_buffer"]
+CELLS = ["rc_vtoi", "rc_dac", "rc_bgr", "rc_vring", "rc_mirror", "rc_ring", "rc_core", "rc_buffer"]
 
 
 def corner_name():
@@ -30,7 +30,7 @@ def preamble(temp=None):
     else:
         corner = ngspice.CORNERS[corner_name()]
         vdd, vdd33, base_temp = supplies()
-        lines += ngspice.model_lines(corner["process"], corner["res"], corner["cap"])
+        lines += ngspice.model_lines(corner["process"], corner["res"], corner["cap"], hbt=corner["hbt"])
         lines += [f".include {ROOT}/cells/{cell}.spice" for cell in CELLS]
         lines += [f".include {ngspice.STDCELL}", f".temp {base_temp}", f".param vdd={vdd} vdd33={vdd33}"]
     if temp is not None:
@@ -75,7 +75,7 @@ def control_supply(vdd33=None):
     return float(vdd33)
 
 
-def point_deck(code, vctrl, stop=110e-9, temp=None, vdd=None, vdd33=None):
+def point_deck(code, vctrl, stop=80e-9, temp=None, vdd=None, vdd33=None):
     """Deck of one point. vdd moves the core supply from the corner's, with the trim drivers on it. vdd33 moves
     the control domain and the bench bias's own supply together, as both are fed from {vdd33}."""
     supply = core_supply(vdd)
@@ -116,7 +116,7 @@ write point.raw v(clk_out)
 """
 
 
-def frequency(code, vctrl, folder, temp=None, stop=110e-9, settle=30e-9, vdd=None, vdd33=None):
+def frequency(code, vctrl, folder, temp=None, stop=80e-9, settle=30e-9, vdd=None, vdd33=None):
     """Output frequency in Hz at a trim code and control voltage, from a short transient.
 
     vdd moves the core supply from the corner's, and vdd33 the control domain with the bench bias.

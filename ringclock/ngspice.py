@@ -31,7 +31,8 @@ def load_corners(path=LIMITS):
     for corner in corners:
         try:
             found[corner["name"]] = {"process": corner["process"], "res": corner.get("res", "typ"),
-                                     "cap": corner.get("cap", "typ"), "vdd": float(corner["vdd"]),
+                                     "cap": corner.get("cap", "typ"), "hbt": corner.get("hbt", "typ"),
+                                     "vdd": float(corner["vdd"]),
                                      "vdd33": float(corner["params"]["vdd33"]), "temp": float(corner["temp"])}
         except (KeyError, TypeError, ValueError) as error:
             raise SimulationError(f"{path}: corner {corner.get('name')!r} lacks {error}") from None
@@ -41,13 +42,14 @@ def load_corners(path=LIMITS):
 CORNERS = load_corners()
 
 
-def model_lines(process="tt", res="typ", cap="typ", mismatch=False):
+def model_lines(process="tt", res="typ", cap="typ", mismatch=False, hbt=None):
     end = "_mismatch" if mismatch else ""
     return [
         f".lib {MODELS}/cornerMOSlv.lib mos_{process}{end}",
         f".lib {MODELS}/cornerMOShv.lib mos_{process}{end}",
         f".lib {MODELS}/cornerRES.lib res_{res}{end}",
         f".lib {MODELS}/cornerCAP.lib cap_{cap}{end}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{hbt or res}{end}",
     ]
 
 

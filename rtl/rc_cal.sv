@@ -30,6 +30,8 @@ module rc_cal #(
 
   localparam int INTERVAL_BITS = $clog2(TRACK_INTERVAL);
   localparam logic [INTERVAL_BITS-1:0] INTERVAL_LAST = INTERVAL_BITS'(TRACK_INTERVAL - 1);
+  localparam int INTERVAL_LOW_BITS = (INTERVAL_BITS > 4) ? 4 : INTERVAL_BITS - 1;
+  localparam int INTERVAL_HIGH_BITS = INTERVAL_BITS - INTERVAL_LOW_BITS;
   localparam logic [INTERVAL_BITS-1:0] SEARCH_LAST = INTERVAL_BITS'(TRACK_WINDOW + 1);
   localparam logic [INTERVAL_BITS-1:0] TRIAL_LAST = INTERVAL_BITS'(TRACK_WINDOW + 4);
 
@@ -52,8 +54,13 @@ module rc_cal #(
   logic       count_clear;
 
   logic [1:0] track_sync;
+  logic       track_run;
   logic       track_clk;
+  logic       interval_clk;
+  logic [INTERVAL_LOW_BITS-1:0] interval_low;
+  logic [INTERVAL_HIGH_BITS-1:0] interval_high;
   logic [INTERVAL_BITS-1:0] interval;
+  logic       interval_wrap;
   logic       track_trial;
   logic       search_run;
   logic       track_read;
@@ -92,10 +99,22 @@ module rc_cal #(
 
   // After track falls the interval domain runs on until a trial under way has finished
   // and the verdict is cleared.
+  assign track_run = done && (track_sync[1] || track_trial || verdict_high || verdict_low);
+
   rc_clock_gate track_gate (
     .clk      (ref_clk),
-    .enable   (done && (track_sync[1] || track_trial || verdict_high || verdict_low)),
+    .enable   (track_run),
     .gated_clk(track_clk)
+  );
+
+  // The high interval bits are clocked only where the low bits carry or the interval wraps,
+  // two cases that differ when TRACK_INTERVAL is not a power of two. The gate repeats
+  // track_gate's enable on ref_clk, because a gate below track_clk makes clock tree
+  // synthesis split track_clk's tree in two.
+  rc_clock_gate interval_gate (
+    .clk      (ref_clk),
+    .enable   (track_run && (&interval_low || interval_wrap)),
+    .gated_clk(interval_clk)
   );
 
   // reset synchronisers
@@ -126,15 +145,22 @@ module rc_cal #(
     $error("rc_cal: TRACK_INTERVAL must be at least TRACK_WINDOW + 6 reference cycles");
   end
 
+  assign interval      = {interval_high, interval_low};
+  assign interval_wrap = interval == INTERVAL_LAST;
+
+  always_ff @(posedge interval_clk or negedge ref_rst_n)
+    if (!ref_rst_n) interval_high <= '0;
+    else            interval_high <= interval_wrap ? '0 : interval_high + 1'b1;
+
   always_ff @(posedge track_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
-      interval    <= '0;
-      track_trial <= 1'b0;
-      search_run  <= 1'b0;
+      interval_low <= '0;
+      track_trial  <= 1'b0;
+      search_run   <= 1'b0;
     end else begin
-      interval <= (interval == INTERVAL_LAST) ? '0 : interval + 1'b1;
-      if (interval == INTERVAL_LAST && track_sync[1]) track_trial <= 1'b1;
-      else if (interval == TRIAL_LAST)                 track_trial <= 1'b0;
+      interval_low <= interval_wrap ? '0 : interval_low + 1'b1;
+      if (interval_wrap && track_sync[1]) track_trial <= 1'b1;
+      else if (interval == TRIAL_LAST)    track_trial <= 1'b0;
       search_run <= track_trial && interval <= SEARCH_LAST;
     end
 

@@ -6,9 +6,10 @@ from ringclock import ngspice
 def test_locked_corners():
     corners = ngspice.load_corners()
     assert sorted(corners) == ["ff_cold", "ss_cold", "ss_hot", "tt"]
-    assert corners["ss_cold"] == {"process": "ss", "res": "wcs", "cap": "wcs", "vdd": 1.08, "vdd33": 3.0, "temp": -40.0}
+    assert corners["ss_cold"] == {"process": "ss", "res": "wcs", "cap": "wcs", "hbt": "wcs", "vdd": 1.08, "vdd33": 3.0,
+                                  "temp": -40.0}
     assert corners["ff_cold"]["vdd"] == 1.32 and corners["ff_cold"]["vdd33"] == 3.6
-    assert corners["tt"]["res"] == "typ" and corners["tt"]["temp"] == 27.0
+    assert corners["tt"]["res"] == "typ" and corners["tt"]["hbt"] == "typ" and corners["tt"]["temp"] == 27.0
 
 
 def test_missing_file_fails(tmp_path):

@@ -33,7 +33,7 @@ def block_rows(scale=1.0, duty=0.45):
 def table_text(mirror=1.0, duty=0.45, sets=((27, 1.0),)):
     """A table whose core runs at a scale of the straight line at each set's temperature."""
     lines = ["# straight-line blocks", "corner tt", "at vdd 1.2", "at vdd33 3.3", "at temp 27", "at ibias 1e-05",
-             f"mirror {mirror}", "term vtoi_vdd33 0", "term dac_vdd33 0", "term core_vdd 0"]
+             f"mirror {mirror}", "term vtoi_vdd33 0", "term dac_vdd33 0", "term core_vdd33 0"]
     for temp, scale in sets:
         lines += [f"temp {temp}"] + block_rows(scale, duty)
     return "\n".join(lines) + "\n"
@@ -145,7 +145,7 @@ def test_missing_table_fails(program, tmp_path):
 
 @pytest.mark.parametrize("damage", [
     lambda text: text.replace("dac 33 ", "dac 33 x"),
-    lambda text: text.replace("term core_vdd 0\n", ""),
+    lambda text: text.replace("term core_vdd33 0\n", ""),
     lambda text: "\n".join(line for line in text.split("\n") if not line.startswith("core ")),
     lambda text: text.replace("vtoi 1.4 ", "vtoi 1.0 "),
     lambda text: text + "gain 3\n",

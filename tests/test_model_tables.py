@@ -62,7 +62,7 @@ def test_frequency_is_taken_against_the_highest_frequency_of_every_set():
 
 
 def test_term_near_zero_is_taken_against_the_largest_term_of_its_kind():
-    # the largest vdd33 term is the V-to-I's at 2e-2 a volt; core_vdd is of another kind
+    # the largest vdd33 term is the V-to-I's at 2e-2 a volt
     built = edited("term dac_vdd33 0.000000e+00", "term dac_vdd33 1.000000e-04")
     assert change(built, CASE.read_text()) == (pytest.approx(1e-4 / 2e-2, rel=1e-9), "term dac_vdd33")
     built = edited("term dac_vdd33 0.000000e+00", "term dac_vdd33 1.000000e-02")
@@ -71,12 +71,12 @@ def test_term_near_zero_is_taken_against_the_largest_term_of_its_kind():
 
 def test_largest_change_is_picked_in_either_order():
     text = CASE.read_text()
-    early_large = edited("term core_vdd -4.000000e-01", "term core_vdd -4.400000e-01",
+    early_large = edited("term core_vdd33 1.000000e-02", "term core_vdd33 1.100000e-02",
                          edited("dac 31 8.250000e-06", "dac 31 5.775000e-06"))
-    late_large = edited("term core_vdd -4.000000e-01", "term core_vdd -2.800000e-01",
+    late_large = edited("term core_vdd33 1.000000e-02", "term core_vdd33 1.600000e-02",
                         edited("dac 31 8.250000e-06", "dac 31 7.425000e-06"))
     assert change(early_large, text) == (pytest.approx(2.475 / 16.25, rel=1e-9), "temp 27 dac 31")
-    assert change(late_large, text) == (pytest.approx(0.3, rel=1e-9), "term core_vdd")
+    assert change(late_large, text) == (pytest.approx(0.3, rel=1e-9), "term core_vdd33")
 
 
 def test_other_grid_names_the_first_difference():

@@ -22,7 +22,7 @@ def table_text(per_kelvin):
     The core's frequency moves per_kelvin of its 27 C value a kelvin, in sets at -40, 27 and 125 C.
     """
     lines = ["# straight-line blocks", "corner tt", "at vdd 1.2", "at vdd33 3.3", "at temp 27", "at ibias 1e-05",
-             "mirror 1", "term vtoi_vdd33 0", "term dac_vdd33 0", "term core_vdd 0"]
+             "mirror 1", "term vtoi_vdd33 0", "term dac_vdd33 0", "term core_vdd33 0"]
     for temp in (-40, 27, 125):
         scale = 1 + per_kelvin * (temp - 27)
         lines += [f"temp {temp}"]

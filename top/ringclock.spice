@@ -6,7 +6,9 @@
 .subckt ringclock vdd vdd33 vss vctrl ibias trim0 trim1 trim2 trim3 trim4 trim5 clk_out
 xvtoi isum vctrl vss rc_vtoi
 xdac ibias isum trim0 trim1 trim2 trim3 trim4 trim5 vdd vss rc_dac
-xcore isum tap n1 n2 n3 n4 n5 vdd vdd33 vss rc_core
+xbgr vg vref pbias vdd33 vss rc_bgr
+xrail vg vref pbias vring vdd vdd33 vss rc_vring
+xcore isum tap n1 n2 n3 n4 n5 vring vdd33 vss rc_core
 xbuffer tap clk_out vdd vss rc_buffer
 
 * margin load on the ring nodes, zero unless the margin run raises it
@@ -19,4 +21,11 @@ cw5 n5 vss {ring_wire_ff * 1f}
 * estimated wire outside the drawn core, the tap's route to the taper and isum from the DAC and V-to-I
 cwtap tap vss 3f
 cwsum isum vss 10f
+
+* estimated wire of the reference and rail cells, which are not drawn yet: vring's route to the core and the
+* reference's lines to the follower
+cwring vring vss 10f
+cwvg vg vss 5f
+cwref vref vss 5f
+cwbias pbias vss 5f
 .ends ringclock
