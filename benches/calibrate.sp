@@ -67,7 +67,7 @@ cdone done 0 5f
 
 .option method=gear
 .save v(clk_out) v(done) v(rstwire) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vsup) i(vsup33)
-.tran 25p 4.1u
+.tran 50p 4.1u
 .control
 run
 write calibrate.raw v(clk_out) v(done) v(rstwire) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vsup) i(vsup33)

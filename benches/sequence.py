@@ -13,16 +13,16 @@ import numpy as np
 
 from ringclock import bench, measure, ngspice, raw
 
-STOP = 3.3e-6
-A_ALONE = (2.4e-6, 2.9e-6)
+STOP = 2.8e-6
+A_ALONE = (1.9e-6, 2.4e-6)
 B_ALONE = (0.12e-6, 0.2e-6)
 D_ALONE = (0.5e-6, 1.45e-6)
 D_STOP = 1.5e-6
-SURGE = (2.9e-6, 3.1e-6)
-BOTH_UP = (3.1e-6, 3.25e-6)
+SURGE = (2.4e-6, 2.6e-6)
+BOTH_UP = (2.6e-6, 2.75e-6)
 
 # ramps as (start, end) in s, None for a supply that never comes up
-CASES = {"a": {"vdd33": (0, 100e-9), "vdd": (2.9e-6, 3.0e-6), "stop": STOP, "vctrl": 1.5},
+CASES = {"a": {"vdd33": (0, 100e-9), "vdd": (2.4e-6, 2.5e-6), "stop": STOP, "vctrl": 1.5},
          "b": {"vdd33": (200e-9, 300e-9), "vdd": (0, 100e-9), "stop": STOP, "vctrl": 1.5},
          "d": {"vdd33": (0, 100e-9), "vdd": None, "stop": D_STOP, "vctrl": 0.0}}
 

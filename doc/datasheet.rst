@@ -1,22 +1,23 @@
 LatchTrim RingClock
 ===================
 
-LatchTrim RingClock is a self-trimming 250 MHz clock macro on IHP SG13G2, made to clock the PWM counter of a buck-converter controller. A five-stage current-starved ring oscillator runs on the 1.2 V core supply. Its bias current is the sum of a 6-bit trim DAC, fed from a 10 uA bias, and a source-degenerated V-to-I stage driven by the control voltage. Both sit on thick-oxide devices on the 3.3 V control supply, so the control input can run above the core supply. A thick-oxide PMOS mirror carries the sum into the core domain. After reset release the calibration logic counts ring cycles against a 20 MHz reference, sets the trim code by successive approximation and freezes it, so the output lies within 3 % of 250 MHz at 1.5 V control at any corner. The control voltage then tunes the frequency from below 200 MHz to above 300 MHz. In track mode the logic keeps measuring after done and moves the code one step at a time, so the clock follows temperature within 2 % of 250 MHz.
+LatchTrim RingClock is a self-trimming 250 MHz clock macro on IHP SG13G2, made to clock the PWM counter of a buck-converter controller. A five-stage current-starved ring oscillator runs on a rail of its own, about 1.13 V, which a thick-oxide follower regulates from the 3.3 V control supply against a bandgap reference, so the clock does not follow the core supply. Its bias current is the sum of a 6-bit trim DAC, fed from a 10 uA bias, and a source-degenerated V-to-I stage driven by the control voltage. Both sit on thick-oxide devices on the 3.3 V control supply, so the control input can run above the core supply. A thick-oxide PMOS mirror carries the sum into the core domain. After reset release the calibration logic counts ring cycles against a 20 MHz reference, sets the trim code by successive approximation and freezes it, so the output lies within 3 % of 250 MHz at 1.5 V control at any corner. The control voltage then tunes the frequency from below 200 MHz to above 300 MHz. In track mode the logic keeps measuring after done and moves the code one step at a time, so the clock follows temperature within 2 % of 250 MHz.
 
 Block diagram
 -------------
 
 ::
 
-              vdd33 (3.0 to 3.6 V)                          vdd (1.08 to 1.32 V)
-    ibias ->[ trim DAC ]--+
+              vdd33 (3.0 to 3.6 V)                                        vdd (1.08 to 1.32 V)
+    [ reference ]--[ rail follower ]--(vring)------------------+   enabled from vdd
+    ibias ->[ trim DAC ]--+                                    v
     vctrl ->[ V-to-I   ]--+--(isum)--[ mirror ]--(iring)--[ ring x5 ]--[ buffer ]--+--> clk_out
                           ^                                                        |
     trim[5:0] ------------+                                                        |
     ref_clk, rst_n, track -[ calibration logic ]<------------- clk_out ------------+
                               +--> done
 
-The mirror and the ring, with a tap inverter in every stage, form the drawn core rc_core (37.4 by 22.2 um). The logic is synthesised from rtl/rc_cal.sv and is clocked from clk_out.
+The mirror and the ring, with a tap inverter in every stage, form the drawn core rc_core (37.4 by 22.2 um). The ring, its bias and its taps run on vring, and the buffer on vdd takes the tap's 0 to vring swing. The reference (rc_bgr) and the rail (rc_vring) are schematics with estimated wire loads. The logic is synthesised from rtl/rc_cal.sv and is clocked from clk_out.
 
 Pins
 ----

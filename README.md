@@ -1,12 +1,14 @@
 # LatchTrim RingClock
 
-LatchTrim RingClock is a self-trimming 250 MHz clock macro on IHP SG13G2 for the PWM counter of a buck-converter controller. A five-stage current-starved ring runs on the 1.2 V core supply. Its current is the sum of a 6-bit trim DAC, fed from the 10 uA bench bias, and a source-degenerated V-to-I stage that carries the tuning share. Both sit on thick-oxide devices on the 3.3 V control rail, so the control voltage can run above the core supply, and a thick-oxide PMOS mirror moves the sum into the core domain. After reset release the calibration logic counts ring cycles over 8 reference cycles, sets the trim code by successive approximation from the top bit, and freezes it. With the track pin high the logic goes on counting one window every 51.2 us after done and moves the code by one step when two windows agree that the clock has left a 1 % band, so the clock follows temperature within 2 % of 250 MHz.
+LatchTrim RingClock is a self-trimming 250 MHz clock macro on IHP SG13G2 for the PWM counter of a buck-converter controller. A five-stage current-starved ring runs on a rail of its own, vring, which a thick-oxide follower makes from the 3.3 V control supply against a bandgap reference, so the clock does not follow the 1.2 V core supply. Its current is the sum of a 6-bit trim DAC, fed from the 10 uA bench bias, and a source-degenerated V-to-I stage that carries the tuning share. Both sit on thick-oxide devices on the 3.3 V control rail, so the control voltage can run above the core supply, and a thick-oxide PMOS mirror moves the sum into the core domain. After reset release the calibration logic counts ring cycles over 8 reference cycles, sets the trim code by successive approximation from the top bit, and freezes it. With the track pin high the logic goes on counting one window every 51.2 us after done and moves the code by one step when two windows agree that the clock has left a 1 % band, so the clock follows temperature within 2 % of 250 MHz.
 
 The ring's diodes, which every stage shares, are series pairs of stage-sized units with four units' area, so that the ends of the trim range hold to four sigma of mismatch. The ring's switches are sized so that its frequency still rises as I^0.82 at 1.08 V on slow devices, and the V-to-I carries a large share of the current at the slow corners, so the control input keeps its tuning range after the layout's capacitance is added. The transfer mirror and the ring, with a tap inverter in every stage, form the drawn core rc_core, and every row is judged with its extracted netlist in place.
 
 ```
-            vdd33 (3.0-3.6 V)                          vdd (1.08-1.32 V)
-  ibias ->[ rc_dac   ]--+
+            vdd33 (3.0-3.6 V)                                                  vdd (1.08-1.32 V)
+  [ rc_bgr ]--(vg, vref)--[ rc_vring ]--(vring)------------------+
+                                ^ enable from vdd                |
+  ibias ->[ rc_dac   ]--+                                        v
   vctrl ->[ rc_vtoi  ]--+--(isum)--[ rc_mirror ]--(iring)--[ rc_ring x5, taps ]--(tap)--[ rc_buffer ]--+--> clk_out (50 fF)
                         ^          \__________________ rc_core ___________________/                   |
   trim[5:0] ------------+                                                                              |
@@ -63,18 +65,20 @@ signoff/pending, the list of rows not met and parts not built, holds one item, t
 | V-to-I | cells/rc_vtoi.spice | sg13_hv_nmos 4/2 um, rppd 46 kOhm | tuning share, 13.1 uA/V from 1.6 to 2.0 V at ss_cold and 16.3 uA/V at ff_cold (model bench, V-to-I alone) |
 | Trim DAC | cells/rc_dac.spice | sg13_hv_nmos, 0.5/4 um units | code times 0.25 uA from the 10 uA bias, no base current |
 | Transfer mirror | cells/rc_mirror.spice | sg13_hv_pmos 8/2 um pair | isum into the ring's diode, 1:1 |
-| Ring | cells/rc_ring.spice | sg13_lv | five identical starved stages (starving 6/3 um, switches 2/1 um, tap 0.5/0.3 um), vbn and vbp diodes of two series pairs of stage-sized units each |
-| Output buffer | cells/rc_buffer.spice | sg13_lv | taper from the n1 tap into 50 fF, first stage 0.6/0.4 um |
+| Ring | cells/rc_ring.spice | sg13_lv | five identical starved stages on vring (starving 6/3 um, switches 2/1 um, tap 0.5/0.3 um), the iring diode of two series pairs of stage-sized units, the vbp copy leg at a quarter of iring as one stack of four units each side |
+| Reference | cells/rc_bgr.spice | sg13_hv, pnpMPA, rppd | self-biased PTAT core without an amplifier, 1 against 24 pnp units, start-up, vref = VEB + I R2 at 1.08 V falling 0.4 mV/K, 1.86 uA at tt |
+| Ring rail | cells/rc_vring.spice | sg13_hv, cap_cmim, rppd | follower 25/1 um from vdd33 with a replica of its gate-source voltage and a level resistor, enable switch from vdd between its source and vring, inrush limit, bleed, 1.35 pF on vring and 0.2 pF on its gate |
+| Output buffer | cells/rc_buffer.spice | sg13_lv | taper on vdd from the n1 tap (0 to vring) into 50 fF, first stage 0.6/0.4 um, last stage 6/3 um |
 | Core (drawn leaf) | cells/rc_core.spice, layout/rc_core.py | mirror and ring | drawn by script and extracted |
 | Calibration logic | rtl/rc_cal.sv | SystemVerilog | counter on clk_out, search on ref_clk, track mode after done |
 | Real-number model | model/ringclock_model.sv, model/tables | SystemVerilog, not for synthesis | the whole macro from block tables, [datasheet](doc/datasheet.rst) |
 | Logic flow | flow/run.sh | OpenROAD flow scripts, ihp-sg13g2 | rc_cal placed and routed, timed at slow and fast |
 
-top/ringclock.spice wires the blocks and is included by the benches. Outside the core it keeps estimated wire loads of 3 fF on the tap's route to the taper and 10 fF on isum. Its parameter ring_wire_ff adds load on every ring node, zero unless the margin run raises it. The design's budgets and each failure met while sizing it are in doc/design_notes.rst, and the review of the plan and of the first design in doc/design_review.rst. The sizing tables are described in tables/README.rst.
+top/ringclock.spice wires the blocks and is included by the benches. Outside the core it keeps estimated wire loads of 3 fF on the tap's route to the taper and 10 fF on isum, and for the reference and rail cells, which are not drawn yet, 10 fF on vring and 5 fF on each of vg, vref and pbias. Its parameter ring_wire_ff adds load on every ring node, zero unless the margin run raises it. The design's budgets and each failure met while sizing it are in doc/design_notes.rst, and the review of the plan and of the first design in doc/design_review.rst. The sizing tables are described in tables/README.rst.
 
 ## Layout
 
-rc_core is one flat cell of 37.4 by 22.2 um, drawn by layout/rc_core.py from SG13_dev PCells with sizes read from the cell netlists. A bias block on the left holds the ring's diodes as series pairs of units: in the NMOS row a vbp-copy pair, two iring-diode pairs and a second vbp-copy pair, so the diode sits between its copies, and in the PMOS row the two vbp-diode pairs over the copies. The ring follows in seven columns at a 3.6 um pitch: a dummy stage, the five stages in the folded order 1, 5, 2, 4, 3, and a second dummy stage. Each column holds its PMOS devices under the vdd rail and its NMOS devices over the vss rail, with the starving device, the switch and the tap inverter side by side. The ring nodes run on Metal2 in a channel between the two rows, every track 7.71 um long with a bias line or a vss shield on each side, so the five nodes carry 4.1 to 4.3 fF of extracted wiring. The transfer mirror is one row of four 4 um fingers below the ring (xout, xdiode, xdiode, xout, with a shorted dummy at each end) in its own thick-oxide NWell on vdd33.
+rc_core is one flat cell of 37.4 by 22.2 um, drawn by layout/rc_core.py from SG13_dev PCells with sizes read from the cell netlists. A bias block on the left holds the ring's diodes as series stacks of units: in the NMOS row an iring-diode pair, the vbp copy's stack of four and a second iring-diode pair, so the copy's centroid falls on the diode's, and in the PMOS row the vbp diode's stack of four over the copy. The ring follows in seven columns at a 3.6 um pitch: a dummy stage, the five stages in the folded order 1, 5, 2, 4, 3, and a second dummy stage. Each column holds its PMOS devices under the vring rail and its NMOS devices over the vss rail, with the starving device, the switch and the tap inverter side by side. The ring nodes run on Metal2 in a channel between the two rows, every track 7.71 um long with a bias line or a vss shield on each side, so the five nodes carry 4.1 to 4.3 fF of extracted wiring. The transfer mirror is one row of four 4 um fingers below the ring (xout, xdiode, xdiode, xout, with a shorted dummy at each end) in its own thick-oxide NWell on vdd33.
 
 ![rc_core](doc/rc_core_layout.png)
 
@@ -106,7 +110,8 @@ The project needs `signoff`, the sign-off command installed on these machines (`
     make check        pytest, the logic tests, and signoff run on each configuration in signoff/
     make calibrate    one calibration at the typical corner, printing code, frequency, done time, duty and power
     make margin       the tune bench at every corner with 1 fF more on each ring node than the extracted core
-    make crossings    calibrate, tune, startup and core benches at four crossings of the specification's ranges
+    make crossings    calibrate, tune, startup and core benches at five crossings of the specification's ranges
+    make record-power power by block and by domain at tt
     make tables       gm/ID and stage-delay tables under build/tables, and their plots in doc/
     make layout       rc_core's GDS under build/layout and its picture in doc/
     make model-tables the model and temperature benches at every corner, recording model/tables
