@@ -127,10 +127,10 @@ model-records: all
 record-temperature-model:
 	$(PYTHON) model/temperature.py
 
-# datasheet curves, from the clean-clone CI run of 3a3dac1 and the recorded temperature and track runs
-CURVES_SPEC ?= build/ci_3a3dac1/spec
-CURVES_RUN ?= the clean-clone CI run of 3a3dac1, extracted rc_core, schematic V-to-I, DAC and buffer
-TEMPERATURE_RUN ?= the recorded temperature bench on the 60ecd6e circuit, extracted rc_core, schematic V-to-I, DAC and buffer
+# datasheet curves, from the clean-clone CI run of 1ce59e1 and the recorded temperature and track runs
+CURVES_SPEC ?= build/ci_1ce59e1/spec
+CURVES_RUN ?= the clean-clone CI run of 1ce59e1, extracted rc_core, schematic V-to-I, DAC, reference, rail and buffer
+TEMPERATURE_RUN ?= the recorded temperature bench on the 1ce59e1 circuit, extracted rc_core, schematic V-to-I, DAC, reference, rail and buffer
 TEMPERATURE_RECORDS := $(foreach corner,$(MODEL_CORNERS),record-temperature-$(corner))
 
 .PHONY: curves curves-data record-temperature $(TEMPERATURE_RECORDS)

@@ -55,36 +55,38 @@ load on clk_out                                       50        fF
 Electrical characteristics
 --------------------------
 
-Minimum, typical and maximum are taken over the four corners of the sign-off: tt (1.2 V, 3.3 V, 27 C), ss_hot (1.08 V, 3.0 V, 125 C), ss_cold (1.08 V, 3.0 V, -40 C) and ff_cold (1.32 V, 3.6 V, -40 C). Typical is tt. Unless the source column says otherwise, the figures come from the clean-clone CI run of commit 3a3dac1, in which rc_core is its extracted layout (capacitance only) and the V-to-I, DAC, buffer and the kit cells on the logic pins are schematics with estimated wire loads.
+Minimum, typical and maximum are taken over the four corners of the sign-off: tt (1.2 V, 3.3 V, 27 C), ss_hot (1.08 V, 3.0 V, 125 C), ss_cold (1.08 V, 3.0 V, -40 C) and ff_cold (1.32 V, 3.6 V, -40 C). Typical is tt. Unless the source column says otherwise, the figures come from the clean-clone CI run of commit 1ce59e1, in which rc_core is its extracted layout (capacitance only) and the V-to-I, DAC, reference, rail, buffer and the kit cells on the logic pins are schematics with estimated wire loads.
 
 ========================================= ====== ====== ====== ======= =============================================
 Parameter                                 Min    Typ    Max    Unit    Source
 ========================================= ====== ====== ====== ======= =============================================
-calibrated frequency, vctrl 1.5 V         246.54 246.54 251.09 MHz     calibrate bench, whole circuit with the logic
-calibrated frequency, 16 mismatch samples 246.61        250.62 MHz     calibrate bench at tt
-trim code found                           15     15     32             calibrate bench
-done after reset release                  3.063  3.063  3.063  us      calibrate bench
-duty cycle into 50 fF                     48.99  49.17  50.60  %       calibrate bench
-duty cycle, 16 mismatch samples           46.63         51.42  %       calibrate bench at tt
-duty cycle at ss_cold, mean -/+ 3 sigma   47.49         53.63  %       duty bench, 16 samples
-frequency at vctrl 1.0 V                  134.0  146.3  179.3  MHz     tune bench, calibrated codes
-frequency at vctrl 2.0 V                  321.0  352.1  373.4  MHz     tune bench, calibrated codes
-least rise over a 0.1 V control step      13.7   20.0   21.4   MHz     tune bench
-supply pushing against vdd, worse side    -9.00  -6.05  +5.01  %/100mV pushing bench, calibrated codes
-supply pushing against vdd33, worse side  +0.12  +0.14  +0.18  %/100mV pushing bench, calibrated codes
-code 0, fast 1.08 V 125 C, mean + 3 sigma               234.9  MHz     trim_floor bench, 16 samples
-code 63, ss_cold + 1 fF, mean - 3 sigma   291.3                MHz     trim_ceiling bench, 16 samples
-drift, -40 to 125 C, code held from 27 C         1.75          %       drift bench at tt
-drift at the process corners              9.4           15.4   %       temperature record (below)
-error in track mode, 50 C per ms ramp     1.28   1.28   1.71   %       track bench, model (below)
-start-up, end of core ramp to fifth edge  60.8   60.8   80.0   ns      startup bench
-period jitter, estimate from .noise       5.9    8.2    8.2    ps      jitter bench
-power, both domains, code frozen          178.7  207.1  260.8  uW      calibrate bench, transistors
-model against the whole circuit, code 32  0.21   0.27   0.34   %       model bench
-model against the circuit, -40 to 125 C   0.25   0.29   0.43   %       model_temperature bench
+calibrated frequency, vctrl 1.5 V         246.68 250.92 250.92 MHz     calibrate bench, whole circuit with the logic
+calibrated frequency, 16 mismatch samples 246.19        252.27 MHz     calibrate bench at tt
+trim code found                           8      16     31             calibrate bench
+done after reset release                  3.063  3.063  3.563  us      calibrate bench
+duty cycle into 50 fF                     48.10  49.02  50.95  %       calibrate bench
+duty cycle, 16 mismatch samples           47.17         50.81  %       calibrate bench at tt
+duty cycle at ss_cold, mean -/+ 3 sigma   48.25         53.47  %       duty bench, 16 samples
+frequency at vctrl 1.0 V                  115.2  144.2  179.4  MHz     tune bench, calibrated codes
+frequency at vctrl 2.0 V                  321.3  350.7  379.1  MHz     tune bench, calibrated codes
+least rise over a 0.1 V control step      13.9   19.6   25.1   MHz     tune bench
+supply pushing against vdd, worse side    +0.007 +0.012 +0.013 %/100mV pushing bench, calibrated codes
+supply pushing against vdd33, worse side  +0.033 +0.083 +0.255 %/100mV pushing bench, calibrated codes
+ring rail vring, 1.0 to 2.0 V control     1.081  1.132  1.186  V       rail bench, eight corners and crossings
+ripple on vring, calibrated code          4.2    5.5    6.5    mV      rail bench, eight corners and crossings
+code 0, fast 1.08 V 125 C, mean + 3 sigma               210.5  MHz     trim_floor bench, 16 samples
+code 63, ss_cold + 1 fF, mean - 3 sigma   281.6                MHz     trim_ceiling bench, 16 samples
+drift, -40 to 125 C, code held from 27 C         3.91          %       drift bench at tt
+drift at the process corners              6.27          13.40  %       temperature record (below)
+error in track mode, 50 C per ms ramp     1.41   1.41   1.66   %       track bench, model (below)
+start-up, end of core ramp to fifth edge  60.2   60.2   128.5  ns      startup bench
+period jitter, estimate from .noise       5.98   7.73   7.74   ps      jitter bench
+power, both domains, code frozen          225.4  252.9  280.6  uW      calibrate bench, transistors
+model against the whole circuit, code 32  0.20   0.25   0.29   %       model bench
+model against the circuit, -40 to 125 C   0.24   0.33   0.50   %       model_temperature bench
 ========================================= ====== ====== ====== ======= =============================================
 
-The calibrated frequency lies between one trim step low and one count (1 %) high of 250 MHz, and one trim step moves the output by 1.0 to 1.5 %, so the error is set by the 6-bit step rather than by the analog blocks. The ends of the trim range hold to four sigma of mismatch: code 0 stays below 250 MHz where the ring runs fastest for its current, and code 63 above 250 MHz where it runs slowest, with 1 fF more on each ring node. At a held code the output moves with the core supply, by -6.05 % per 100 mV at tt, -0.70 % at ss_hot, +5.01 % at ss_cold and -9.00 % at ff_cold, each the worse side of a 60 mV step from the corner's supply with both points inside 1.08 to 1.32 V. A 40 mV step on vdd therefore moves the clock by up to 3.6 %, and a design that needs the clock's accuracy must hold the core rail accordingly. Against vdd33 the output moves by +0.14 % per 100 mV at tt, +0.12 % at ss_hot, +0.18 % at ss_cold and +0.16 % at ff_cold (the worse side of a 0.15 V step with both points inside 3.0 to 3.6 V). These are the pushing bench's figures at the calibrated codes. At the process corners the code held from 27 C drifts further than at tt, 15.4 % with slow devices at 1.08 V and 9.4 % with fast devices at 1.32 V, because the ring's delay and the V-to-I then move the same way with temperature. The drift limit of the specification is set at tt, and a design that must hold its frequency over temperature at these corners should use track mode. The jitter is not a simulated figure: ngspice has no periodic noise analysis and its devices make no noise in a transient, so the jitter bench estimates the period jitter from .noise at fixed operating points.
+The calibrated frequency lies between one trim step low and one count (1 %) high of 250 MHz, and one trim step moves the output by 1.0 to 1.5 %, so the error is set by the 6-bit step rather than by the analog blocks. The ends of the trim range hold to four sigma of mismatch: code 0 stays below 250 MHz where the ring runs fastest for its current, and code 63 above 250 MHz where it runs slowest, with 1 fF more on each ring node. At a held code the output moves with the core supply by +0.012 % per 100 mV at tt, +0.013 % at ss_hot, +0.012 % at ss_cold and +0.007 % at ff_cold, each the worse side of a 60 mV step from the corner's supply with both points inside 1.08 to 1.32 V, because the ring runs on its own rail and only the buffer's delay follows vdd. Against vdd33 it moves by +0.083 % per 100 mV at tt, +0.099 % at ss_hot, +0.255 % at ss_cold and +0.033 % at ff_cold (the worse side of a 0.15 V step with both points inside 3.0 to 3.6 V), through the output resistance of the V-to-I, the DAC and the follower and the reference's own term. These are the pushing bench's figures at the calibrated codes. Before the ring rail the same bench gave -6.05, -0.70, +5.01 and -9.00 % per 100 mV against vdd. At the process corners the code held from 27 C drifts further than at tt, 13.4 % with slow devices at 1.08 V and 6.3 % with fast devices at 1.32 V, because the ring's delay and the V-to-I then move the same way with temperature. At tt the drift is 3.91 %, against 1.75 % with the ring on vdd at 1.2 V. The rail itself moves by only 10.7 mV over the range, so the rise comes from the ring's own temperature behaviour at its lower supply, which no run has separated further. The drift limit of the specification is set at tt, and a design that must hold its frequency over temperature at the process corners should use track mode. The jitter is not a simulated figure: ngspice has no periodic noise analysis and its devices make no noise in a transient, so the jitter bench estimates the period jitter from .noise at fixed operating points, with the reference and the rail in the circuit.
 
 .. figure:: datasheet_tune.png
 
@@ -97,9 +99,9 @@ The calibrated frequency lies between one trim step low and one count (1 %) high
 =========== ====== ==================== ==================== ========================
 Corner      Code   Drift, transistors   Drift, model         Largest difference
 =========== ====== ==================== ==================== ========================
-tt          15     1.78 %               1.81 %               0.30 %
-ss          26     15.43 %              15.40 %              0.33 %
-ff_cold     17     9.42 %               9.38 %               0.44 %
+tt          15     4.16 %               4.24 %               0.34 %
+ss          26     13.41 %              13.39 %              0.34 %
+ff_cold     8      6.27 %               6.19 %               0.50 %
 =========== ====== ==================== ==================== ========================
 
 The drift is the range over -40 to 125 C at the held code as a share of the frequency at 27 C, and the last column is the largest distance of the model from the transistors over the eight temperatures.
@@ -119,12 +121,12 @@ A reference that stops for longer than about 0.6 us inside a count window is cau
 
 .. figure:: datasheet_sequence.png
 
-   Trim code and output frequency against time after reset release at tt, one point a reference cycle (calibrate bench, whole circuit with the logic in co-simulation).
+   Trim code and output frequency against time after reset release at tt, one point a reference cycle (calibrate bench, whole circuit with the logic in co-simulation). The first cycle reads 0 MHz and the next ones rise, because the ring's rail is still following the reference's start-up, which the trial of the top bit tolerates.
 
 Track mode
 ----------
 
-With track high the logic keeps measuring after done. Every 1,024 reference cycles (51.2 us) it counts ring cycles over a window of 32 reference cycles (1.6 us, 400 cycles at 250 MHz) at the present code. The band is 396 to 404 counts, which is 99 to 101 counts for each 8 reference cycles. When two windows in a row fall on the same side of the band, the code moves by one step toward the target, and the next step again needs two windows. The code therefore moves by at most one step every 102.4 us, and it saturates at 0 and 63. A window that counts fewer than 64 cycles (a ring that is not running) or fills the 10-bit counter (a reference that stopped) is no measurement and changes nothing. Between windows only a 10-bit interval counter runs, behind a clock gate of its own, and the search and counter domains stay stopped as in the frozen state.
+With track high the logic keeps measuring after done. Every 1,024 reference cycles (51.2 us) it counts ring cycles over a window of 32 reference cycles (1.6 us, 400 cycles at 250 MHz) at the present code. The band is 396 to 404 counts, which is 99 to 101 counts for each 8 reference cycles. When two windows in a row fall on the same side of the band, the code moves by one step toward the target, and the next step again needs two windows. The code therefore moves by at most one step every 102.4 us, and it saturates at 0 and 63. A window that counts fewer than 64 cycles (a ring that is not running) or fills the 10-bit counter (a reference that stopped) is no measurement and changes nothing. Between windows only a 10-bit interval counter runs, behind a clock gate of its own, with its upper six bits behind a second gate that opens once in sixteen reference cycles, and the search and counter domains stay stopped as in the frozen state.
 
 track is synchronised on ref_clk and may be changed at any time. With track low the code freezes at done exactly as before. When track falls, a window under way finishes without a step and the logic stops, and when it rises again the interval resumes where it stopped. Asserting rst_n restarts a full calibration in either mode. Track mode holds the frequency, so it takes back any move of vctrl: vctrl must stay at 1.5 V while tracking, and the reference must run without gaps. A stop longer than about 2.4 us inside a window fills the counter and is ignored. A shorter stop lengthens the window and can cost one step, which the following windows take back.
 
@@ -133,19 +135,19 @@ The track bench calibrates the die at 27 C through the real-number model, ramps 
 ========= ============ ============== ====== ============= ==============
 Table     Code at 27 C Codes tracking Steps  Track error   Frozen drift
 ========= ============ ============== ====== ============= ==============
-tt        15           15 to 16       1      1.28 %        1.81 %
-ss_hot    27           20 to 31       26     1.71 %        15.34 %
-ss_cold   27           20 to 31       26     1.71 %        15.34 %
-ff_cold   17           15 to 21       14     1.52 %        9.38 %
+tt        15           15 to 17       6      1.41 %        4.25 %
+ss_hot    26           22 to 31       23     1.66 %        13.39 %
+ss_cold   26           22 to 31       23     1.66 %        13.39 %
+ff_cold   8            8 to 11        8      1.50 %        6.19 %
 ========= ============ ============== ====== ============= ==============
 
-The track error is the largest distance of any period from 250 MHz after the first track window, and the frozen drift is the frozen die's range over the ramp as a share of its frequency at 27 C. At tt the die steps once, to code 16, when the ramp first takes it below the band, and the error is the calibration's own, 247.2 MHz at code 15 before that step. The ss_hot and ss_cold tables hold the same temperature sets, so they give the same figures. The model's frozen drift lies within 0.04 points of the transistors' record at every corner (table above).
+The track error is the largest distance of any period from 250 MHz after the first track window, and the frozen drift is the frozen die's range over the ramp as a share of its frequency at 27 C (clean-clone CI run of 1ce59e1, track bench). At tt the die now steps six times, because the frozen drift at tt grew with the ring rail, and the largest error falls at -23.5 C on the way down. The ss_hot and ss_cold tables hold the same temperature sets, so they give the same figures. The model's frozen drift lies within 0.08 points of the transistors' record at every corner (table above, on the circuit of 1ce59e1).
 
 .. figure:: datasheet_track.png
 
    Output frequency against temperature over the ramp, tracking and with the code frozen at done, through the model at each corner's table (``make record-track``). The dotted lines lie 2 % either side of 250 MHz.
 
-Two recorded transistor runs show track mode on the whole circuit (extracted rc_core, schematic V-to-I, DAC and buffer). At tt with a track interval of 40 reference cycles (``make track-cosim``), a 30 mV step of vctrl down after done takes the output from 246.54 to 240.10 MHz, and the code steps from 15 to 16 and 17 on the second and fourth windows, ending at 248.56 MHz. The transistors draw 207.07 uW at code 15 and 208.55 uW at code 17 with track high. At ss_cold the steps between codes 31 and 32 (``make dac-step``) settle within 51 ns, but for a few nanoseconds after each step the period is up to 8.6 % short (274.9 MHz), because a DAC bit that turns off keeps drawing from isum until its switch node has charged. This excursion follows every step that turns a DAC bit off, smallest for the low bits, and is an open item of the design (design notes, "Steps across code 32").
+Two recorded transistor runs show track mode on the whole circuit (extracted rc_core, schematic V-to-I, DAC and buffer). Both were made before the ring rail, with the ring on vdd, and were not run again on the present circuit, so their frequencies and powers belong to that circuit. At tt with a track interval of 40 reference cycles (``make track-cosim``), a 30 mV step of vctrl down after done takes the output from 246.54 to 240.10 MHz, and the code steps from 15 to 16 and 17 on the second and fourth windows, ending at 248.56 MHz. The transistors draw 207.07 uW at code 15 and 208.55 uW at code 17 with track high. At ss_cold the steps between codes 31 and 32 (``make dac-step``) settle within 51 ns, but for a few nanoseconds after each step the period is up to 8.6 % short (274.9 MHz), because a DAC bit that turns off keeps drawing from isum until its switch node has charged. This excursion follows every step that turns a DAC bit off, smallest for the low bits, and is an open item of the design (design notes, "Steps across code 32").
 
 Track mode adds these crossings to the logic, each constrained in flow/constraint.sdc:
 
@@ -160,27 +162,74 @@ search_run, verdicts, done     enables of the reference gates single clock, time
 
 A late or runt edge of the counter's clock at the gate's opening or closing finds the counter and the window synchroniser held clear and the done and reset synchronisers settled, so it changes nothing that is read.
 
+Ring rail
+---------
+
+The ring, its bias diodes and its taps run on vring. A thick-oxide NMOS follower (rc_vring) drives it from vdd33, with its gate at the reference's vref plus the gate-source voltage of a replica device and the drop of a level resistor, so that vring sits near 1.13 V. vref (rc_bgr) is a base-emitter voltage plus a PTAT drop from a self-biased PTAT core without an amplifier. It is 1.08 V at tt and falls 0.4 mV/K, which cancels the level resistor's rise with the same PTAT current. A 1.35 pF MIM capacitor holds vring's ripple, a 0.2 pF one on the follower's gate keeps load steps out of the reference, and a long device on vref bleeds vring. The rail's path is enabled from vdd: a detector of vdd in the vdd33 domain closes a thick-oxide switch between the follower's source and vring, and a thick-oxide PMOS in the follower's drain limits the current that charges the rail at enable. With vdd off the rail is cut off and bled to ground, so no thin-oxide device sees vdd33. The reference runs from vdd33 and starts by itself, and it draws 1.86 uA at tt, its output branch of 1.25 uA included.
+
+================= ====== ======================== ============ ============== =================
+Corner            Code   vring at 1.0/1.5/2.0 V   Ripple (mV)  Step 0 to 63   Settling (ns)
+================= ====== ======================== ============ ============== =================
+tt                16     1.161 / 1.132 / 1.109    5.5          -60 mV         22.5
+ss_hot            22     1.160 / 1.133 / 1.111    4.7          -70 mV         31.4
+ss_cold           32     1.130 / 1.109 / 1.092    4.2          -59 mV         23.4
+ff_cold           8      1.161 / 1.128 / 1.104    6.5          -52 mV         17.2
+ss, bcs, -40 C    26     1.148 / 1.123 / 1.103    5.3          -55 mV         18.9
+ss, bcs, 125 C    17     1.186 / 1.152 / 1.127    6.3          -69 mV         25.3
+ff, wcs, -40 C    14     1.142 / 1.115 / 1.094    5.1          -53 mV         20.7
+ff, wcs, 125 C    17     1.134 / 1.104 / 1.081    5.9          -68 mV         29.0
+================= ====== ======================== ============ ============== =================
+
+The levels are vring's mean at the calibrated code and 1.0, 1.5 and 2.0 V of control, in volts. The ripple is peak to peak at 1.5 V. The step is the change of level when the trim code steps from 0 to 63, and the settling the time to come back within 1 % of the new level after that step and after the step back (rail bench, rows rail_low and rail_high at 1.05 to 1.32 V, rail_ripple at most 11 mV and rail_settle at most 50 ns). The ss crossings run at 1.08 V and vdd33 3.0 V, ff with wcs at -40 C at 1.32 V and 3.6 V, and ff with wcs at 125 C at 1.08 V and 3.0 V. At tt the code found at 27 C gives vring of 1.123, 1.132 and 1.134 V at -40, 27 and 125 C (row rail_temperature, 10.7 mV against at most 66 mV). These figures come from the clean-clone CI run of 1ce59e1 (signoff/rc_vring.toml), with rc_core extracted and rc_bgr and rc_vring as schematics with estimated wire loads. The least margin is rail_low at ff with wcs passives at 125 C and 2.0 V control, 1.081 V against 1.05 V (2.9 %), a named risk. Lengthening the level resistor by a tenth would add about 6.5 mV.
+
+============================================ ======= ======= ======= ======= ==========
+Reference and supply order                   tt      ss_hot  ss_cold ff_cold Row
+============================================ ======= ======= ======= ======= ==========
+vref (V)                                     1.083   1.038   1.103   1.113
+vref from -40 to 125 C (mV)                  65.7    64.6    64.6    66.6
+vref from vdd33 3.0 to 3.6 V (mV)            3.9     4.0     4.0     4.1
+reference current (uA)                       1.86    2.16    1.29    1.69
+vring, ring's 30 uA in a resistor (V)        1.127   1.126   1.099   1.127      at least 1.05
+start-up, 100 ns vdd33 ramp, to 0.5 % (us)   0.77    1.96    1.58    1.23       at most 2.8
+overshoot on that start-up (% of vref)       0.08    0       4.30    2.76
+start-up, 20 us vdd33 ramp, to 0.5 % (us)    0.74    0.86    0.76    0.66       at most 2.8
+after a 20 fC kick, to 0.1 % (us)            1.60    1.84    1.67    1.45
+ringing after the kick (mV)                  0       0       0       0          at most 1
+vring peak, vdd33 first (V)                  1.137   1.144   1.124   1.126      at most 1.32
+vring peak, vdd first (V)                    1.130   1.126   1.184   1.169      at most 1.32
+vring with vdd never up (V)                  0.007   0.005   0.007   0.007      at most 0.1
+============================================ ======= ======= ======= ======= ==========
+
+The reference figures come from the reference bench, which runs rc_bgr and rc_vring alone with vdd up and the ring's load drawn by a resistor, and the peaks from the sequence bench on the whole macro at code 32 (clean-clone CI run of 1ce59e1). vref falls with temperature by design. The rail follows vref plus a drop that rises with it, so vring itself moves by 10.7 mV at tt. The reference is a self-biased loop without an amplifier whose positive-feedback gain is below one at its operating point, so it has no phase margin to show. A kick of 20 fC into its NMOS gate line lifts vref by about 29 mV, and vref returns on one side with a single time constant and no ringing at any corner. The follower is a unity-gain stage whose load steps settle as in the rail table, with at most 7.2 mV past the new level. In the vdd-first order the rail follows the reference's start-up, and the 4.3 % overshoot of vref at ss_cold takes vring to 1.184 V before it settles near 1.11 V.
+
 Power
 -----
 
-At tt with the code frozen, the transistors draw 207.1 uW, of which vdd supplies 82.0 uW and vdd33 125.1 uW, the bias included (calibrate bench, power by domain from the same run by doc/curves/extract.py). The logic draws no current in co-simulation, so that figure leaves it out. The flow's estimate for the logic at typical (sg13g2 typical Liberty, activities and method stated in flow/power.tcl, flow bench) is 6.9 uW after done with track low, when only the clock gates and the track synchroniser see their clocks, 436 uW during the 3 us of calibration, and 42.7 uW in track mode, the windows' share included. The whole macro thus draws about 214 uW at tt with the code frozen and 249.8 uW in track mode (goal power_track_uw, the power row's transistor figure plus the logic in track mode), against the specification's limit of 300 uW. A track step moves the DAC by one unit of 0.25 uA, which changes the transistors' power by under 1 uW.
+At tt with the code frozen the transistors draw 252.9 uW, of which vdd supplies 28.6 uW and vdd33 224.3 uW, the bias included (calibrate bench, code 16, clean-clone CI run of 1ce59e1, power by domain from the same run by doc/curves/extract.py). The ring's current now comes from vdd33 through the rail's follower, so vdd carries only the buffer. The logic draws no current in co-simulation, so that figure leaves it out. The flow's estimate for the logic at typical (sg13g2 typical Liberty, activities and method stated in flow/power.tcl, flow bench) is 7.2 uW after done with track low, when only the clock gates and the track synchroniser see their clocks, 434 uW during the 3 us of calibration, and 37.0 uW in track mode, the windows' share included. The whole macro thus draws about 260 uW at tt with the code frozen and 289.9 uW in track mode (goal power_track_uw, the power row's transistor figure plus the logic in track mode), against the specification's limit of 300 uW. A track step moves the DAC by one unit of 0.25 uA, which moves isum, iring and the rail's current together and changes the transistors' power by under 4 uW.
 
-========================= ========== =============================================
-Domain                    Power (uW) Source
-========================= ========== =============================================
-vdd, ring and buffer      82.0       calibrate bench, transistors, tt
-vdd33, bias, DAC, V-to-I  125.1      calibrate bench, transistors, tt
-logic after done          6.9        flow's estimate, typical Liberty, track low
-logic in track mode       42.7       flow's estimate, typical Liberty, track high
-logic while calibrating   436        flow's estimate, typical Liberty, about 3 us
-========================= ========== =============================================
+============================================== ========== ===========================================================
+Block                                          Power (uW) Source
+============================================== ========== ===========================================================
+bench bias into the DAC reference, vdd33       33.2       ``make record-power``, transistors, tt, code 16
+transfer mirror, isum and iring, vdd33         93.6       ``make record-power``
+ring rail (follower, ring, bias, taps), vdd33  91.1       ``make record-power``
+reference, vdd33                               6.1        ``make record-power``
+buffer, vdd                                    29.2       ``make record-power``
+transistors on vdd33                           224.0      ``make record-power``
+transistors on vdd                             29.2       ``make record-power``
+logic after done                               7.2        flow's estimate, typical Liberty, track low
+logic in track mode                            37.0       flow's estimate, typical Liberty, track high
+logic while calibrating                        434        flow's estimate, typical Liberty, about 3 us
+============================================== ========== ===========================================================
+
+``make record-power`` runs the macro's blocks at the top level with a meter on each block's supply pins, after the same trim search, and leaves out the kit drivers and the logic's clock pin, which are the bench's. Its total lies within 0.4 uW of the calibrate bench's figure at the same code. The V-to-I and the DAC draw their current through the transfer mirror's diode, so they are counted in its line. The DAC's switch gates and dummy on vdd draw no static current.
 
 Supply order
 ------------
 
-vdd33 and the bias come up first, then vdd, and rst_n is released once both are within their ranges. With vdd off the DAC is off, because its reference switch and the trim drivers are on vdd, and the DAC's gate line rests at vdd33. When vdd then rises, the line overdrives every DAC unit until the reference pulls it back, which shows as a brief surge on vdd33 with the ring running fast, inside the reset. If vdd comes up first, the unbiased ring rests at mid-rail and the buffer's first stage draws current from vdd until vdd33 rises, after which the ring starts normally. Neither order harms the macro, and a calibration that starts before the ring runs is held back by the dead-trial rule.
+vdd33 and the bias come up first, then vdd, and rst_n is released once both are within their ranges. The reference starts with vdd33 and needs up to 2 us to settle (table in Ring rail). The sign-off benches release rst_n 200 ns after vdd33 is up, and the calibration's trials tolerate a rail a few percent off, because the ring's frequency moves by about 0.15 % for 1 % of vring. At the cold, fast crossing with wcs passives the reference's start-up overshoot made the trial of bit 4 keep its bit, and the calibration ended one trim step high at 256.79 MHz, 0.3 % inside the window (design notes, "Calibration during the reference's start-up"). An integrator who needs the full margin should release rst_n at least 2 us after vdd33 reaches its range. With vdd off the rail's switch is open and the rail rests at ground, and the DAC is off, because its reference switch and the trim drivers are on vdd, so the DAC's gate line rests at vdd33. When vdd rises, the rail charges through the follower's current limit, and the gate line overdrives every DAC unit until the reference pulls it back, which shows as a brief surge on vdd33 with the ring running fast, inside the reset. If vdd comes up first, the rail stays at ground until vdd33 rises and then follows the reference's start-up, and the ring starts once the rail is up. Neither order harms the macro, and a calibration that starts before the ring runs is held back by the dead-trial rule.
 
-The recorded supply-order run at tt (``signoff sim signoff/ringclock.toml sequence --corner tt``, extracted rc_core, code 32, 1.5 V control, on the present circuit) gives these figures. With vdd33 and the bias up and vdd off, vdd33 draws 19.9 uA (the bias and the V-to-I) and the gate line sits at 3.3 V. When vdd then rises, vdd33 peaks at 142 uA, the largest sample of vdd's current during its ramp is 0.73 mA, and the ring briefly reaches 455 MHz. With vdd up and vdd33 off, vdd draws 11.0 uA and the ring nodes rest near 0.5 to 0.57 V. With vdd33 alone and 0 V of control, vdd33 draws 13 nA. Once both supplies are up, every order gives the same frequency within 0.02 %.
+The sequence bench (rows vring_peak_vdd33_first, vring_peak_vdd_first and vring_vdd_off, code 32, 1.5 V control) gives these figures at tt in the clean-clone CI run of 1ce59e1. With vdd33 and the bias up and vdd off, vdd33 draws 21.8 uA (the bias, the V-to-I and the reference) and the gate line sits at 3.3 V. When vdd then rises, vring peaks at 1.137 V, vdd33's current peaks at 423 uA, the largest sample of vdd's current during its ramp is 0.61 mA, and the ring briefly reaches 456 MHz. With vdd up and vdd33 off, vdd draws 2 nA and the ring nodes rest at 11 mV and 2 mV. With vdd33 alone and 0 V of control, vdd33 draws 1.9 uA and vring stays at 7 mV. Once both supplies are up, the two orders give the same frequency within 0.25 %. The peaks at every corner are in the table of the section Ring rail.
 
 Model
 -----
@@ -189,19 +238,19 @@ model/ringclock_model.sv is a real-number SystemVerilog model of the whole macro
 
     f = F_core(M (I_vi(vctrl) + I_dac(code) ibias / 10 uA))
 
-with a first-order term in vdd33 for each current and in vdd for the core. Each function is interpolated linearly from a table of that block's own runs at one corner's process, supplies and passives, in one set for each of -40, 27 and 125 C. Along temperature the model passes a parabola through the three sets' values,
+with a first-order term in vdd33 for each current and for the core, which follows vdd33 through its rail and its mirror and no longer follows vdd. Each function is interpolated linearly from a table of that block's own runs at one corner's process, supplies and passives, in one set for each of -40, 27 and 125 C. Along temperature the model passes a parabola through the three sets' values,
 
     F(x, T) = sum over the sets i of F_i(x) prod over j /= i of (T - T_j) / (T_i - T_j)
 
 with the die temperature T held inside the sets' range (a message says so once when it is not). The set at the corner's own temperature and the supply terms are written by the model bench (benches/model.py), the other sets by the temperature bench (benches/model_temperature.py). model/tables holds the tables of the four corners, recorded by ``make model-tables``. The table is given by the plusarg +ringclock_table=PATH and the die temperature by +temp=C. A testbench can move the temperature during a run by writing the model's variable temp, as the track bench does. The parameter TRACK_INTERVAL sets the track interval of the logic inside it (1024 reference cycles, at least 38). The model evaluates its equations again only when a pin, the code or the temperature has changed since the last half period.
 
-At code 32 and 1.5 V the model lies within 0.34 % of the whole circuit at every corner (model bench), and around the model the logic finds codes 15, 20, 32 and 15, the codes that the whole circuit finds (logic bench and calibrate bench). With the code that the model calibrates to held at -40, 75 and 125 C, the model lies within 0.43 % of the whole circuit (model_temperature bench, row model_temperature at most 1 %). Both benches also compare the sets that they build at each corner with the committed ones, so tables left behind by a change of the circuit fail the rows model_tables and model_temperature_tables.
+At code 32 and 1.5 V the model lies within 0.29 % of the whole circuit at every corner (model bench). Around the model the logic calibrates to codes 15, 21, 31 and 8 at tt, ss_hot, ss_cold and ff_cold (model_temperature bench), where the whole circuit finds 16, 21, 31 and 8 (calibrate bench). At tt the model reads 0.25 % high and stops one step lower. With the code that the model calibrates to held at -40, 75 and 125 C, the model lies within 0.50 % of the whole circuit (model_temperature bench, row model_temperature at most 1 %). Both benches also compare the sets that they build at each corner with the committed ones, so tables left behind by a change of the circuit fail the rows model_tables and model_temperature_tables.
 
-Calibration runs too long for transistors go through the model. ``make model-records`` calibrates each corner's recorded table as it is and with the spread of each of 16 mismatch samples at tt applied point by point, 68 calibrations in all. The trim error against 250 MHz has a mean of -0.31 % and a standard deviation of 0.54 %, and lies between -1.83 % and +0.80 %. done rises 3.062 us after release in every one (doc/data/model_records.csv).
+Calibration runs too long for transistors go through the model. ``make model-records`` calibrates each corner's recorded table as it is and with the spread of each of 16 mismatch samples at tt applied point by point, 68 calibrations in all. The trim error against 250 MHz has a mean of -0.28 % and a standard deviation of 0.56 %, and lies between -1.64 % and +0.95 %. done rises 3.062 us after release in every one (doc/data/model_records.csv, tables and samples of the circuit of 1ce59e1).
 
 The model has these limits:
 
-- The supply terms are linear about the corner of the table at its own temperature, taken from steps of 0.15 V and 0.05 V, and are applied unchanged at every temperature. Far from that point they are estimates only.
+- The supply terms are linear about the corner of the table at its own temperature, taken from steps of 0.15 V of vdd33, and are applied unchanged at every temperature. The model has no term in vdd. Far from that point they are estimates only.
 - Outside -40 to 125 C the die is taken at the nearer end.
 - Off the ends of a table the functions are extrapolated along the last two rows, and a current below zero is taken as zero.
 - The ring stops when vdd33 is below 2.5 V, vdd below 0.8 V, or the ring current at zero. It restarts at the next change of a pin with no start-up delay.
@@ -212,7 +261,7 @@ The model has these limits:
 Layout
 ------
 
-rc_core is drawn by layout/rc_core.py from the kit's PCells, one flat cell of 37.4 by 22.2 um. A bias block holds the ring's diodes as series pairs of stage-sized units, the iring diode between the two halves of its vbp copy. The ring's seven columns hold a dummy stage, the five stages in the folded order 1, 5, 2, 4, 3 and a second dummy stage, so every ring node has a track of the same length (4.1 to 4.3 fF extracted). The transfer mirror is an interdigitated thick-oxide PMOS pair with dummies in its own NWell on vdd33. The core passes the kit's DRC and LVS. The logic goes through the kit's stock OpenROAD flow (flow/run.sh): 373 cells and 6,056 um2 on a 132.8 um die whose size is set by the stock power ring, routed with no violation, with 0.25 ns of setup and 0.072 ns of hold slack over the slow and fast corners with a 5 % derate.
+rc_core is drawn by layout/rc_core.py from the kit's PCells, one flat cell of 37.4 by 22.2 um. A bias block holds the ring's diodes as series stacks of stage-sized units: the iring diode's two pairs either side of the vbp copy's stack of four, and the vbp diode's stack of four above the copy. The ring's seven columns hold a dummy stage, the five stages in the folded order 1, 5, 2, 4, 3 and a second dummy stage, so every ring node has a track of the same length (7.71 um). The ring's rail is labelled vring. The transfer mirror is an interdigitated thick-oxide PMOS pair with dummies in its own NWell on vdd33. The core passes the kit's DRC and LVS. The logic goes through the kit's stock OpenROAD flow (flow/run.sh): 364 cells and 5,984 um2 on a 132.8 um die whose size is set by the stock power ring, routed with no violation, with 0.28 ns of setup and 0.061 ns of hold slack over the slow and fast corners with a 5 % derate.
 
 .. figure:: rc_core_layout.png
 

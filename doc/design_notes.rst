@@ -170,7 +170,7 @@ ss_cold      30 to 34     -1.04          0.80
 ff_cold      13 to 17     -1.83          0.46
 ============ ============ ============== ==============
 
-These figures are from the present tables, after the trim-range change. Over all 68 calibrations the error against 250 MHz has a mean of -0.31 % and a standard deviation of 0.54 %, and done rises 3.062 us after release in each. Before that change the same records gave a mean of -0.22 % and a standard deviation of 0.57 % (-1.59 to +0.92 %). The calibrate bench's 16 samples on transistors lie between -1.36 % and +0.25 % in the clean-clone CI run of f8bf855. The model bench's own comparison with the whole circuit is not a test in a mismatch run, because the block decks and the whole-circuit deck draw their mismatch for different instances. In this run it gave 0.52 to 7.7 %, and the row model_agreement is judged at the four corners without mismatch.
+These figures are from the tables after the trim-range change. On the tables of the circuit with the ring rail (1ce59e1) the same record gives codes 13 to 17, 19 to 23, 28 to 33 and 6 to 10, and errors of -1.58 to +0.39, -0.77 to +0.84, -1.06 to +0.71 and -1.64 to +0.95 % at tt, ss_hot, ss_cold and ff_cold, with a mean of -0.28 % and a standard deviation of 0.56 %. On the earlier tables, over all 68 calibrations the error against 250 MHz has a mean of -0.31 % and a standard deviation of 0.54 %, and done rises 3.062 us after release in each. Before that change the same records gave a mean of -0.22 % and a standard deviation of 0.57 % (-1.59 to +0.92 %). The calibrate bench's 16 samples on transistors lie between -1.36 % and +0.25 % in the clean-clone CI run of f8bf855. The model bench's own comparison with the whole circuit is not a test in a mismatch run, because the block decks and the whole-circuit deck draw their mismatch for different instances. In this run it gave 0.52 to 7.7 %, and the row model_agreement is judged at the four corners without mismatch.
 
 Reference clock stopping inside a count window
 ----------------------------------------------
@@ -255,6 +255,8 @@ ff_cold  15      1.26, 1.32            -9.00             3.45, 3.60             
 
 Slopes are in % per 100 mV, from ``signoff sim signoff/ringclock.toml pushing --corner CORNER`` (extracted rc_core, schematic V-to-I, DAC and buffer). At tt the side above the corner's supply is the worse one, -6.05 % against -4.24 % below. The design review's figure for ss_hot (-1.21 % below 1.14 V, from 246.82 MHz at 1.08 V at code 20) belongs to another state of the circuit: here code 20 runs at 249.25 MHz at 1.08 V. These figures are the baseline for the ring rail regulated from vdd33. Against vdd33 the clock moves by under 0.2 % per 100 mV, through the output resistance of the V-to-I and the DAC, so the row on vdd33 is met with five times its margin, and supply_pushing is missed at every corner but ss_hot.
 
+With the ring on its own rail (see "Ring rail from vdd33") the same bench gives +0.012, +0.013, +0.012 and +0.007 % per 100 mV against vdd at tt, ss_hot, ss_cold and ff_cold, and +0.083, +0.099, +0.255 and +0.033 % against vdd33 (clean-clone CI run of 1ce59e1). Both are now rows of the project's own, at most 1 % per 100 mV, met at the first attempt, so no attempt is recorded against them. What is left against vdd is the buffer's delay, and against vdd33 the output resistance of the V-to-I, the DAC and the follower, and the reference's own 4 mV over 3.0 to 3.6 V.
+
 Ring rail from vdd33
 --------------------
 
@@ -284,6 +286,45 @@ The reference is a self-biased PTAT core without an amplifier (a PMOS mirror ove
 - vref was a zero-coefficient bandgap scaled to 1.1 V by a 4 Mohm divider, whose 1 pF to substrate gave a time constant near 300 ns, and vref still took 2.6 us at ss_hot. The divider is gone. vref is now VEB plus I R2 with R2 short of zero coefficient, 1.083 V at tt falling 0.4 mV/K, and the rail's level resistor adds a drop that rises with the same PTAT current. The rail then varies by 11 mV from -40 to 125 C at tt (it varied by 54 mV with the zero-coefficient vref), and vref settles within 0.5 % in 0.77 us at tt and 1.96 us at ss_hot.
 
 The core's positive-feedback loop gain is below one at its operating point and the reference has no amplifier, so there is no phase margin to show. After a 20 fC kick into its NMOS gate line vref returns on one side with a single time constant of 330 to 450 ns and no ringing at any corner (row reference_kick). A fixed-seed run of 16 samples at tt gave a sigma of 10.3 mV on vref, with the first form of the output network (``signoff sim signoff/ringclock.toml reference --corner tt --samples 16``).
+
+Rail window at the fast, hot crossing
+-------------------------------------
+
+The rail sits lowest at 2.0 V control, where the follower carries most current, and with fast devices, wcs passives, 1.08 V and 125 C it is 1.081 V against the window's 1.05 V (rail bench, clean-clone CI run of 1ce59e1), 2.9 % to spare. The level resistor was set for the slow, cold corners, where the follower's gate-source voltage is largest, and the reference's fall with temperature takes the hot crossings down to the same level. The row is met and named as a risk. Lengthening the level resistor from 200 to 220 squares would add about 6.5 mV at every corner, and the highest level, 1.186 V with slow devices and bcs passives at 125 C, leaves room for it. The window's lower end comes from an earlier reading of the rows on another form of the circuit, and the exploration runs with an ideal rail near 0.97 V still met tune_high and, within about 1 %, trim_floor (section "Ring rail from vdd33"), so the row holds more margin against the rows it protects than against its own limit.
+
+Margin and crossings with the ring rail
+---------------------------------------
+
+``make margin`` (tune bench, 1 fF more on each ring node than the extracted core, on the circuit of 1ce59e1) gives:
+
+========== ====== ============== ============== =================
+Corner     Code   f(1.5 V) (MHz) f(1.0 V) (MHz) f(2.0 V) (MHz)
+========== ====== ============== ============== =================
+tt         21     246.84         156.79         337.05
+ss_hot     28     247.85         178.70         317.17
+ss_cold    39     248.09         187.69         311.67
+ff_cold    13     246.44         132.48         361.90
+========== ====== ============== ============== =================
+
+The least margins are 6.2 % below 200 MHz and 3.9 % above 300 MHz, both at ss_cold, as before the rail. ``make crossings`` gives:
+
+======================================== ========== ========== ========== ========== ========== ========== ========== ===========
+Crossing                                 Code       f (MHz)    Duty (%)   Power (uW) f(1.0 V)   f(2.0 V)   Start (ns) Core (%)
+======================================== ========== ========== ========== ========== ========== ========== ========== ===========
+ss, 1.32 V, vdd33 3.6 V, -40 C            30         249.46     48.07      283.9      179.13     322.68     114.3      22.1
+ff, 1.08 V, vdd33 3.0 V, 125 C            11         245.84     49.71      263.4      127.10     381.14     37.0       15.5
+ss with bcs passives, 1.08 V, 125 C       17         250.69     50.70      232.6      149.57     343.57     62.3       12.7
+ff with wcs passives, 1.32 V, -40 C       16         256.79     47.95      284.8      137.02     358.32     77.1       8.8
+ss with bcs passives, 1.08 V, -40 C       26         251.48     51.07      233.4      163.39     335.24     110.0      22.7
+======================================== ========== ========== ========== ========== ========== ========== ========== ===========
+
+Code, frequency, duty and power come from the calibrate bench, f(1.0 V) and f(2.0 V) from the tune bench at its own codes, the start from the startup bench and the last column from the core bench's bracket (rc_core on a bench rail of 1.1 V). The last crossing is the one where a rail set through rppd failed tune_high, and f(2.0 V) is 335.24 MHz there. Every row that these benches carry is met at every crossing. done rises 3.063 us after release except with slow devices and bcs passives at 125 C (3.563 us, one trial repeated while the ring starts). The calibrated frequency with fast devices and wcs passives at -40 C lies 0.3 % under its upper limit, which the next entry explains.
+
+Calibration during the reference's start-up
+-------------------------------------------
+
+With fast devices and wcs passives at 1.32 V and -40 C the calibrate bench ends at code 16 and 256.79 MHz, where the tune bench, on a settled rail, finds code 14 at 248.68 MHz. The bench releases rst_n 200 ns after vdd33 is up, and the trial of bit 4 at code 16 counts from about 0.9 to 1.3 us after release, while the reference is still coming down from its start-up overshoot (2.8 % of vref at ff_cold, 4.3 % at ss_cold on the reference bench). The rail then sits high, the ring runs slow, and the frequency at code 16 rose from 248.5 to 253.1 MHz across that trial and settled at 256.8 MHz, so the bit was kept. The later trials were right, and the result is one step of the trim high, inside the 3 % window but with 0.3 % to spare, a named risk. At the locked corners the calibrate bench ends on the tune bench's codes (cal_freq 246.68 to 250.92 MHz). Two cures are open: a start-up of the reference that does not overshoot at the cold corners, or a wait of about 2 us between vdd33 reaching its range and the release of rst_n, which the datasheet asks of the integrator. Neither was run.
+
 
 Supply-order bench as one macro a run
 -------------------------------------
@@ -421,4 +462,15 @@ CI time with the temperature sets
 ---------------------------------
 
 The clean-clone CI run of 3a3dac1 took 37 min 22 s on 8 cores, against 38 min 22 s for cb50832. The spec check grew from 22.6 to 24.1 minutes with the model_temperature bench (189 to 196 s a corner) and the pushing bench (53 to 123 s a corner), less the model bench's shorter core runs (101 to 111 s a corner, from 186 to 209 s) and the tune bench's supply points (107 to 212 s a corner, from 132 to 256 s). The planted faults fell from 14.0 to 11.6 minutes, because both of their longest chains, the vbp fault's four tune runs and the DAC fault's four model runs, are shorter. The model-records run shared two cores with the first ten minutes of this CI run. ``make signoff`` now prints each bench's run times after each configuration, so the README's bench table is read from the CI log.
+
+CI time with the ring rail
+--------------------------
+
+The first clean-clone CI run with the ring rail (051e41b) took 42 min 39 s on 8 cores, against the aim of 40: the spec check took 28.3 minutes and the planted faults 10.5. The new benches add about 23 CPU-minutes (in the run of 1ce59e1 the sequence bench took 10.9, the rail's configuration 12.0 and the reference bench 0.3), and the model and temperature benches grew by a quarter, because their core runs now carry the reference and the rail. Three changes brought the run to 39 min 43 s (1ce59e1):
+
+- The calibrate deck prints every 50 ps instead of 25 ps, which lets ngspice take longer steps between the ring's edges. Its runs fell from 364 to 453 s to 266 to 344 s. A comparison run at tt on the same circuit gave 245.08 MHz against 245.50 MHz (0.17 %) with the same code, done time and power.
+- The command benches' point transients end at 80 ns instead of 110 ns, with the same 30 ns of settling. At code 15 at tt the frequency moved by 0.036 % at most over 1.0, 1.5 and 2.0 V control (schematic core). This shortens the tune bench, and with it the vbp fault's chain.
+- The supply-order cases run 0.5 us shorter, which the reference's start-up (within 0.5 % by 1.96 us at ss_hot) allows.
+
+The planted faults now take 11.4 minutes, the longest chain being the vbp fault's four tune runs. The run keeps 17 s of the 40 minutes, which the next part to be added cannot take without a cut elsewhere.
 

@@ -16,11 +16,18 @@ DONE = CHANGE + 17e-9
 STOP = RELEASE + 6 * 50e-9 + 20e-9
 
 
-def write_raw(path):
+def write_raw(path, running=(0, STOP)):
     time = np.arange(0, STOP, 0.02e-9)
     frequency = np.where(time < CHANGE, 320e6, 260e6)
     phase = np.concatenate(([0], np.cumsum(frequency[1:] * np.diff(time))))
-    vectors = {"v(clk_out)": VDD / 2 * (1 + np.sin(2 * np.pi * phase)),
+    clock = VDD / 2 * (1 + np.sin(2 * np.pi * phase))
+
+    # the ring starts and stops at the bottom of a cycle, so the clock has no step
+    low = np.flatnonzero((np.diff(np.mod(phase, 1.0) >= 0.75).astype(int) == 1))
+    start = time[low[np.searchsorted(time[low], running[0])]] if running[0] > 0 else 0.0
+    stop = time[low[np.searchsorted(time[low], running[1])]] if running[1] < STOP else STOP
+    clock[(time < start) | (time > stop)] = 0.0
+    vectors = {"v(clk_out)": clock,
                "v(done)": np.where(time < DONE, 0.0, VDD),
                "v(rstwire)": np.where(time < RELEASE, 0.0, VDD),
                "i(vsup)": np.full_like(time, -80e-6),
@@ -96,6 +103,22 @@ def test_good_folder(spec, tmp_path):
     temperature = rows(tmp_path / "data/temperature.csv")
     assert len(temperature) == 4 * 3
     assert temperature[-1] == ["ff_cold", "13", "125", "244.79"]
+
+
+def test_ring_starting_after_release_reads_zero(spec, tmp_path):
+    # the ring starts at the beginning of the second bin after release
+    write_raw(spec / "calibrate/tt/calibrate.raw", running=(RELEASE + 13e-9 + 50e-9, STOP))
+    done = extract("spec", spec, "--out", tmp_path / "data")
+    assert done.returncode == 0, done.stderr
+    sequence = rows(tmp_path / "data/sequence.csv")
+    assert [float(row[2]) for row in sequence] == pytest.approx([0] + [320] * 2 + [260] * 3, rel=1e-4)
+
+
+def test_ring_stopping_after_it_ran_fails(spec, tmp_path):
+    write_raw(spec / "calibrate/tt/calibrate.raw", running=(0, CHANGE + 40e-9))
+    done = extract("spec", spec, "--out", tmp_path / "data")
+    assert done.returncode != 0
+    assert "rising clock edges" in done.stderr
 
 
 def test_missing_file_fails(spec, tmp_path):

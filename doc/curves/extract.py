@@ -133,16 +133,19 @@ def sequence_rows(spec):
         start = min(edges) - (min(edges) - release) // REFERENCE_CYCLE * REFERENCE_CYCLE
         rises = measure.crossings(time, clock, vdd / 2, "rise")
 
+        # cycles before the ring first runs read 0 MHz, while the rail comes up after release
         rows = []
+        running = False
         while start + REFERENCE_CYCLE <= time[-1]:
             stop = start + REFERENCE_CYCLE
             inside = rises[(rises >= start) & (rises < stop)]
-            if len(inside) < 2:
+            if len(inside) < 2 and running:
                 raise InputError(f"{path}: {len(inside)} rising clock edges from {start * 1e6:.3f} us "
                                  f"to {stop * 1e6:.3f} us")
             middle = start + REFERENCE_CYCLE / 2
             code = measure.trim_code([measure.level_at(time, bit, middle) for bit in bits], vdd)
-            frequency = (len(inside) - 1) / (inside[-1] - inside[0])
+            running = len(inside) >= 2
+            frequency = (len(inside) - 1) / (inside[-1] - inside[0]) if running else 0.0
             rows.append((f"{(middle - release) * 1e6:.4f}", code, f"{frequency / 1e6:.3f}"))
             start = stop
     except (raw.RawFileError, KeyError, ValueError, measure.MeasurementError) as error:
