@@ -200,7 +200,7 @@ vring peak, vdd first (V)                    1.130   1.126   1.184   1.169      
 vring with vdd never up (V)                  0.007   0.005   0.007   0.007      at most 0.1
 ============================================ ======= ======= ======= ======= ==========
 
-The reference figures come from the reference bench, which runs rc_bgr and rc_vring alone with vdd up and the ring's load drawn by a resistor, and the peaks from the sequence bench on the whole macro at code 32 (clean-clone CI run of 1ce59e1). vref falls with temperature by design. The rail follows vref plus a drop that rises with it, so vring itself moves by 10.7 mV at tt. The reference is a self-biased loop without an amplifier whose positive-feedback gain is below one at its operating point, so it has no phase margin to show. A kick of 20 fC into its NMOS gate line lifts vref by about 29 mV, and vref returns on one side with a single time constant and no ringing at any corner. The follower is a unity-gain stage whose load steps settle as in the rail table, with at most 7.2 mV past the new level. In the vdd-first order the rail follows the reference's start-up, and the 4.3 % overshoot of vref at ss_cold takes vring to 1.184 V before it settles near 1.11 V.
+The reference figures come from the reference bench, which runs rc_bgr and rc_vring alone with vdd up and the ring's load drawn by a resistor, and the peaks from the sequence bench on the whole macro at code 32 (clean-clone CI run of 1ce59e1). vref falls with temperature by design. The rail follows vref plus a drop that rises with it, so vring itself moves by 10.7 mV at tt. The reference is a self-biased loop without an amplifier whose positive-feedback gain is below one at its operating point, so it has no phase margin to show. A kick of 20 fC into its NMOS gate line lifts vref by about 29 mV, and vref returns on one side with a single time constant and no ringing at any corner. The follower is a unity-gain stage whose load steps settle as in the rail table, with at most 7.2 mV past the new level. Under mismatch (16 fixed-seed samples at tt, reference bench) vref has a sigma of 8.4 mV and vring at the operating point one of 14.6 mV. In the vdd-first order the rail follows the reference's start-up, and the 4.3 % overshoot of vref at ss_cold takes vring to 1.184 V before it settles near 1.11 V.
 
 Power
 -----

@@ -242,7 +242,7 @@ Supply pushing
 
 At a held code the ring's frequency moves with the core supply. The ring is fully starved from the vdd33 domain, so its current does not follow vdd, while the charge per edge follows C vdd, and at ss_cold the starving devices run out of headroom at 1.08 V, so the sign turns there. The tune bench first took the change across vdd 60 mV either side of the corner's supply. That figure hid a slope where the curve bends: at ss_hot the two sides nearly cancelled (+0.48 % per 100 mV across both points in the clean-clone CI run of cb50832) while the side below the corner's supply is -0.70 %. At the slow corners and at ff_cold its outer point (1.02 and 1.38 V) lay outside the core supply range.
 
-The pushing bench (benches/pushing.py) now runs the trim search at 1.5 V control and then moves one supply at a time by a step either side of the corner's, keeping only points inside the specification's ranges, which it takes from the extremes of the locked corners: 60 mV on vdd inside 1.08 to 1.32 V, and 0.15 V on vdd33 inside 3.0 to 3.6 V. Each side's slope is its change from the corner's point as a share of that point, per 100 mV, and the figure is the worse side over every code that the search gives (stretch rows supply_pushing and supply_pushing_vdd33, each at most 1 % per 100 mV). The measure refuses a point outside the range (tests/test_pushing.py). The tune bench no longer takes these points, so the planted vbp fault, which reruns it at every corner, runs two fewer transients for every code that it sweeps.
+The pushing bench (benches/pushing.py) now runs the trim search at 1.5 V control and then moves one supply at a time by a step either side of the corner's, keeping only points inside the specification's ranges, which it takes from the extremes of the locked corners: 60 mV on vdd inside 1.08 to 1.32 V, and 0.15 V on vdd33 inside 3.0 to 3.6 V. Each side's slope is its change from the corner's point as a share of that point, per 100 mV, and the figure is the worse side over every code that the search gives (rows supply_pushing and supply_pushing_vdd33, each at most 1 % per 100 mV, stretch rows until the ring rail was built). The measure refuses a point outside the range (tests/test_pushing.py). The tune bench no longer takes these points, so the planted vbp fault, which reruns it at every corner, runs two fewer transients for every code that it sweeps.
 
 ======== ======= ===================== ================= ====================== =================
 Corner   Codes   vdd points (V)        vdd, worse side   vdd33 points (V)       vdd33, worse side
@@ -285,7 +285,7 @@ The reference is a self-biased PTAT core without an amplifier (a PMOS mirror ove
 - The core climbed on its own slow pole, set by the mirror's gate load at 0.25 uA. The pnp ratio went from 8 to 24, which lowers the core's loop gain and the pair's offset gain, and the mirror devices went from 1/10 to 0.5/10 um, which halves their gate load. Shorter mirror devices settled faster but raised the estimated mismatch of vref to 11 to 16 mV, and a gate resistor on the output mirror overshot with the present start-up.
 - vref was a zero-coefficient bandgap scaled to 1.1 V by a 4 Mohm divider, whose 1 pF to substrate gave a time constant near 300 ns, and vref still took 2.6 us at ss_hot. The divider is gone. vref is now VEB plus I R2 with R2 short of zero coefficient, 1.083 V at tt falling 0.4 mV/K, and the rail's level resistor adds a drop that rises with the same PTAT current. The rail then varies by 11 mV from -40 to 125 C at tt (it varied by 54 mV with the zero-coefficient vref), and vref settles within 0.5 % in 0.77 us at tt and 1.96 us at ss_hot.
 
-The core's positive-feedback loop gain is below one at its operating point and the reference has no amplifier, so there is no phase margin to show. After a 20 fC kick into its NMOS gate line vref returns on one side with a single time constant of 330 to 450 ns and no ringing at any corner (row reference_kick). A fixed-seed run of 16 samples at tt gave a sigma of 10.3 mV on vref, with the first form of the output network (``signoff sim signoff/ringclock.toml reference --corner tt --samples 16``).
+The core's positive-feedback loop gain is below one at its operating point and the reference has no amplifier, so there is no phase margin to show. After a 20 fC kick into its NMOS gate line vref returns on one side with a single time constant of 330 to 450 ns and no ringing at any corner (row reference_kick). A fixed-seed run of 16 samples at tt (``signoff sim signoff/ringclock.toml reference --corner tt --samples 16``, on the circuit of 1ce59e1) gives vref 1.083 V with a sigma of 8.4 mV and vring 1.125 V with a sigma of 14.6 mV, the replica's mismatch against the follower being the rest. The rail's rows are taken without mismatch, and at three sigma its lowest corner would sit near 1.04 V. The rows with mismatch samples (trim_floor, trim_ceiling and duty_spread, and cal_mismatch and duty_mismatch at tt) draw every device of the reference and the rail as well, so they include this spread.
 
 Rail window at the fast, hot crossing
 -------------------------------------

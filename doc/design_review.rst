@@ -128,8 +128,8 @@ Findings
    * - R10
      - At a held code the output moves with the core supply, by -0.42 per volt at tt, -0.75 at ff_cold and +0.62 at ss_cold in the model tables, and nothing stated it.
      - minor
-     - Measured on transistors at every corner at the calibrated code and stated in the datasheet. A regulated ring supply would be the cure, and is not built.
-     - stretch row supply_pushing (tune bench)
+     - Measured on transistors at every corner at the calibrated code and stated in the datasheet. The ring now runs on a rail regulated from vdd33 (R16).
+     - row supply_pushing, at most 1 % per 100 mV (pushing bench)
    * - R11
      - With the code frozen the clock drifts 17.1 % at ss and 9.3 % at ff over -40 to 125 C, and a reset, the datasheet's cure, restarts the search at code 32 with the clock running.
      - serious

@@ -63,7 +63,7 @@ signoff/rc_core.toml signed off with SIGNOFF PASS in the same run: zero DRC erro
 
 The macro holds tune_low, tune_high and cal_freq at every corner with 1 fF more on each ring node than the extracted core (`make margin`, least margins 6.2 % below 200 MHz and 3.9 % above 300 MHz at ss_cold), and every row at five crossings of the specification's ranges (`make crossings`). Both were run on this circuit and are recorded in doc/design_notes.rst.
 
-Five rows are met with less than 3 % to spare, and each is a named risk. cal_freq, function_tt and cal_mismatch lie within the step of the 6-bit trim (1.0 to 1.5 % an LSB), with the search ending between one LSB low and one count high, which no layout can take away. duty_spread keeps 1.53 points (2.8 %) at ss_cold, because the core's tap inverter sets most of the duty's spread and a larger one costs tuning margin on every ring node (design notes, "Duty cycle spread at ss_cold"). rail_low keeps 31 mV (2.9 %) with fast devices, wcs passives and 125 C at 2.0 V control, and a level resistor a tenth longer would add about 6.5 mV (design notes, "Rail window at the fast, hot crossing"). At the crossing of fast devices with wcs passives at -40 C, which is not a sign-off corner, the calibration ends one trim step high at 256.79 MHz, 0.3 % inside the window, because the reference is still settling from its start-up overshoot when the trial of bit 4 counts (design notes, "Calibration during the reference's start-up"). The datasheet asks for 2 us between vdd33 and the release of rst_n where that margin matters. The CI run took 39 min 43 s against the aim of 40. Every other row keeps at least 3.4 %.
+Five rows are met with less than 3 % to spare, and each is a named risk. cal_freq, function_tt and cal_mismatch lie within the step of the 6-bit trim (1.0 to 1.5 % an LSB), with the search ending between one LSB low and one count high, which no layout can take away. duty_spread keeps 1.53 points (2.8 %) at ss_cold, because the core's tap inverter sets most of the duty's spread and a larger one costs tuning margin on every ring node (design notes, "Duty cycle spread at ss_cold"). rail_low keeps 31 mV (2.9 %) with fast devices, wcs passives and 125 C at 2.0 V control, and a level resistor a tenth longer would add about 6.5 mV (design notes, "Rail window at the fast, hot crossing"). At the crossing of fast devices with wcs passives at -40 C, which is not a sign-off corner, the calibration ends one trim step high at 256.79 MHz, 0.3 % inside the window, because the reference is still settling from its start-up overshoot when the trial of bit 4 counts (design notes, "Calibration during the reference's start-up"). The datasheet asks for 2 us between vdd33 and the release of rst_n where that margin matters. The CI run took 39 min 43 s against the aim of 40, and a second clean-clone run of the documents' commit b928737 took 39 min 54 s with the same verdicts. Every other row keeps at least 3.4 %.
 
 signoff/pending, the list of rows not met and parts not built, holds one item, track_step_period. At ss_cold a track step from code 32 to 31 shortens the next few periods by up to 8.6 % (274.9 MHz), and every step that turns a DAC bit off does the same to a lesser degree, because the bit's switch node floats and its source device draws from isum until the node has charged (`make dac-step`, design notes, "Steps across code 32", recorded before the ring rail). Larger trim drivers did not help, and the DAC's switch needs a redesign that holds in both supply orders.
 
