@@ -9,8 +9,9 @@
 xreplica vg vg rcopy vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xfollower drain vg source vss sg13_hv_nmos w=25u l=1u ng=4 ad=4.25p as=7.14p pd=28.4u ps=40.72u
 
-* inrush limit, about 170 uA at tt while the rail charges at enable, and 0.2 V of drop at the rail's 40 uA, which
-* leaves the follower in saturation at vdd33 3.0 V. Without it the follower drew 1 mA from vdd33 on the vdd ramp
+* inrush limit, about 160 uA at tt while the rail charges at enable, and 0.2 V of drop at the rail's 40 uA, which
+* leaves the follower in saturation at vdd33 3.0 V. Without it the follower drew 1 mA from vdd33 on the vdd ramp.
+* With 1.5 V across it the device alone carries 162 uA at tt, 143 uA at ss_cold and 243 uA at ff_cold
 xlimit drain vss vdd33 vdd33 sg13_hv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * the enable switch's drop copied at the replica's density, always on

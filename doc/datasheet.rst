@@ -222,7 +222,7 @@ logic in track mode                            37.0       flow's estimate, typic
 logic while calibrating                        434        flow's estimate, typical Liberty, about 3 us
 ============================================== ========== ===========================================================
 
-``make record-power`` runs the macro's blocks at the top level with a meter on each block's supply pins, after the same trim search, and leaves out the kit drivers and the logic's clock pin, which are the bench's. Its total lies within 0.4 uW of the calibrate bench's figure at the same code. The V-to-I and the DAC draw their current through the transfer mirror's diode, so they are counted in its line. The DAC's switch gates and dummy on vdd draw no static current.
+``make record-power`` runs the macro's blocks at the top level with a meter on each block's supply pins (extracted rc_core, the other blocks as schematics), after the same trim search, and leaves out the kit drivers and the logic's clock pin, which are the bench's. Its total lies within 0.4 uW of the calibrate bench's figure at the same code. The V-to-I and the DAC draw their current through the transfer mirror's diode, so they are counted in its line. The DAC's switch gates and dummy on vdd draw no static current.
 
 Supply order
 ------------

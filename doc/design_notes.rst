@@ -274,7 +274,7 @@ A follower of 50 um held the rail better across the load, but after the code ste
 Rail peak on the vdd ramp
 -------------------------
 
-The first rail was enabled by a thick-oxide PMOS switch in the follower's drain, driven from a detector of vdd in the vdd33 domain. With vdd33 up first the rail peaked at 1.43 V on the vdd ramp (sequence bench, tt), against 1.15 V settled. At enable the drain jumped from ground to vdd33 and the rail from ground to its level, and both kicked vg up through the follower's capacitances, which the reference network then held for hundreds of nanoseconds. The switch now sits between the follower's source and vring, with the drain always up, and a copy of its drop at the replica's density sits in the replica's branch. The source falls to ground at enable and rises back to its level, so its kicks on vg cancel, and the peak is 1.15 V at tt and 1.12 V at ff_cold. The follower then drew 1 mA from vdd33 while it charged the capacitor, and a thick-oxide PMOS in its drain, always on, now limits the current to about 170 uA (the peak of vdd33's current on the ramp, the DAC's surge included, fell from 1037 to 423 uA at tt).
+The first rail was enabled by a thick-oxide PMOS switch in the follower's drain, driven from a detector of vdd in the vdd33 domain. With vdd33 up first the rail peaked at 1.43 V on the vdd ramp (sequence bench, tt), against 1.15 V settled. At enable the drain jumped from ground to vdd33 and the rail from ground to its level, and both kicked vg up through the follower's capacitances, which the reference network then held for hundreds of nanoseconds. The switch now sits between the follower's source and vring, with the drain always up, and a copy of its drop at the replica's density sits in the replica's branch. The source falls to ground at enable and rises back to its level, so its kicks on vg cancel, and the peak is 1.15 V at tt and 1.12 V at ff_cold. The follower then drew 1 mA from vdd33 while it charged the capacitor, and a thick-oxide PMOS in its drain, always on, now limits the current to about 160 uA (143 to 243 uA over the corners, operating points of the device alone) (the peak of vdd33's current on the ramp, the DAC's surge included, fell from 1037 to 423 uA at tt).
 
 Reference start-up
 ------------------

@@ -198,7 +198,7 @@ Findings
    * - R21
      - With vdd off a reference copy tied to ground put the rail at 2.04 V, a copy switched from vdd let it peak at 1.31 V on the vdd ramp, and a finger's thick-oxide drain with its switches off floats to vdd33.
      - serious
-     - The rail's path is enabled from vdd by a switch between the follower's source and vring, the follower's drain current is limited to about 170 uA, the rail has a bleed, and with vdd off the rail is held at ground. The reference runs from vdd33 and is settled when vdd arrives.
+     - The rail's path is enabled from vdd by a switch between the follower's source and vring, the follower's drain current is limited to about 160 uA (143 to 243 uA over the corners, operating points of the device alone), the rail has a bleed, and with vdd off the rail is held at ground. The reference runs from vdd33 and is settled when vdd arrives.
      - rows vring_peak_vdd33_first, vring_peak_vdd_first and vring_vdd_off at every corner (sequence bench); the finger drains are not built (spread spectrum)
    * - R22
      - Mirror fingers of one long length do not scale by their width: against the 8/2 um diode a 0.3/6 um finger is 9 to 33 % off its share over the corners.
