@@ -59,13 +59,13 @@ xvtoi isum_vi vctrl 0 rc_vtoi
 {trims}
 vmeter_dac vdd33 load_dac 0
 xload_dac isum_dac isum_dac load_dac load_dac sg13_hv_pmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=9.52u ps=17.36u
-xdac ibias isum_dac trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 rc_dac
+xdac ibias isum_dac trim0 trim1 trim2 trim3 trim4 trim5 0 vdd 0 rc_dac
 
 * core on a forced summing current, on its rail and loaded as in the macro
 iforce isum 0 12u
 cwsum isum 0 10f
 xbgr vg vref pbias vdd33 0 rc_bgr
-xrail vg vref pbias vring vdd vdd33 0 rc_vring
+xrail vg vref pbias vring vdd_low vdd vdd33 0 rc_vring
 cwring vring 0 10f
 xcore isum tap n1 n2 n3 n4 n5 vring vdd33 0 rc_core
 cwtap tap 0 3f

@@ -35,7 +35,7 @@ vcore vdd 0 {vdd}
 * the reference's own supply current, its output branch included
 vmeter vdd33 supply_bgr 0
 xbgr vg vref pbias supply_bgr 0 rc_bgr
-xrail vg vref pbias vring vdd vdd33 0 rc_vring
+xrail vg vref pbias vring vdd_low vdd vdd33 0 rc_vring
 * the ring's load at the calibrated code, 30 uA at 1.12 V
 rring vring 0 37k
 .option method=gear reltol=1e-4"""

@@ -2,7 +2,7 @@
 
 Each case runs on its own so that the cases whose ring is still stopped take long time steps. Prints the supply
 currents with one supply up, the ring rail's peak in each order and its level with vdd never up, the surge on the
-core ramp, and the frequency once both are up.
+core ramp and on the vdd33 ramp, and the frequency once both are up.
 """
 
 import os
@@ -19,6 +19,7 @@ B_ALONE = (0.12e-6, 0.2e-6)
 D_ALONE = (0.5e-6, 1.45e-6)
 D_STOP = 1.5e-6
 SURGE = (2.4e-6, 2.6e-6)
+B_SURGE = (0.2e-6, 2.6e-6)
 BOTH_UP = (2.6e-6, 2.75e-6)
 
 # ramps as (start, end) in s, None for a supply that never comes up
@@ -111,6 +112,13 @@ def main():
     print(f"a_idd_peak_ua = {1e6 * measure.peak_current(time, waves['a']['i(vsup)'], *SURGE):.2f}")
     if len(periods):
         print(f"a_fmax_mhz = {1e-6 / periods.min():.2f}")
+
+    # vdd33 ramp with vdd long up, until both are up
+    time = waves["b"]["time"]
+    periods = measure.periods(time, waves["b"]["v(clk_out)"], vdd / 2, *B_SURGE)
+    print(f"b_i33_peak_ua = {1e6 * measure.peak_current(time, waves['b']['i(vsup33)'], *B_SURGE):.2f}")
+    if len(periods):
+        print(f"b_fmax_mhz = {1e-6 / periods.min():.2f}")
 
     # both up
     frequency = {case: measure.frequency(waves[case]["time"], waves[case]["v(clk_out)"], vdd / 2, *BOTH_UP)

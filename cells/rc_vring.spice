@@ -1,6 +1,6 @@
 * rc_vring: the ring's rail, a thick-oxide follower from vdd33 set by the reference plus a replica of its own vgs
 
-.subckt rc_vring vg vref pbias vring vdd vdd33 vss
+.subckt rc_vring vg vref pbias vring vdd_low vdd vdd33 vss
 
 * replica and follower at one current density, 1.25 uA a um of width, which the follower meets at 31 uA, near the
 * rail's load at 1.5 V control. A 50 um follower held the level better across the load, but its gate-source

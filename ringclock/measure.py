@@ -374,3 +374,39 @@ def excursion(time, value, moment, before, after):
         raise MeasurementError(f"no sample {before:.4g} s before or {after:.4g} s after {moment:.4g} s")
     deviation = value[late] - np.mean(value[early])
     return float(deviation[np.argmax(np.abs(deviation))])
+
+
+class Departure(NamedTuple):
+    percent: float
+    end: float
+
+
+def span_departure(time, value, level, start, stop, low, high, least=10):
+    """Largest departure of a period from the span low to high, among the periods between rising crossings of
+    level that end strictly inside start to stop.
+
+    percent is taken against the nearer end of the span, positive for a period longer than high and negative for
+    one shorter than low, and zero when every period lies in the span. end dates the period by its last crossing
+    (start when none departs). A window with fewer than least periods is refused.
+    """
+    if not 0 < low <= high:
+        raise ValueError(f"span {low!r} to {high!r} s is not a span of periods")
+    time, value = _waveform(time, value)
+    if stop > time[-1]:
+        raise MeasurementError(f"the record ends at {time[-1]:.4g} s, before the window's end at {stop:.4g} s")
+    rises = crossings(time, value, level, "rise")
+    ends = rises[1:]
+    inside = (ends > start) & (ends < stop)
+    durations = np.diff(rises)[inside]
+    ends = ends[inside]
+    if len(durations) < least:
+        raise MeasurementError(f"{len(durations)} periods end from {start:.4g} s to {stop:.4g} s, {least} needed")
+    if stop - ends[-1] > 2 * np.max(durations):
+        raise MeasurementError(f"no period ends in the last {stop - ends[-1]:.4g} s before {stop:.4g} s, "
+                               f"the waveform has stopped")
+
+    departures = np.where(durations > high, durations / high - 1, np.where(durations < low, durations / low - 1, 0.0))
+    worst = int(np.argmax(np.abs(departures)))
+    if departures[worst] == 0:
+        return Departure(0.0, float(start))
+    return Departure(float(100 * departures[worst]), float(ends[worst]))

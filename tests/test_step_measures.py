@@ -144,3 +144,51 @@ def test_excursion_is_taken_from_the_level_before():
         measure.excursion(time, value, 99.99e-9, 20e-9, 0.0)
     with pytest.raises(ValueError):
         measure.excursion(time, value[:-1], 50e-9, 20e-9, 30e-9)
+
+
+# departure from the span of two settled periods
+
+LOW, HIGH = 3.95e-9, 4.05e-9
+
+
+@pytest.mark.parametrize("factor, expected", [(0.9, 100 * (3.6 / 3.95 - 1)), (1.1, 100 * (4.4 / 4.05 - 1))])
+def test_span_departure_of_a_glitch(factor, expected):
+    pattern = [LOW] * 10 + [HIGH] * 30
+    pattern[15] = factor * PERIOD
+    time, value, rises = clock(pattern, 180e-9)
+    result = measure.span_departure(time, value, 0.5, rises[8], rises[38], LOW, HIGH)
+    assert result.percent == pytest.approx(expected, abs=0.01)
+    assert result.end == pytest.approx(rises[16], abs=1e-13)
+
+
+@pytest.mark.parametrize("order", ["short_first", "long_first"])
+def test_span_departure_takes_the_larger_side(order):
+    pattern = [PERIOD] * 40
+    short_at, long_at = (12, 20) if order == "short_first" else (20, 12)
+    pattern[short_at] = 0.97 * LOW
+    pattern[long_at] = 1.02 * HIGH
+    time, value, _ = clock(pattern, 180e-9)
+    assert measure.span_departure(time, value, 0.5, 0.0, 150e-9, LOW, HIGH).percent == pytest.approx(-3.0, abs=0.01)
+
+
+def test_span_departure_is_zero_inside_the_span():
+    pattern = [3.97e-9, 4.03e-9] * 20
+    time, value, _ = clock(pattern, 180e-9)
+    result = measure.span_departure(time, value, 0.5, 0.0, 150e-9, LOW, HIGH)
+    assert result.percent == 0.0
+    assert result.end == 0.0
+
+
+def test_span_departure_refuses_bad_input():
+    time, value, _ = clock([PERIOD] * 40, 180e-9)
+    with pytest.raises(MeasurementError, match="needed"):
+        measure.span_departure(time, value, 0.5, 0.0, 20e-9, LOW, HIGH)
+    with pytest.raises(MeasurementError, match="record ends"):
+        measure.span_departure(time[:2000], value[:2000], 0.5, 0.0, 150e-9, LOW, HIGH)
+    with pytest.raises(MeasurementError, match="stopped"):
+        stopped = np.where(time > 120e-9, 0.0, value)
+        measure.span_departure(time, stopped, 0.5, 0.0, 170e-9, LOW, HIGH)
+    with pytest.raises(ValueError):
+        measure.span_departure(time, value, 0.5, 0.0, 150e-9, HIGH, LOW)
+    with pytest.raises(ValueError):
+        measure.span_departure(time, np.where(time > 50e-9, np.nan, value), 0.5, 0.0, 150e-9, LOW, HIGH)

@@ -5,9 +5,9 @@
 
 .subckt ringclock vdd vdd33 vss vctrl ibias trim0 trim1 trim2 trim3 trim4 trim5 clk_out
 xvtoi isum vctrl vss rc_vtoi
-xdac ibias isum trim0 trim1 trim2 trim3 trim4 trim5 vdd vss rc_dac
+xdac ibias isum trim0 trim1 trim2 trim3 trim4 trim5 vdd_low vdd vss rc_dac
 xbgr vg vref pbias vdd33 vss rc_bgr
-xrail vg vref pbias vring vdd vdd33 vss rc_vring
+xrail vg vref pbias vring vdd_low vdd vdd33 vss rc_vring
 xcore isum tap n1 n2 n3 n4 n5 vring vdd33 vss rc_core
 xbuffer tap clk_out vdd vss rc_buffer
 
