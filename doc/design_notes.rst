@@ -474,3 +474,87 @@ The first clean-clone CI run with the ring rail (051e41b) took 42 min 39 s on 8 
 
 The planted faults now take 11.4 minutes, the longest chain being the vbp fault's four tune runs. The run keeps 17 s of the 40 minutes, which the next part to be added cannot take without a cut elsewhere.
 
+
+The DAC's switch repair
+-----------------------
+
+A bit that turned off left its switch node floating, and its unit kept drawing from isum until it had charged that node to its own cut-off (section "Steps across code 32"). Rerun on the circuit with the ring rail, ``make dac-step`` at ss_cold no longer passes its own check, because the frequency is still rising from the supply ramp at the first step (the period moves by 0.226 % in the 100 ns before it). Read directly from its record, codes 31 and 32 run between 249 and 256 MHz while the frequency settles, every step shortens a period by 6.3 to 7.0 % below the span of the two codes, and the highest frequency is 275.4 MHz. The new step bench (section "Trim step bench") on the same DAC gives, at ss_cold, shortest periods 5.30, 6.62, 4.28, 4.42, 1.91 and 2.38 % below the span for the steps 31 to 32, 32 to 31, 15 to 16, 16 to 15, 47 to 48 and 48 to 47, and a settling of 39 to 51 ns.
+
+Each off bit's switch node is now lifted from vdd by a thick-oxide NMOS follower, ratioed like the switch and driven by the bit's complement from an inverter on vdd. The follower supplies the charge that cuts the unit off, so isum no longer does. A leak of 7 to 12 nA a unit, biased from vdd, holds the lifted node where the follower leaves it (0.37 V at ss_cold, 0.58 V at tt, 0.49 V at ss_hot and 0.72 V at ff_cold). Every trim pin carries 32 switch gates and every complement 32 follower gates, the missing ones as dummy gates, and the six inverters are of one size, so that equal drivers switch every bit at the same moment. With vdd off the followers' gates, the leak's bias and the inverters are at ground, so every added device is off in both supply orders, and the only thin-oxide devices added (the inverters and the leak's feed) see vdd-domain nodes alone.
+
+The attempts, each a run of the step bench or of its first two steps (31 to 32 and back) at ss_cold, extracted rc_core and schematic V-to-I, DAC, bandgap, rail and buffer, 25 ps print step. A positive departure is a period longer than the span of the two codes, a negative one a shorter period:
+
+============================================================== ===================== =========
+DAC                                                            31 to 32 / 32 to 31   Kept
+============================================================== ===================== =========
+floating switch nodes                                          -5.30 / -6.62 %       no
+followers from vdd, no leak                                    +1.72 / -0.57 %       no
+followers to a shared level node (diode from vdd, 0.36 V)      +0.50 / -0.87 %       no
+followers from vdd and a leak (0.33 V)                         +0.79 / -0.71 %       no
+the same with 0.49 or 1 pF of MIM on the gate line             +0.72 / -0.81 %,      no
+                                                               +0.71 / -0.85 %
+local drivers per bit, followers leading the switches          +1.12 / +0.48 %       no
+followers, leak and equal pin loads                            -0.005 / +0.004 %     yes
+============================================================== ===================== =========
+
+Without the leak the lifted node crept from 0.42 V at 50 ns to 0.78 V at the operating point, and the step from 31 to 32 ran the ring 1.7 % slow, against 0.79 % with the leak. The shared level node lifted the nodes too slowly, because one diode served every bit. The capacitor on the gate line changed nothing, so the gate line was not the cause. The remaining error came from the skew between the bits. trim5 switches 32 gates and trim0 one, so with a buf_1 on every pin trim5 crossed half the supply about 0.1 ns after trim0 at ss_cold, and for that time the DAC ran on neither code's current. Local drivers of one size with dummy loads, each follower turned on one inverter ahead of its switch, did worse than the external drivers alone. The first leak (0.3/2 um units, feed 0.15/4 um) drew 2.1 uA from vdd at ss_cold with 32 units off. The kept one (0.3/6 um units, feed 0.15/12 um) draws 0.46 uA at tt with every bit on and 0.90 uA with every bit off (0.23 and 0.97 uA at ss_hot), operating points of the DAC alone with isum held at 1.9 V. At code 0 the DAC then carries 0.36 nA at ss_hot and 7 pA with fast devices at 1.08 V and 125 C. At tt and code 15, with 48 units off, the leak and its bias add about 0.8 uA on vdd, near 1 uW, to the power with track high (289.9 uW). The power bench was not rerun.
+
+The step's departure now depends on the skew between the trim pins, which equal output cells in the logic and equal loads on its trim outputs keep small. A skew of about 0.1 ns gave the 0.8 % of the runs above.
+
+The static behaviour did not move. Without mismatch, code 0 at the trim_floor crossing runs at 194.47 MHz against 194.52 MHz before, and code 63 at the trim_ceiling corner at 309.16 against 309.15 MHz. The tune bench at ss_cold finds code 31 and gives 179.45 MHz at 1.0 V and 321.26 MHz at 2.0 V (179.4 and 321.3 in the README). With 16 mismatch samples, trim_floor gives 217.30 MHz (mean 194.6, sigma 7.57) against 210.5 and trim_ceiling 287.12 MHz (mean 309.9, sigma 7.57) against 281.6. Both moves come from the samples' draws, which change with the netlist's list of devices: a copy with every added device tied to ground, which is the earlier DAC electrically, gives 217.35 and 287.11 MHz. The startup bench at ss_cold gives 137.9 ns against 128.5 ns. The second full-swing edge comes 8.8 ns later, and the earlier start came while the reference pulled the parked gate line down from vdd33 to its level. All of these are ``signoff sim`` runs of the committed benches (extracted rc_core, schematic V-to-I, DAC, bandgap, rail and buffer), the earlier figures from the same benches on the circuit before this change, except the tune figures.
+
+Gate line with vdd down
+-----------------------
+
+The reference's dummy switch is driven from vdd, matched to the unit switches (review R26), so with vdd off the reference was open and the bench bias parked the gate line at vdd33. When vdd rose, every unit ran at full gate drive until the reference pulled the line back (423 uA from vdd33 and 456 MHz at tt, inside reset). A second switch beside the dummy switch, driven by the rail's vdd33-domain detector (vdd_low, high while vdd is down), now closes the reference's path while vdd is down. rc_vring exports vdd_low as a port, and the top level wires it to the DAC. The switch is off in operation, so the dummy switch alone still sets the reference's drop.
+
+The sequence bench now also prints the peak of vdd33's current from the vdd33 ramp in the vdd-first order and the ring's fastest frequency then (b_i33_peak_ua and b_fmax_mhz), beside the same figures at the core ramp in the vdd33-first order.
+
+=============================================== ============ ============
+Sequence bench, tt                              Before       Now
+=============================================== ============ ============
+gate line with vdd off (V)                      3.3          0.802
+vdd33 current with vdd off, 1.5 V control (uA)  21.8         31.9
+vdd33 current with vdd off, 0 V control (uA)    1.9          11.9
+vdd33 peak at the core ramp (uA)                423          326
+fastest frequency at the core ramp (MHz)        456          365
+vdd33 peak from its ramp, vdd first (uA)                     83.7
+fastest frequency then (MHz)                                 313.9
+vring peak, vdd33 first / vdd first (V)         1.137/1.130  1.137/1.130
+frequency once both are up, a / b (MHz)                      311.8/312.6
+=============================================== ============ ============
+
+=============================================== ============ ============
+Sequence bench, ff_cold                         Before       Now
+=============================================== ============ ============
+gate line with vdd off (V)                      3.6          0.782
+vdd33 current with vdd off, 1.5 V control (uA)  24.9         35.0
+vdd33 peak at the core ramp (uA)                599          486
+fastest frequency at the core ramp (MHz)        465.6        351.9
+vdd33 peak from its ramp, vdd first (uA)                     95.4
+fastest frequency then (MHz)                                 355.3
+vdd current with vdd33 off (uA)                 0.002        0.887
+frequency once both are up, a / b (MHz)         347.4/349.5  347.4/349.5
+=============================================== ============ ============
+
+At ff_cold both columns are runs of the bench at that corner, the earlier one on the committed circuit before this change. At tt the earlier figures are the datasheet's, from the clean-clone CI run of 1ce59e1, and the new ones from ``signoff sim signoff/ringclock.toml sequence --corner tt`` on this circuit (extracted rc_core, schematic V-to-I, DAC, bandgap, rail and buffer, 207 s of CPU). The bench bias's 10 uA now flows through the reference while vdd is off, which is what the hold costs. The gate line dips to 0.777 V during the core ramp and is back at its level within 30 ns. What is left of the vdd33 surge is the rail charging through its inrush limit (215 uA at 2.47 us, as vring rises). The 365 MHz is the first period, while vring rises, and the next ones run from 202 MHz up to the settled 312 MHz, so the DAC no longer runs the ring fast at the ramp. At ff_cold the fastest period at the core ramp is 1.3 % above the settled frequency. With vdd up and vdd33 off, vdd now draws the leak's bias and the leak of the bits that are off (0.495 uA at tt and 0.887 uA at ff_cold at code 32, against 2 nA before).
+
+Trim step bench
+---------------
+
+The dac_step bench (benches/dac_step.py) runs the whole macro at 1.5 V control with the trim pins driven through kit buf_1 cells, in one transient of 1.59 us. Starting at code 15, it steps 15 to 16 and back, jumps to 31, steps 31 to 32 and back, jumps to 47 and steps 47 to 48 and back. Each measured step is held for 202 ns and each jump for 140 ns. For each measured step the settled periods are the mean over the 60 ns before the step and over the last 60 ns before the next one. The departure is the largest distance of any period ending in the 200 ns after the step from the span between those two, in per cent of the nearer end (row dac_step_departure, at most 1 %). The settling is the time from the step to the end of the last period outside 0.2 % of the new settled period (row dac_step_settle, at most 50 ns, the reference cycle that the logic lets pass before a count window).
+
+======== ================= ============== ============== ==========
+Corner   Departure (%)     Worst step     Settling (ns)  CPU (s)
+======== ================= ============== ============== ==========
+tt       0.104             16 to 15       17.41          113.5
+ss_hot   0.197             31 to 32       20.53          108.2
+ss_cold  0.164             32 to 31       17.91          107.8
+ff_cold  0.090             48 to 47       15.97          147.2
+======== ================= ============== ============== ==========
+
+These are runs of the bench as committed (``signoff sim signoff/ringclock.toml dac_step --corner NAME --samples 0 -j 1``, extracted rc_core, schematic V-to-I, DAC, bandgap, rail and buffer), with CPU times from GNU time. The four corners take 7.9 CPU-minutes, about 2 more than the 1.5 a corner that the bench was planned for. The ring's own edges set the run time, so ff_cold, where the ring runs fastest, takes longest. The bench prints each step's settled frequencies, departure, its time and settling besides the two rows' figures.
+
+A print step of 100 ps left period noise above the bench's 0.1 % check on the settled window. 50 ps gave figures within 0.05 point of departure and 1 ns of settling of a 25 ps run at ss_cold (on a timeline 6 % longer), in 91 s instead of 165 s. Jumps held for 100 ns were too short at ss_hot, where the period still moved by 0.19 % in the window before the next step, because the period settles more slowly after a 16-code step than after a one-code step.
+
+The planted fault dac_follower_unit draws bit 5's follower as one unit instead of 32. At ss_cold the step from 32 to 31 then departs by 2.29 % and settles in 26 ns, and the row misses (run of the bench on a patched copy). A fault with bit 4's follower driven by the bit instead of its complement was tried first. It costs bit 4 most of its current while the bit is on (code 16 ran at 155 MHz against 200 MHz at ss_cold), so the span between the codes grows and the step itself departs by only 0.3 to 0.4 %. The bench then stopped on too few periods in its settled window rather than on the row, so that fault was not kept.
