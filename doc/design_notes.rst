@@ -501,7 +501,7 @@ Without the leak the lifted node crept from 0.42 V at 50 ns to 0.78 V at the ope
 
 The step's departure now depends on the skew between the trim pins, which equal output cells in the logic and equal loads on its trim outputs keep small. A skew of about 0.1 ns gave the 0.8 % of the runs above.
 
-The static behaviour did not move. Without mismatch, code 0 at the trim_floor crossing runs at 194.47 MHz against 194.52 MHz before, and code 63 at the trim_ceiling corner at 309.16 against 309.15 MHz. The tune bench at ss_cold finds code 31 and gives 179.45 MHz at 1.0 V and 321.26 MHz at 2.0 V (179.4 and 321.3 in the README). With 16 mismatch samples, trim_floor gives 217.30 MHz (mean 194.6, sigma 7.57) against 210.5 and trim_ceiling 287.12 MHz (mean 309.9, sigma 7.57) against 281.6. Both moves come from the samples' draws, which change with the netlist's list of devices: a copy with every added device tied to ground, which is the earlier DAC electrically, gives 217.35 and 287.11 MHz. The startup bench at ss_cold gives 137.9 ns against 128.5 ns. The second full-swing edge comes 8.8 ns later, and the earlier start came while the reference pulled the parked gate line down from vdd33 to its level. All of these are ``signoff sim`` runs of the committed benches (extracted rc_core, schematic V-to-I, DAC, bandgap, rail and buffer), the earlier figures from the same benches on the circuit before this change, except the tune figures.
+The static behaviour did not move. Without mismatch, code 0 at the trim_floor crossing runs at 194.47 MHz against 194.52 MHz before, and code 63 at the trim_ceiling corner at 309.16 against 309.15 MHz. The tune bench at ss_cold finds code 31 and gives 179.45 MHz at 1.0 V and 321.26 MHz at 2.0 V (179.4 and 321.3 in the README). With 16 mismatch samples, trim_floor gives 217.30 MHz (mean 194.6, sigma 7.57) against 210.5 and trim_ceiling 287.12 MHz (mean 309.9, sigma 7.57) against 281.6. Both moves come from the samples' draws, which change with the netlist's list of devices: a copy with every added device tied to ground, which is the earlier DAC electrically, gives 217.35 and 287.11 MHz. The model bench at tt gives model_agreement 0.248 % and model_tables 0.0048 %, and the pushing bench at ss_cold 0.012 %/100 mV on vdd and 0.255 %/100 mV on vdd33 (0.013 and 0.26 in the datasheet). The startup bench gives 67.6, 75.4, 137.9 and 67.7 ns at tt, ss_hot, ss_cold and ff_cold, against 60.2, 72.0, 128.5 and 62.4 ns in the README, still 31 % inside 200 ns at ss_cold. There the second full-swing edge comes 8.8 ns later than before, and the earlier start came while the reference pulled the parked gate line down from vdd33 to its level. All of these are ``signoff sim`` runs of the committed benches (extracted rc_core, schematic V-to-I, DAC, bandgap, rail and buffer), the earlier figures from the same benches on the circuit before this change, except the tune, pushing and startup figures other than ss_cold's.
 
 Gate line with vdd down
 -----------------------
