@@ -4,7 +4,7 @@ LatchTrim RingClock core alone, fed from a bench current sink at the ends of the
 .include ../cells/rc_ring.spice
 .include ../cells/rc_core.spice
 .include ../cells/rc_buffer.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vsup33 vdd33 0 {vdd33}
 vsup vdd 0 {vdd}

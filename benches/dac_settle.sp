@@ -9,7 +9,7 @@ LatchTrim RingClock DAC steps between codes 31 and 32 with the ring running at 1
 .include ../cells/rc_core.spice
 .include ../cells/rc_buffer.spice
 .include ../top/ringclock.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * four steps, 400 ns apart: 31 to 32 and back through code 63, then both ways through code 0
 * skew is the lag of the later register output, ahead of the drivers

@@ -9,7 +9,7 @@ LatchTrim RingClock start-up from rest, core supply ramped with the control doma
 .include ../cells/rc_core.spice
 .include ../cells/rc_buffer.spice
 .include ../top/ringclock.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * control domain and bias first, then the core ramp
 vsup33 vdd33 0 pwl(0 0 100n {vdd33})

@@ -9,7 +9,7 @@ LatchTrim RingClock track mode from reset release, whole circuit with the logic 
 .include ../cells/rc_core.spice
 .include ../cells/rc_buffer.spice
 .include ../top/ringclock.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * the control steps after done and before the first track window, which opens 42 reference cycles after done
 .param release=0.3u
