@@ -65,11 +65,25 @@ cdone done 0 5f
 * a ring node held at start, so the ring never sits at its metastable point
 .ic v(xtop.n1)=0
 
-.option method=gear
+* a looser Newton tolerance saves a tenth of the iterations and moves no figure by more than 0.1 %
+.option method=gear reltol=2e-3
 .save v(clk_out) v(done) v(rstwire) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vsup) i(vsup33)
-.tran 50p 4.1u
+* the print step also bounds the time step, and longer steps read the ring slow
+* long enough for done at the 4 us limit, and stopped 150 ns after done
+.tran 50p 4.45u
 .control
+* the d_cosim instances make ngspice lower trtol to 1, so its default of 7 is set back
+set xtrtol=7
+
+* 25 periods after the post's 20 ns, with 0.7 V above half of every corner's vdd
+stop when v(done) > 0.7
 run
+if v(done)[length(time) - 1] > 0.7
+  let finish = time[length(time) - 1] + 150n
+  delete all
+  stop when time > $&finish
+  resume
+end
 write calibrate.raw v(clk_out) v(done) v(rstwire) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vsup) i(vsup33)
 .endc
 

@@ -474,3 +474,48 @@ The first clean-clone CI run with the ring rail (051e41b) took 42 min 39 s on 8 
 
 The planted faults now take 11.4 minutes, the longest chain being the vbp fault's four tune runs. The run keeps 17 s of the 40 minutes, which the next part to be added cannot take without a cut elsewhere.
 
+Calibrate deck run time
+-----------------------
+
+The calibrate deck took 326 s at tt and 278 s at ss_hot (``signoff sim``, two runs at a time), about 100 CPU-minutes over its 20 runs in CI. A perf profile of its first 0.6 us puts 81 % of the time in the PSP model and the maths library under it, so the run time follows the number of Newton iterations, 488,341 on 133,244 time points at tt. Two settings made them many. The d_cosim instances make ngspice lower trtol from 7 to 1 for the whole circuit (log line "Reducing trtol to 1 for xspice 'A' devices"), which held the mean step near 31 ps under the 50 ps bound that the print step sets, and the run went on for 0.6 us at tt after the 145 ns that the post script needs after done.
+
+The deck now sets trtol back to 7 through the control variable xtrtol, runs with reltol at 2e-3, and stops 150 ns after done rises through 0.7 V (a ``stop when``, then a resume bounded by a second stop). Its stop time is 4.45 us, so a done at the 4 us limit is still measured, and a run in which done never rises ends there and fails in the post script as before. The print step stays at 50 ps, because it also bounds the time step.
+
+Each attempt below ran signoff's own netlist of the bench (its header, cells and the deck) in ngspice directly, at most two at a time, and its time is the user CPU time of ngspice. The former deck took 330 s at tt in that way, and its ss_hot time is from ``signoff sim``. Figures are code, frequency (MHz), duty (%) and power (uW), from the extracted rc_core with the other blocks as schematics.
+
+=== ====================================== ====== ============================ ========== ============================ ====
+No. Deck                                   tt (s) tt figures                   ss_hot (s) ss_hot figures               Kept
+=== ====================================== ====== ============================ ========== ============================ ====
+1   before, gear, 50 ps print step, 4.1 us 330    16, 250.918, 49.017, 252.888 278        21, 246.676, 50.515, 225.370
+2   1, stopped 150 ns after done           297    16, 250.917, 49.014, 252.899 273        21, 246.676, 50.516, 225.361 yes
+3   2 with trtol 7                         225    16, 250.879, 49.030, 253.046 221        22, 250.445, 50.497, 228.417 yes
+4   3 with reltol 2e-3                     202    16, 250.802, 49.002, 253.100 203        22, 250.427, 50.493, 228.311 yes
+5   3 with abstol 1e-10                    218    16, 250.902, 49.027, 253.019                                         no
+6   3 with steps of up to 100 ps           162    16, 249.498, 49.021, 252.629 149        22, 248.950, 50.638, 228.092 no
+7   1 with steps of up to 200 ps           310    16, 249.970, 48.984, 252.904                                         no
+8   3, trapezoidal, steps up to 100 ps     132    16, 250.343, 48.961, 252.795 135        22, 250.112, 50.455, 228.301 no
+9   8 with trtol 1                         177    16, 250.641, 49.061, 252.922 181        22, 250.387, 50.530, 228.346 no
+10  3, trapezoidal, steps up to 75 ps      134    16, 251.016, 48.972, 253.381 159        22, 250.628, 50.450, 228.326 no
+11  3, trapezoidal, steps up to 60 ps      173    16, 251.296, 48.977, 252.908 175        21, 247.054, 50.436, 225.337 no
+12  11 with reltol 2e-3                    155    16, 251.314, 48.985, 252.897 167        21, 247.075, 50.443, 225.341 no
+13  3 with a 25 ps print step              305    16, 251.435, 48.994, 252.761                                         no
+=== ====================================== ====== ============================ ========== ============================ ====
+
+Over the first 1.2 us, vntol at 1e-5 with abstol at 1e-9 saved 4 % of the iterations, and the trapezoidal method at 50 ps 8 %. A step longer than 50 ps reads the ring slow with gear (attempts 6 and 7). Attempt 13 shows that the 50 ps step of the former deck already reads tt 0.22 % below a 25 ps step. The trapezoidal method reads closer to the finer step and would halve the time, but at ff_cold it moved a figure by more than 0.2 % from the former deck: the frequency by +0.20 % at 60 ps and +0.24 % with reltol 2e-3, and the power by +0.35 % at 75 ps (247.153 MHz and 280.593 uW before). At 75 ps the core supply's current rose by 1 % at tt, while that of vdd33 stayed within 0.04 %. It is therefore not taken, and the same holds for a longer step.
+
+At ss_hot the search's trial of code 22 runs at 250.5 MHz, 100.2 ring cycles in its 400 ns window, so whether it counts 100 or 101 depends on the ring's phase when the window opens. The former deck counted 101 and ended at code 21 (246.68 MHz). Every change of the time-step control moved that phase, and all but attempts 11 and 12 counted 100, tried code 23 (101.7 cycles) and ended at code 22 (250.45 MHz). The ss_hot figures of attempts 4 to 10 are therefore held against attempt 3, which differs from the former deck only in trtol and its stop, and they lie within 0.13 % of it except for the longer gear steps. A release 1 ns later with the former settings kept code 21. ff_cold has the same hazard at code 9, which runs 100.7 cycles a window. The former deck counted 101 there and ended at code 8 (247.15 MHz), the deck as committed counted 100 and kept code 9 (251.73 MHz, 251.80 MHz in the former deck's trial window), and the trapezoidal attempts kept code 8. No setting of the time step can hold such a count, so these flips are not read as a change of the circuit.
+
+The deck as committed gave these figures (``signoff sim``, two runs at a time on a machine shared with other runs, CPU time of the whole command). The times before at ss_cold and ff_cold are those of ngspice alone, as in the attempts.
+
+========== ====== ================================ ====== ================================
+Corner     Before Figures before                   Now    Figures now
+========== ====== ================================ ====== ================================
+tt         326    16, 250.918, 49.017, 252.888     218    16, 250.802, 49.002, 253.100
+ss_hot     278    21, 246.676, 50.515, 225.370     215    22, 250.427, 50.493, 228.311
+ss_cold    287    31, 248.819, 50.948, 230.108     177    31, 248.882, 50.929, 230.096
+ff_cold    344    8, 247.153, 48.099, 280.593      208    9, 251.734, 48.082, 285.141
+sample 1   340    16, 251.536, 48.959, 254.942     202    16, 251.425, 48.952, 255.181
+sample 2                                           202    18, 250.464, 49.817, 255.361
+========== ====== ================================ ====== ================================
+
+The samples are the first two fixed-seed mismatch samples at tt (``--samples 2``, which also ran tt, 606 s for the three runs, two at a time), and sample 1 before was run by ngspice alone on the same netlist. Every done time stayed within 0.1 ns. Outside the two flipped codes, every figure lies within 0.1 % of the former deck. Over CI's 17 runs at tt and the three other corners the bench comes to about 68 CPU-minutes against about 107, a factor of 1.6. The factor of two was not reached with the figures held to 0.2 %.
