@@ -69,10 +69,11 @@ cload clk_out 0 50f
 xclock clock_in clk_out vdd 0 sg13g2_buf_1
 
 .ic v(xtop.n1)=0
-.option method=gear
+* trapezoidal steps of at most 50 ps, as in the point decks of the other benches
+.option method=trap
 .save {nodes}
 .control
-tran {STEP} {STOP:.6g}
+tran {STEP} {STOP:.6g} 0 50p
 write dac_step.raw {nodes}
 .endc
 """

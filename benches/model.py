@@ -74,7 +74,8 @@ cload clk_out 0 50f
 xclockpin clock_in clk_out vdd 0 sg13g2_buf_1
 
 .ic v(n1)=0
-.option method=gear
+* trapezoidal steps of at most 50 ps, as in the point decks of the other benches
+.option method=trap
 .save v(clk_out) i(vmeter_vi) i(vmeter_dac)
 """
 
@@ -90,7 +91,7 @@ def code_changes(code, vdd):
 
 def tran_lines(name, changes):
     lines = [f"alter {source} dc={value}" for source, value in changes]
-    return lines + [f"tran 25p {CORE_STOP:.4g}", f"write {name}.raw v(clk_out)"]
+    return lines + [f"tran 25p {CORE_STOP:.4g} 0 50p", f"write {name}.raw v(clk_out)"]
 
 
 def readings(log):

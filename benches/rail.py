@@ -52,10 +52,11 @@ cload clk_out 0 50f
 xclock clock_in clk_out vdd 0 sg13g2_buf_1
 
 .ic v(xtop.n1)=0
-.option method=gear
+* trapezoidal steps of at most 50 ps, as in the point decks of the other benches
+.option method=trap
 .save v(clk_out) v(xtop.vring)
 .control
-tran 25p {stop:.4g}
+tran 25p {stop:.4g} 0 50p
 write rail.raw v(clk_out) v(xtop.vring)
 .endc
 """
