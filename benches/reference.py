@@ -1,5 +1,8 @@
-"""Bandgap reference on the rail cell that it feeds: level, temperature and supply terms, start-up and a kick."""
+"""Bandgap reference on the rail cell that it feeds: level, temperature and supply terms, start-up and a kick. With
+--ramps, vref's excess over its operating point and vring's peak on vdd33 ramps of 0.1 to 20 us in both supply
+orders."""
 
+import argparse
 import os
 from pathlib import Path
 
@@ -17,6 +20,10 @@ KICK_STOP = 2.6e-6
 SETTLED = 0.005
 COARSE = 0.03
 KICK_BAND = 0.001
+RAMPS = (0.1e-6, 0.3e-6, 1e-6, 3e-6, 10e-6, 20e-6)
+CORE_RAMP = 100e-9
+RAMP_TAIL = 3.2e-6
+ORDERS = ("vdd_first", "vdd33_first")
 
 
 def preamble():
@@ -28,10 +35,10 @@ def preamble():
     return "\n".join(lines + [f".include {ROOT}/cells/{cell}.spice" for cell in ("rc_bgr", "rc_vring")])
 
 
-def load(supply):
+def load(supply, core=None):
     vdd = bench.supplies()[0]
     return f"""vsup vdd33 0 {supply}
-vcore vdd 0 {vdd}
+vcore vdd 0 {core or vdd}
 * the reference's own supply current, its output branch included
 vmeter vdd33 supply_bgr 0
 xbgr vg vref pbias supply_bgr 0 rc_bgr
@@ -55,17 +62,27 @@ def static_deck(vdd33, temp):
 """, points
 
 
-def ramp_deck(vdd33, temp, ramp, stop):
+def ramp_deck(vdd33, temp, ramp, stop, core=None, nodes="v(vref)"):
     return f"""* rc_bgr start-up on a {ramp:g} s ramp
 {preamble()}
 .temp {temp}
-{load(f"pwl 0 0 {ramp:g} {vdd33}")}
-.save v(vref)
+{load(f"pwl 0 0 {ramp:g} {vdd33}", core)}
+.save {nodes}
 .control
 tran {max(stop / 8000, 0.5e-9):.3g} {stop:g}
-write wave.raw v(vref)
+write wave.raw {nodes}
 .endc
 """
+
+
+def order_deck(vdd33, temp, ramp, order):
+    """Ramp deck with vdd up throughout, or with vdd ramped in 100 ns as the vdd33 ramp ends."""
+    if order not in ORDERS:
+        raise ValueError(f"no supply order {order!r}")
+    core = None
+    if order == "vdd33_first":
+        core = f"pwl 0 0 {ramp:g} 0 {ramp + CORE_RAMP:g} {bench.supplies()[0]}"
+    return ramp_deck(vdd33, temp, ramp, ramp + CORE_RAMP + RAMP_TAIL, core, "v(vref) v(vring)")
 
 
 def kick_deck(vdd33, temp):
@@ -106,10 +123,40 @@ def ends_at(time, vref, final, what):
         raise ngspice.SimulationError(f"{what} ends at {vref[-1]:.4f} V against {final:.4f} V at the operating point")
 
 
+def ramps(folder, vdd33, temp):
+    deck, wanted = static_deck(vdd33, temp)
+    final = points(ngspice.run(deck, folder / "static", name="static"), len(wanted))[0][0]
+
+    excess, peak = {}, {}
+    for order in ORDERS:
+        for ramp in RAMPS:
+            run = folder / f"{order}_{ramp * 1e6:g}us"
+            ngspice.run(order_deck(vdd33, temp, ramp, order), run, name="wave")
+            found = raw.read(run / "wave.raw")
+            time, vref = found["time"], found["v(vref)"]
+            ends_at(time, vref, final, f"{order} ramp of {ramp * 1e6:g} us")
+            excess[order, ramp] = 100 * reference.overshoot(time, vref, final, time[0]) / final
+            peak[order, ramp] = float(found["v(vring)"].max())
+
+    print(f"vref_v = {final:.5f}")
+    for order in ORDERS:
+        for name, unit, found in (("vref_overshoot", "pct", excess), ("vring_peak", "v", peak)):
+            ramp, value = reference.worst({ramp: found[order, ramp] for ramp in RAMPS})
+            print(f"{name}_{order}_{unit} = {value:.4f}")
+            print(f"{name}_{order}_ramp_us = {ramp * 1e6:g}")
+    (_, ramp), value = reference.worst(excess)
+    print(f"vref_overshoot_pct = {value:.4f}")
+    print(f"vref_overshoot_ramp_us = {ramp * 1e6:g}")
+
+
 def main():
     vdd33 = bench.supplies()[1]
     temp = bench.supplies()[2]
     folder = Path(os.environ.get("SIGNOFF_DIR", f"build/reference/{bench.corner_name()}"))
+
+    if parser.parse_args().ramps:
+        ramps(folder, vdd33, temp)
+        return
 
     deck, wanted = static_deck(vdd33, temp)
     found = points(ngspice.run(deck, folder / "static", name="static"), len(wanted))
@@ -152,4 +199,6 @@ def main():
     print(f"kick_ringing_mv = {kick_ring * 1e3:.3f}")
 
 
+parser = argparse.ArgumentParser()
+parser.add_argument("--ramps", action="store_true")
 main()

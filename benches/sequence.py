@@ -21,10 +21,16 @@ D_STOP = 1.5e-6
 SURGE = (2.4e-6, 2.6e-6)
 BOTH_UP = (2.6e-6, 2.75e-6)
 
+SLOW = 10e-6
+
 # ramps as (start, end) in s, None for a supply that never comes up
+# e and f repeat a and b on the vdd33 ramp with the highest vring on the reference_ramps bench, vdd rising in e as
+# vdd33 arrives
 CASES = {"a": {"vdd33": (0, 100e-9), "vdd": (2.4e-6, 2.5e-6), "stop": STOP, "vctrl": 1.5},
          "b": {"vdd33": (200e-9, 300e-9), "vdd": (0, 100e-9), "stop": STOP, "vctrl": 1.5},
-         "d": {"vdd33": (0, 100e-9), "vdd": None, "stop": D_STOP, "vctrl": 0.0}}
+         "d": {"vdd33": (0, 100e-9), "vdd": None, "stop": D_STOP, "vctrl": 0.0},
+         "e": {"vdd33": (0, SLOW), "vdd": (SLOW, SLOW + 100e-9), "stop": SLOW + 0.7e-6, "vctrl": 1.5},
+         "f": {"vdd33": (200e-9, SLOW + 200e-9), "vdd": (0, 100e-9), "stop": SLOW + 1.2e-6, "vctrl": 1.5}}
 
 folder = Path(os.environ.get("SIGNOFF_DIR", f"build/sequence/{bench.corner_name()}"))
 vdd, vdd33, _ = bench.supplies()
@@ -99,8 +105,11 @@ def main():
     print(f"b_n2_v = {level('b', 'xtop.n2', B_ALONE[1]):.4f}")
 
     # the ring's rail: its peak in each order, and its highest level with vdd never up
-    for case in "ab":
-        print(f"{case}_vring_peak_v = {float(np.max(waves[case]['v(xtop.vring)'])):.4f}")
+    peak = {case: float(np.max(waves[case]["v(xtop.vring)"])) for case in "abef"}
+    for case in "abef":
+        print(f"{case}_vring_peak_v = {peak[case]:.4f}")
+    print(f"vdd33_first_vring_peak_v = {max(peak['a'], peak['e']):.4f}")
+    print(f"vdd_first_vring_peak_v = {max(peak['b'], peak['f']):.4f}")
     late = waves["d"]["time"] > D_ALONE[0]
     print(f"d_vring_v = {float(np.max(waves['d']['v(xtop.vring)'][late])):.4f}")
 

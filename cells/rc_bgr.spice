@@ -54,11 +54,26 @@ xr2 vref eout vss rppd w=0.5u l=517u b=0
 xq3 vss vss eout pnpMPA a=2p p=6u
 
 * start-up
-* the pull-up is the only static start-up current (about 40 nA at tt), weakened by its gate on ngate once the core runs
-xpull kick ngate vdd33 vdd33 sg13_hv_pmos w=0.3u l=120u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
-* the sense device is kept small and grounded, so that kick sits at 0 V once the core runs. A large device on a
-* diode let kick creep up for 2 us after start-up and coupled that into ngate, which lifted vref 3 % late
-xsense kick ngate vss vss sg13_hv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xcup vdd33 kick cap_cmim w=3u l=3u
-xinject pbias kick vss vss sg13_hv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* The switch feeds ngate, whose diode and pnp take the current, so the core's current rises through xna and R1 at the
+* core's own pace. The copy pulls start up with the core's current and the sense pulls it down with ngate's, which
+* includes the injection, so the switch stays closed until the core alone outweighs the sense, and then start snaps to
+* vdd33 as the injection and the sense's pull fall together. An injector on pbias passed its current straight to
+* vref, and a pull-up gated by ngate coupled the vdd33 ramp into the core, so vref rose 18 % on a 1 us ramp
+* about 0.4 uA at ss_hot to 1.2 uA at ff_cold, enough to lift ngate within 0.3 us. 0.3/60 um took 2.7 us to start
+* at ss_hot
+xlimit feed vss vdd33 vdd33 sg13_hv_pmos w=0.3u l=40u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* small, so that it moves little charge into ngate as it opens
+xswitch ngate start feed vdd33 sg13_hv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* one mirror unit
+xcopy start pbias vdd33 vdd33 sg13_hv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* 46 nA at tt, the start-up's only static current, on a pnp of its own so that the core's balance is untouched. With a
+* 0.5/4 um sense the switch stayed closed too long at ff_cold (vref 1.3 % high on a 0.1 us ramp)
+xsense start ngate esense vss sg13_hv_nmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xqs vss vss esense pnpMPA a=2p p=6u
+* holds start near ground as vdd33 rises, so that the switch closes at power-up while the copy and the sense carry
+* nothing
+xhold start vss cap_cmim w=2u l=2u
+* carries pbias with a vdd33 ramp, in place of the rail detector's pull-up gate, which left pbias. Without it vref
+* rode 1.3 to 1.5 % high during a 3 us ramp at ff_cold. A larger capacitor held the start at ss_hot past 2.9 us
+xboot vdd33 pbias cap_cmim w=4u l=4u
 .ends rc_bgr

@@ -32,13 +32,17 @@ xhold vg vss cap_cmim w=11.5u l=11.5u
 * drain jump from ground to vdd33 at enable and kick vg up through the follower's gate capacitance, and the rail
 * peaked at 1.43 V on the vdd ramp
 xsense vdd_low vdd vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpullup vdd_low pbias vdd33 vdd33 sg13_hv_pmos w=0.3u l=20u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* the detector's pull-up takes its gate from vg, fully on until the reference runs. On pbias its gate-drain
+* capacitance kicked the core as vdd_low fell at enable, and vref rose 1.3 % for about a microsecond. It is short
+* so that its gate, tied to vdd33 through its channel, loads vg little on a vdd33 ramp
+xpullup vdd_low vg vdd33 vdd33 sg13_hv_pmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xinvp vdd_up vdd_low vdd33 vdd33 sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xinvn vdd_up vdd_low vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xswitch source vdd_up vring vss sg13_hv_nmos w=40u l=0.5u ng=4 ad=6.8p as=10.2p pd=45.4u ps=60.6u
 
-* bleed, a long device on the reference level, so that the rail falls to ground once the switch opens
-xbleed vring vref vss vss sg13_hv_nmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* bleed, on while vdd is off, so that the rail falls to ground once the switch opens. With its gate on vref the rail's
+* step at enable coupled into vref, 1.4 % for a nanosecond
+xbleed vring vdd_low vss vss sg13_hv_nmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * 1.35 pF holds the ripple at the calibrated code near 4 mV, 0.4 % of the rail, against the five nodes' charge
 xcap vring vss cap_cmim w=30u l=30u

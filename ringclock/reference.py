@@ -56,3 +56,15 @@ def ringing(time, value, final, start):
     main = int(np.argmax(np.abs(error)))
     later = error[main:] * np.sign(error[main])
     return float(max(0.0, -later.min()))
+
+
+def worst(cases):
+    """(case, value) of the largest value in a mapping of cases to values. Fails on no cases or a non-finite value."""
+    if not cases:
+        raise ValueError("no cases")
+    values = {case: float(value) for case, value in cases.items()}
+    bad = [case for case, value in values.items() if not np.isfinite(value)]
+    if bad:
+        raise ValueError(f"non-finite value for {bad[0]!r}")
+    case = max(values, key=values.get)
+    return case, values[case]

@@ -75,3 +75,24 @@ def test_garbled_input_fails(time, value):
         reference.settle_time(time, value, 1.1, 0.01, 0.0)
     with pytest.raises(ValueError):
         reference.ringing(time, value, 1.1, 0.0)
+
+
+def test_worst_picks_the_largest_in_either_order():
+    assert reference.worst({0.1e-6: 0.4, 1e-6: 1.3, 20e-6: 0.2}) == (1e-6, 1.3)
+    assert reference.worst({"vdd_first": 1.40, "vdd33_first": 1.37}) == ("vdd_first", 1.40)
+    assert reference.worst({"vdd_first": 1.37, "vdd33_first": 1.40}) == ("vdd33_first", 1.40)
+    assert reference.worst({("a", 3e-6): -0.5, ("b", 1e-6): -0.2}) == (("b", 1e-6), -0.2)
+
+
+@pytest.mark.parametrize("cases", [{}, {1e-6: float("nan"), 3e-6: 0.2}, {1e-6: 0.2, 3e-6: float("inf")}])
+def test_worst_of_missing_or_garbled_cases_fails(cases):
+    with pytest.raises(ValueError):
+        reference.worst(cases)
+
+
+def test_overshoot_in_percent_of_a_ramp_start():
+    # a first-order rise to 1.1 V plus a bump of 11 mV, 1 % of the settled value, peaking at 600 ns
+    time = np.linspace(0, 2e-6, 20001)
+    value = 1.1 * (1 - np.exp(-time / 50e-9)) + 0.011 * np.exp(-((time - 600e-9) / 50e-9) ** 2)
+    assert 100 * reference.overshoot(time, value, 1.1, time[0]) / 1.1 == pytest.approx(1.0, rel=0.01)
+    assert reference.overshoot(time, 1.1 * (1 - np.exp(-time / 50e-9)), 1.1, time[0]) == 0.0
