@@ -16,6 +16,10 @@ xnb ngate ngate ebase vss sg13_hv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68
 * vt ln 24 over 0.25 uA, 1287 squares
 * the ratio of 24 lowers the core's loop gain, which speeds its settling, and divides the pair's offset gain by 1.5
 xr1 sense eptat vss rppd w=0.5u l=643.5u b=0
+* about 9 fF, which lifts sense on a vdd33 ramp as much as xna's gate-drain capacitance lifts ngate while pbias
+* follows the ramp. Without it the core rode up to 1.4 % high during a 4 us ramp at ff with wcs passives at -40 C.
+* A capacitor from vdd33 to pbias helped less and slowed the start
+xtrim vdd33 sense cap_cmim w=2.4u l=2.4u
 xq1 vss vss ebase pnpMPA a=2p p=6u
 * 24 separate units around xq1, a 5 x 5 common-centroid array
 xq2a vss vss eptat pnpMPA a=2p p=6u
@@ -73,7 +77,4 @@ xqs vss vss esense pnpMPA a=2p p=6u
 * holds start near ground as vdd33 rises, so that the switch closes at power-up while the copy and the sense carry
 * nothing
 xhold start vss cap_cmim w=2u l=2u
-* carries pbias with a vdd33 ramp, in place of the rail detector's pull-up gate, which left pbias. Without it vref
-* rode 1.3 to 1.5 % high during a 3 us ramp at ff_cold. A larger capacitor held the start at ss_hot past 2.9 us
-xboot vdd33 pbias cap_cmim w=4u l=4u
 .ends rc_bgr
