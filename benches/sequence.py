@@ -25,12 +25,12 @@ SLOW = 10e-6
 
 # ramps as (start, end) in s, None for a supply that never comes up
 # e and f repeat a and b on the vdd33 ramp with the highest vring on the reference_ramps bench, vdd rising in e as
-# vdd33 arrives
+# vdd33 arrives. Their 0.5 ns print step lets the ramp, with the ring still stopped, take long time steps
 CASES = {"a": {"vdd33": (0, 100e-9), "vdd": (2.4e-6, 2.5e-6), "stop": STOP, "vctrl": 1.5},
          "b": {"vdd33": (200e-9, 300e-9), "vdd": (0, 100e-9), "stop": STOP, "vctrl": 1.5},
          "d": {"vdd33": (0, 100e-9), "vdd": None, "stop": D_STOP, "vctrl": 0.0},
-         "e": {"vdd33": (0, SLOW), "vdd": (SLOW, SLOW + 100e-9), "stop": SLOW + 0.7e-6, "vctrl": 1.5},
-         "f": {"vdd33": (200e-9, SLOW + 200e-9), "vdd": (0, 100e-9), "stop": SLOW + 1.2e-6, "vctrl": 1.5}}
+         "e": {"vdd33": (0, SLOW), "vdd": (SLOW, SLOW + 100e-9), "stop": SLOW + 0.7e-6, "vctrl": 1.5, "step": 0.5e-9},
+         "f": {"vdd33": (200e-9, SLOW + 200e-9), "vdd": (0, 100e-9), "stop": SLOW + 1.2e-6, "vctrl": 1.5, "step": 0.5e-9}}
 
 folder = Path(os.environ.get("SIGNOFF_DIR", f"build/sequence/{bench.corner_name()}"))
 vdd, vdd33, _ = bench.supplies()
@@ -74,7 +74,7 @@ xclock clock_in clk_out vpins 0 sg13g2_buf_1
 .option method=gear
 .save v(clk_out) v(ibias) v(xtop.vring) v(xtop.n1) v(xtop.n2) i(vsup) i(vsup33)
 .control
-tran 100p {settings["stop"]:.4g}
+tran {settings.get("step", 100e-12):.4g} {settings["stop"]:.4g}
 write sequence.raw v(clk_out) v(ibias) v(xtop.vring) v(xtop.n1) v(xtop.n2) i(vsup) i(vsup33)
 .endc
 """

@@ -70,8 +70,8 @@ xlimit feed vss vdd33 vdd33 sg13_hv_pmos w=0.3u l=40u ng=1 ad=0.102p as=0.102p p
 xswitch ngate start feed vdd33 sg13_hv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * one mirror unit
 xcopy start pbias vdd33 vdd33 sg13_hv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* 46 nA at tt, the start-up's only static current, on a pnp of its own so that the core's balance is untouched. With a
-* 0.5/4 um sense the switch stayed closed too long at ff_cold (vref 1.3 % high on a 0.1 us ramp)
+* 46 nA at tt, the start-up's only static current, on a pnp of its own so that the core's balance is untouched. A
+* 0.5/4 um sense with a 0.3/30 um limit held the switch closed too long at ff_cold (vref 1.3 % high on a 0.1 us ramp)
 xsense start ngate esense vss sg13_hv_nmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xqs vss vss esense pnpMPA a=2p p=6u
 * holds start near ground as vdd33 rises, so that the switch closes at power-up while the copy and the sense carry

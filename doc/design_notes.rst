@@ -474,3 +474,73 @@ The first clean-clone CI run with the ring rail (051e41b) took 42 min 39 s on 8 
 
 The planted faults now take 11.4 minutes, the longest chain being the vbp fault's four tune runs. The run keeps 17 s of the 40 minutes, which the next part to be added cannot take without a cut elsewhere.
 
+
+Reference overshoot on vdd33 ramps
+----------------------------------
+
+The review's finding on a vdd33 ramp of about 1 us was repeated on the reference bench's ramp deck (rc_bgr and rc_vring, vdd up, 37 kOhm load), with the deck run on its own for each ramp and corner (exploration runs on the circuit of ef4f549, not kept). On a 1 us ramp vref reached 1.2803 V against 1.0833 V settled at tt (18.2 %) and 1.3674 V against 1.1131 V at ff_cold (22.8 %), and vring peaked at 1.3730 V (268 ns above 1.32 V) and 1.4423 V (454 ns above). Every ramp from 0.3 to 20 us overshot in both supply orders:
+
+============ ======= ======= ======= ======= ======= =======
+Ramp (us)    0.1     0.3     1       3       10      20
+============ ======= ======= ======= ======= ======= =======
+tt           0.08    3.80    18.19   11.38   4.28    2.29
+ff_cold      2.76    10.07   22.85   10.80   4.16    2.26
+============ ======= ======= ======= ======= ======= =======
+
+Figures are vref's excess over its settled value in per cent with vdd up throughout. With vdd ramped as vdd33 arrives they are the same within 1.2 points.
+
+The kick capacitor was not the cause. On the 1 us ramp at tt the sense had pulled the injector's gate to 3 mV by 0.5 us, yet the core's current went on rising, from 237 nA to 426 nA at the end of the ramp, while xnb drew 879 nA from ngate against the mirror's 426 nA. The difference came from the pull-up's gate. That device (0.3/120 um) had its gate on ngate and its channel on vdd33, so about 150 fF carried every ramp into the core's NMOS gate line, 450 nA on the 1 us ramp and 45 nA on a 10 us ramp, where the core rode 12 % above its current for the whole ramp. With that gate on ground the 10 us ramp overshot by 0.5 % instead of 4.3 %, but the injector on pbias then drove the core hard on fast ramps (56 % on a 0.1 us ramp at tt), because the mirror passes whatever the injector draws from pbias straight to vg and vref. On the old circuit the pull-up's coupling was also what started the core gently on a fast ramp, which is why the benches' 100 ns ramp looked clean.
+
+Start-up on the core's own current
+----------------------------------
+
+The start-up (cells/rc_bgr.spice) now feeds ngate instead of pulling pbias. A long PMOS from vdd33 (0.3/40 um, 0.4 uA at ss_hot to 1.2 uA at ff_cold) feeds ngate through a small PMOS switch. The diode xnb and its pnp take that current, so the core's current rises through xna and R1 at its own pace, and vref sees it only through the mirror. The switch's gate, start, is pulled up by a mirror unit on pbias, which carries the core's own current, and pulled down by a small NMOS (0.3/4 um) on a pnp of its own with its gate on ngate. While the switch feeds ngate, ngate carries the injection as well as the core's current, so the sense wins until the core alone outweighs it. Then start rises, the injection and the sense's pull fall together, and start snaps to vdd33. The sense's 46 nA at tt is the start-up's only static current, and the reference draws 1.852 uA at tt against 1.861 uA before. A 2 um MIM capacitor holds start near ground while vdd33 rises, so that the switch closes at power-up when nothing else drives start. By reading, the same capacitor should reopen the switch after a dip of vdd33 that stops the core, because start then falls with vdd33 and is not carried back up; that case was not simulated.
+
+Once the core ran, it still rode up to 1.4 % high while a slow ramp went on (ff with wcs passives, -40 C, 4 us), even with an ideal current source into ngate switched on the core's current in place of the start-up (0.89 % at ff_cold on a 5 us ramp). pbias follows vdd33, and xna's gate-drain capacitance carried that rise into ngate (2 nA at 0.72 V/us, from the difference between the mirror's and xnb's currents), which the core's loop multiplies. A 2.4 um MIM capacitor from vdd33 to sense, the pair's source node, now lifts the source as much as the gate, and the ride fell to 0.27 % at ff_cold on ramps of 4 and 5 us. The operating point does not move: vref is 1.08324 V at tt and vdd33 3.3 V before and after, and the level, slope over temperature and vdd33 term on the reference bench are unchanged (65.73 mV over -40 to 125 C, 3.93 mV from 3.0 to 3.6 V at tt).
+
+Attempts, all on the same exploration deck (not kept):
+
+- Pull-up gate on ground with a PMOS diode above it, the rest as before: 0.30 % on a 20 us ramp, 56 % on a 0.1 us ramp at tt.
+- A copy of the core's current from pbias into an NMOS diode, mirrored onto the injector's gate against the pull-up, injector on pbias: the copy's node charged at tens of nA, too slowly for an injector that moves pbias by volts in 100 ns, and vref overshot by 39 to 55 %. A weaker injector (0.3/10 um) still gave 39 %.
+- A follower from vdd33 into ngate, its gate on a replica of ngate's level (two NMOS diodes and a pnp) fed by a long PMOS: no overshoot, but the replica's current ran from 0.5 nA (ss_cold, vdd33 3.0 V) to 74 nA (ff with wcs passives, 125 C, 3.6 V), the start at ss_hot took more than 3 us, and at vdd33 3.6 V the follower leaked into ngate and lifted vref by 0.5 to 0.6 mV.
+- The present scheme with a 0.3/60 um limit started ss_hot in 2.7 us. With a 0.3/30 um limit vref overshot by 1.14 % at ff_cold on a 0.1 us ramp, and with a 0.5/4 um sense as well by 1.34 %.
+- A MIM capacitor from vdd33 to pbias against the ride: 4 um left 1.06 % at ff_cold on a 5 us ramp and 6 um held the start at ss_hot to 2.96 us. A capacitor from pbias to sense made the ride worse (1.14 %), because it also loads pbias.
+
+The reference_ramps bench (``benches/reference.py --ramps``) runs the reference and the rail with the ring's 30 uA on vdd33 ramps of 0.1, 0.3, 1, 3, 10 and 20 us, with vdd up throughout and with vdd ramped in 100 ns as each vdd33 ramp ends, and compares vref with its operating point. It takes 24 to 25 s of CPU a corner. Its rows are reference_ramp_overshoot (at most 1 %) and a vring peak in each order (at most 1.32 V).
+
+============================= ================== ================== ==================
+Corner                        vref excess (%)    vring, vdd first   vring, vdd33 first
+============================= ================== ================== ==================
+tt                            0.108 (10 us)      1.1291 V (10 us)   1.1278 V (20 us)
+ss_hot                        0.172 (10 us)      1.1286 V (10 us)   1.1267 V (20 us)
+ss_cold                       0.137 (10 us)      1.1007 V (10 us)   1.0999 V (20 us)
+ff_cold                       0.190 (0.3 us)     1.1301 V (0.3 us)  1.1301 V (0.3 us)
+ss, bcs passives, -40 C       0.25 (10 us)       1.1150 V (10 us)   1.1133 V
+ss, bcs passives, 125 C       0.28 (10 us)       1.1507 V (10 us)   1.1476 V (10 us)
+ff, wcs passives, -40 C       0.37 (0.1 us)      1.1189 V (0.1 us)  1.1189 V (0.1 us)
+ff, wcs passives, 125 C       0.12 (10 us)       1.1305 V (10 us)   1.1294 V
+============================= ================== ================== ==================
+
+The worst ramp is in parentheses. The four corners are reference_ramps runs (``signoff sim signoff/ringclock.toml reference_ramps --corner CORNER``, schematic, circuit of 452b132) and the crossings of signoff/rc_vring.toml come from the same deck run on its own (exploration runs, not kept), where a vring peak without a ramp is the same at every ramp to 0.1 mV. ff_cold and the cold wcs crossing were also run at 1.5, 2, 2.5, 4, 5, 6 and 7 us, and none exceeded 0.27 %. Before the change the same figures were 23.5 % and 1.4423 V at ff_cold (1 us ramp).
+
+Rail enable and the reference
+-----------------------------
+
+With the new start-up the vdd33-first order still overshot on slow ramps, where the reference has settled before vdd rises: 1.40 % at tt and 1.83 % at ff_cold on a 20 us ramp (exploration deck). Two of the rail's devices (cells/rc_vring.spice) carried the enable into the reference:
+
+- The detector's pull-up had its gate on pbias. As vdd_low fell from vdd33 to ground at enable, its gate-drain capacitance pulled pbias down by 22 mV, which lifted ngate by 4.4 mV, and vref rose 1.3 % and took about a microsecond to return. The pull-up now takes its gate from vg, which turns it fully on until the reference runs, and it is 0.3/4 um, so that its gate, tied to vdd33 through its channel, loads vg little on a ramp. At 0.3/20 um on vg it lifted vref by 2 % on a 3 us ramp at ff_cold, and at 0.3/4 um on pbias the start-up's ride rose to 1.3 %.
+- The bleed had its gate on vref, and the rail's jump at enable coupled through it into vref, 12 mV for about a nanosecond. Its gate is now on vdd_low, so that it pulls the rail down exactly while vdd is off and draws nothing from the rail while vdd is up.
+
+With vdd down, vdd_low sits at vdd33 at the four corners and the two hot crossings, so the switch stays open and the bleed holds the rail at ground (operating points, exploration deck). With vdd up, vdd33 carries 32.67 uA at tt against 32.72 uA before and 33.39 uA at ff_cold against 32.60 uA, because the short pull-up passes about 0.8 uA through the detector there. The rail at the operating point rose by 0.5 to 1.0 mV at the corners, since the bleed no longer draws from it, and the rail bench gives vring_low 1.0813 V with fast devices and wcs passives at 125 C (``signoff sim signoff/rc_vring.toml rail --corner ff_wcs_hot``), against 1.081 V in the clean-clone CI run of 1ce59e1.
+
+Supply-order cases on a 10 us ramp
+----------------------------------
+
+The supply-order bench now repeats its two orders on a 10 us vdd33 ramp, the ramp with the highest vring on the reference_ramps bench in the vdd-first order at tt, ss_hot and ss_cold (ff_cold peaks at 0.3 us, 1.1301 V against 1.1293 V at 10 us on the exploration deck). Over the six ramps vring's peak varies by at most 5 mV in either order at any corner or crossing. Case e ramps vdd in 100 ns as the 10 us vdd33 ramp ends, and case f ramps vdd33 over 10 us starting 200 ns after vdd. The rows vring_peak_vdd33_first and vring_peak_vdd_first take the higher of the fast and the slow case. Cases e and f print every 0.5 ns, so that the ramp, with the ring stopped, takes long steps. At 1 ns case f stopped at ss_cold with a time step too small at 6.9 us, as the reference started.
+
+Calibration with the slower reference start
+-------------------------------------------
+
+With fast devices and wcs passives at 1.32 V and -40 C the calibrate bench now ends at code 14 and 247.38 MHz, with done 3.563 us after release (``signoff sim benches/crossings/ringclock.toml calibrate --corner ff_wcs_cold``, extracted rc_core with the other cells as schematics, 5 min 33 s), against code 16 and 256.79 MHz before. Code 14 is the tune bench's code on a settled rail (section "Calibration during the reference's start-up"), so the early trials no longer see a rail lifted by the reference's overshoot.
+
+The new start-up is slower where the injection is weakest. On the reference bench vref comes within 0.5 % in 1.45 us at tt, 2.23 us at ss_hot, 1.37 us at ss_cold and 0.77 us at ff_cold after a 100 ns ramp, against 0.77 and 1.96 us before at tt and ss_hot, and on the exploration deck vring comes within 10 % of its level in 1.34 us at ss_hot against 0.76 us with the previous start-up. The calibrate bench at ss_hot (``signoff sim signoff/ringclock.toml calibrate --corner ss_hot``) failed: the ring started 0.58 us after release, the code stayed at 32 until 1.9 us, and when the run ended 3.8 us after release the code was 23 with two bits to decide, so done did not rise and done_time is missed. The previous start-up reached the same point one trial sooner, which is why ss_hot already needed 3.563 us. At tt the bench now ends at code 15 and 246.64 MHz with done at 3.563 us and 249.23 uW (``signoff sim signoff/ringclock.toml calibrate --corner tt``), against code 16, 250.92 MHz and 3.063 us in the clean-clone CI run of 1ce59e1, so tt too repeats one trial while the reference starts, and its calibration ends one step lower. A 0.3/25 um limit brought vring within 10 % in 1.11 us at ss_hot but overshot by 1.6 % at ff_cold on a 0.1 us ramp, because the injection grows threefold from ss_hot at 3.0 V to ff_cold at 3.6 V and the switch opens once the core carries about a fifth of the injection. A switch that opens at a fixed fraction of the core's settled current at every corner, for instance a sense branch that copies xna and R1 at another area ratio, would let the injection run close to the operating point. That, or a longer wait between vdd33 and the release of rst_n, is open.
