@@ -496,7 +496,7 @@ Start-up on the core's own current
 
 The start-up (cells/rc_bgr.spice) now feeds ngate instead of pulling pbias. A long PMOS from vdd33 (0.3/40 um, 0.4 uA at ss_hot to 1.2 uA at ff_cold) feeds ngate through a small PMOS switch. The diode xnb and its pnp take that current, so the core's current rises through xna and R1 at its own pace, and vref sees it only through the mirror. The switch's gate, start, is pulled up by a mirror unit on pbias, which carries the core's own current, and pulled down by a small NMOS (0.3/4 um) on a pnp of its own with its gate on ngate. While the switch feeds ngate, ngate carries the injection as well as the core's current, so the sense wins until the core alone outweighs it. Then start rises, the injection and the sense's pull fall together, and start snaps to vdd33. The sense's 46 nA at tt is the start-up's only static current, and the reference draws 1.852 uA at tt against 1.861 uA before. A 2 um MIM capacitor holds start near ground while vdd33 rises, so that the switch closes at power-up when nothing else drives start. By reading, the same capacitor should reopen the switch after a dip of vdd33 that stops the core, because start then falls with vdd33 and is not carried back up; that case was not simulated.
 
-Once the core ran, it still rode up to 1.4 % high while a slow ramp went on (ff with wcs passives, -40 C, 4 us), even with an ideal current source into ngate switched on the core's current in place of the start-up (0.89 % at ff_cold on a 5 us ramp). pbias follows vdd33, and xna's gate-drain capacitance carried that rise into ngate (2 nA at 0.72 V/us, from the difference between the mirror's and xnb's currents), which the core's loop multiplies. A 2.4 um MIM capacitor from vdd33 to sense, the pair's source node, now lifts the source as much as the gate, and the ride fell to 0.27 % at ff_cold on ramps of 4 and 5 us. The operating point does not move: vref is 1.08324 V at tt and vdd33 3.3 V before and after, and the level, slope over temperature and vdd33 term on the reference bench are unchanged (65.73 mV over -40 to 125 C, 3.93 mV from 3.0 to 3.6 V at tt).
+Once the core ran, it still rode up to 1.4 % high while a slow ramp went on (ff with wcs passives, -40 C, 4 us), even with an ideal current source into ngate switched on the core's current in place of the start-up (0.89 % at ff_cold on a 5 us ramp). pbias follows vdd33, and xna's gate-drain capacitance carried that rise into ngate (2 nA at 0.72 V/us, from the difference between the mirror's and xnb's currents), which the core's loop multiplies. A 2.4 um MIM capacitor from vdd33 to sense, the pair's source node, now lifts the source as much as the gate, and the ride fell to 0.27 % at ff_cold on ramps of 4 and 5 us. The operating point does not move: vref is 1.08324 V at tt and vdd33 3.3 V before and after (operating points, exploration deck), and the reference bench gives 65.73 mV over -40 to 125 C and 3.93 mV from 3.0 to 3.6 V at tt.
 
 Attempts, all on the same exploration deck (not kept):
 
@@ -538,9 +538,24 @@ Supply-order cases on a 10 us ramp
 
 The supply-order bench now repeats its two orders on a 10 us vdd33 ramp, the ramp with the highest vring on the reference_ramps bench in the vdd-first order at tt, ss_hot and ss_cold (ff_cold peaks at 0.3 us, 1.1301 V against 1.1293 V at 10 us on the exploration deck). Over the six ramps vring's peak varies by at most 5 mV in either order at any corner or crossing. Case e ramps vdd in 100 ns as the 10 us vdd33 ramp ends, and case f ramps vdd33 over 10 us starting 200 ns after vdd. The rows vring_peak_vdd33_first and vring_peak_vdd_first take the higher of the fast and the slow case. Cases e and f print every 0.5 ns, so that the ramp, with the ring stopped, takes long steps. At 1 ns case f stopped at ss_cold with a time step too small at 6.9 us, as the reference started.
 
+========== ============ ============ ============ ============ ============
+Corner     a (V)        e (V)        b (V)        f (V)        CPU (s)
+========== ============ ============ ============ ============ ============
+tt         1.1206       1.1223       1.1224       1.1278       455
+ss_hot     1.1235       1.1276       1.1246       1.1348       381
+ss_cold    1.1111       1.1133       1.1130       1.1182       373
+ff_cold    1.1125       1.1139       1.1172       1.1195       536
+========== ============ ============ ============ ============ ============
+
+Figures are vring's peak in each case from ``signoff sim signoff/ringclock.toml sequence --corner CORNER`` (extracted rc_core with the other cells as schematics, circuit of 7750f53), and the last column is the bench's CPU time, against 147 to 194 s a corner for the three cases before. The slow cases peak 1 to 10 mV above the fast ones, and every peak lies more than 0.18 V below 1.32 V. At a 1 ns print step case e read 37 to 41 mV lower at tt and ss_hot, presumably because the longer steps passed over the rail's rise at enable. Case e was not run at 0.1 ns, so the 0.5 ns figures may still read low.
+
 Calibration with the slower reference start
 -------------------------------------------
 
 With fast devices and wcs passives at 1.32 V and -40 C the calibrate bench now ends at code 14 and 247.38 MHz, with done 3.563 us after release (``signoff sim benches/crossings/ringclock.toml calibrate --corner ff_wcs_cold``, extracted rc_core with the other cells as schematics, 5 min 33 s), against code 16 and 256.79 MHz before. Code 14 is the tune bench's code on a settled rail (section "Calibration during the reference's start-up"), so the early trials no longer see a rail lifted by the reference's overshoot.
 
-The new start-up is slower where the injection is weakest. On the reference bench vref comes within 0.5 % in 1.45 us at tt, 2.23 us at ss_hot, 1.37 us at ss_cold and 0.77 us at ff_cold after a 100 ns ramp, against 0.77 and 1.96 us before at tt and ss_hot, and on the exploration deck vring comes within 10 % of its level in 1.34 us at ss_hot against 0.76 us with the previous start-up. The calibrate bench at ss_hot (``signoff sim signoff/ringclock.toml calibrate --corner ss_hot``) failed: the ring started 0.58 us after release, the code stayed at 32 until 1.9 us, and when the run ended 3.8 us after release the code was 23 with two bits to decide, so done did not rise and done_time is missed. The previous start-up reached the same point one trial sooner, which is why ss_hot already needed 3.563 us. At tt the bench now ends at code 15 and 246.64 MHz with done at 3.563 us and 249.23 uW (``signoff sim signoff/ringclock.toml calibrate --corner tt``), against code 16, 250.92 MHz and 3.063 us in the clean-clone CI run of 1ce59e1, so tt too repeats one trial while the reference starts, and its calibration ends one step lower. A 0.3/25 um limit brought vring within 10 % in 1.11 us at ss_hot but overshot by 1.6 % at ff_cold on a 0.1 us ramp, because the injection grows threefold from ss_hot at 3.0 V to ff_cold at 3.6 V and the switch opens once the core carries about a fifth of the injection. A switch that opens at a fixed fraction of the core's settled current at every corner, for instance a sense branch that copies xna and R1 at another area ratio, would let the injection run close to the operating point. That, or a longer wait between vdd33 and the release of rst_n, is open.
+The new start-up is slower where the injection is weakest. On the reference bench vref comes within 0.5 % in 1.45 us at tt, 2.23 us at ss_hot, 1.37 us at ss_cold and 0.77 us at ff_cold after a 100 ns ramp, against 0.77 and 1.96 us before at tt and ss_hot, and on the exploration deck vring comes within 10 % of its level in 1.34 us at ss_hot against 0.76 us with the previous start-up. The calibrate bench at ss_hot (``signoff sim signoff/ringclock.toml calibrate --corner ss_hot``) failed: the ring started 0.58 us after release, the code stayed at 32 until 1.9 us, and when the run ended 3.8 us after release the code was 23 with two bits to decide, so done did not rise and done_time is missed. At ss_cold the ring started 0.55 us after release, the code again stayed at 32 until 1.9 us, and the run ended with code 33 and one bit to decide, so done_time is missed there too. In both runs the ring ran near its settled frequency about 1 us after release, and the first bit changed only about 1.6 us after release. The previous start-up brought the ring up one trial sooner, and ss_hot already needed 3.563 us with it.
+
+At tt the bench now ends at code 15 and 246.64 MHz with done at 3.563 us and 249.23 uW, and at ff_cold at code 9 and 251.67 MHz with done at 3.563 us, against codes 16 and 8, 250.92 and 247.15 MHz and 3.063 us in the clean-clone CI run of 1ce59e1. Every corner run now repeats at least one trial while the reference starts, and the tt calibration ends one step lower.
+
+A 0.3/25 um limit brought vring within 10 % in 1.11 us at ss_hot but overshot by 1.6 % at ff_cold on a 0.1 us ramp, because the injection grows threefold from ss_hot at 3.0 V to ff_cold at 3.6 V and the switch opens once the core carries about a fifth of the injection. A switch that opens at a fixed fraction of the core's settled current at every corner, for instance a sense branch that copies xna and R1 at another area ratio, would let the injection run close to the operating point. That, or a longer wait between vdd33 and the release of rst_n, is open, and until then done_time fails at ss_hot and ss_cold.
