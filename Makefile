@@ -199,3 +199,17 @@ dac-step: layout
 	  --out build/dac_step/$(DAC_STEP_CORNER) > build/dac_step/$(DAC_STEP_CORNER).log 2>&1 \
 	  || { tail -5 build/dac_step/$(DAC_STEP_CORNER).log; exit 1; }
 	@cat build/dac_step/$(DAC_STEP_CORNER)/spec/dac_settle/$(DAC_STEP_CORNER)/post.log
+
+# the supply orders with vdd first on a 10 us vdd33 ramp added, whose ring runs through the ramp, a recorded run
+SEQUENCE_SLOW := $(foreach corner,$(MODEL_CORNERS),sequence-slow-$(corner))
+
+.PHONY: sequence-slow $(SEQUENCE_SLOW)
+sequence-slow: $(SEQUENCE_SLOW)
+
+$(SEQUENCE_SLOW): all
+	@mkdir -p build/records
+	rm -rf build/records/$(@:sequence-slow-%=sequence_slow_%)
+	signoff sim benches/records/ringclock.toml sequence_slow --corner $(@:sequence-slow-%=%) --samples 0 -j 1 \
+	  --out build/records/$(@:sequence-slow-%=sequence_slow_%) > build/records/$(@:sequence-slow-%=sequence_slow_%).log 2>&1 \
+	  || { tail -5 build/records/$(@:sequence-slow-%=sequence_slow_%).log; exit 1; }
+	@grep -E '^sequence_slow ' build/records/$(@:sequence-slow-%=sequence_slow_%).log

@@ -13,12 +13,14 @@ LatchTrim RingClock calibration from reset release, whole circuit with the logic
 
 .param release=0.3u
 
-* supplies, control domain and bias first
-vsup33 vdd33 0 pwl(0 0 100n {vdd33})
+* control domain and bias long up, so the reference has settled when the core ramps
+* Its start-up takes up to 2.3 us from a vdd33 ramp (reference bench), and the datasheet asks for that time
+* between vdd33 and the release of rst_n. The supply orders and ramps are the sequence and reference_ramps benches'
+vsup33 vdd33 0 {vdd33}
 * the bench bias is a thick-oxide PMOS mirror, so it cannot drive ibias above vdd33
 * its reference branch has a supply of its own, to keep it out of the power figure
-vbench vbench 0 pwl(0 0 100n {vdd33})
-ibench bref 0 pwl(0 0 100n 10u)
+vbench vbench 0 {vdd33}
+ibench bref 0 10u
 xbref bref bref vbench vbench sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xbout ibias bref vdd33 vdd33 sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 vsup vdd 0 pwl(0 0 100n 0 200n {vdd})
@@ -65,12 +67,12 @@ cdone done 0 5f
 * a ring node held at start, so the ring never sits at its metastable point
 .ic v(xtop.n1)=0
 
-* a looser Newton tolerance saves a tenth of the iterations and moves no figure by more than 0.1 %
-.option method=gear reltol=2e-3
+* trapezoidal steps of at most 75 ps read tt and ss_hot within 0.2 % of gear at 50 ps, and closer to a 25 ps step,
+* in two thirds of the time
+.option method=trap
 .save v(clk_out) v(done) v(rstwire) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vsup) i(vsup33)
-* the print step also bounds the time step, and longer steps read the ring slow
 * long enough for done at the 4 us limit, and stopped 150 ns after done
-.tran 50p 4.45u
+.tran 50p 4.45u 0 75p
 .control
 * the d_cosim instances make ngspice lower trtol to 1, so its default of 7 is set back
 set xtrtol=7

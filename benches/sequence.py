@@ -5,6 +5,7 @@ currents with one supply up, the ring rail's peak in each order and its level wi
 core ramp and on the vdd33 ramp, and the frequency once both are up.
 """
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -26,7 +27,8 @@ SLOW = 10e-6
 
 # ramps as (start, end) in s, None for a supply that never comes up
 # e and f repeat a and b on the vdd33 ramp with the highest vring on the reference_ramps bench, vdd rising in e as
-# vdd33 arrives. Their 0.5 ns print step lets the ramp, with the ring still stopped, take long time steps
+# vdd33 arrives. Their 0.5 ns print step lets the ramp, with the ring still stopped, take long time steps. In f the
+# ring runs through most of the ramp, which takes about 4 CPU-minutes a corner, so f is a recorded run (--slow)
 CASES = {"a": {"vdd33": (0, 100e-9), "vdd": (2.4e-6, 2.5e-6), "stop": STOP, "vctrl": 1.5},
          "b": {"vdd33": (200e-9, 300e-9), "vdd": (0, 100e-9), "stop": STOP, "vctrl": 1.5},
          "d": {"vdd33": (0, 100e-9), "vdd": None, "stop": D_STOP, "vctrl": 0.0},
@@ -82,8 +84,11 @@ write sequence.raw v(clk_out) v(ibias) v(xtop.vring) v(xtop.n1) v(xtop.n2) i(vsu
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--slow", action="store_true", help="add case f, vdd first on the 10 us vdd33 ramp")
+    cases = [case for case in CASES if case != "f" or parser.parse_args().slow]
     waves = {}
-    for case in CASES:
+    for case in cases:
         ngspice.run(deck(case), folder / case)
         waves[case] = raw.read(folder / case / "sequence.raw")
 
@@ -106,11 +111,11 @@ def main():
     print(f"b_n2_v = {level('b', 'xtop.n2', B_ALONE[1]):.4f}")
 
     # the ring's rail: its peak in each order, and its highest level with vdd never up
-    peak = {case: float(np.max(waves[case]["v(xtop.vring)"])) for case in "abef"}
-    for case in "abef":
-        print(f"{case}_vring_peak_v = {peak[case]:.4f}")
+    peak = {case: float(np.max(waves[case]["v(xtop.vring)"])) for case in "abef" if case in waves}
+    for case, value in peak.items():
+        print(f"{case}_vring_peak_v = {value:.4f}")
     print(f"vdd33_first_vring_peak_v = {max(peak['a'], peak['e']):.4f}")
-    print(f"vdd_first_vring_peak_v = {max(peak['b'], peak['f']):.4f}")
+    print(f"vdd_first_vring_peak_v = {max(value for case, value in peak.items() if case in 'bf'):.4f}")
     late = waves["d"]["time"] > D_ALONE[0]
     print(f"d_vring_v = {float(np.max(waves['d']['v(xtop.vring)'][late])):.4f}")
 

@@ -11,15 +11,15 @@ LatchTrim RingClock start-up from rest, core supply ramped with the control doma
 .include ../top/ringclock.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* control domain and bias first, then the core ramp
-vsup33 vdd33 0 pwl(0 0 100n {vdd33})
+* control domain and bias long up, with the reference settled, then the core ramp
+vsup33 vdd33 0 {vdd33}
 * bench bias through a thick-oxide PMOS mirror, which cannot lift ibias above vdd33
-vbench vbench 0 pwl(0 0 100n {vdd33})
-ibench bref 0 pwl(0 0 100n 10u)
+vbench vbench 0 {vdd33}
+ibench bref 0 10u
 xbref bref bref vbench vbench sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xbout ibias bref vdd33 vdd33 sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-vsup vdd 0 pwl(0 0 400n 0 500n {vdd})
-vpins vpins 0 pwl(0 0 400n 0 500n {vdd})
+vsup vdd 0 pwl(0 0 100n 0 200n {vdd})
+vpins vpins 0 pwl(0 0 100n 0 200n {vdd})
 
 * control through its source impedance
 vctrl csrc 0 1.0
@@ -41,7 +41,8 @@ xclockpin ring_pin clk_out vpins 0 sg13g2_buf_1
 * no initial condition on the ring, which must leave rest by itself
 .option method=gear
 .save v(clk_out) v(vdd) v(ibias)
-.tran 25p 800n
+* 300 ns after the ramp, past the 200 ns that the start may take
+.tran 25p 500n
 .control
 run
 write startup.raw v(clk_out) v(vdd) v(ibias)
