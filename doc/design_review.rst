@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, by reading and hand calculation only, against the specification. Each finding below gives the case that fails, its severity, the change made to the plan and the test or run that covers it. Two further cases were found by a second reading of the plan (R1 and R2), four by a review of the first design, each run or read on that design (R3 to R6), two by the logic bench around the model and the logic's flow (R7 and R8), five by a review of the signed-off design with runs at points that the project did not run (R9 to R13), three by a reading of the track-mode plan (E2, E4 and E5), and ten by a reading of the plan beyond the specification with runs on a schematic copy (R14 to R23). No limit was eased. R16 and R19 to R21 are covered by the ring rail. R14 and R22, and R21's finger drains, are covered by spread spectrum, which is not built yet.
+The architecture was reviewed before any design work, by reading and hand calculation only, against the specification. Each finding below gives the case that fails, its severity, the change made to the plan and the test or run that covers it. Two further cases were found by a second reading of the plan (R1 and R2), four by a review of the first design, each run or read on that design (R3 to R6), two by the logic bench around the model and the logic's flow (R7 and R8), five by a review of the signed-off design with runs at points that the project did not run (R9 to R13), three by a reading of the track-mode plan (E2, E4 and E5), and ten by a reading of the plan beyond the specification with runs on a schematic copy (R14 to R23), and four by a reading of the ring-rail landing with short runs on a copy of it (R24 to R27). No limit was eased. R16 and R19 to R21 are covered by the ring rail. R14 and R22, and R21's finger drains, are covered by spread spectrum, which is not built yet. R25 belongs to the sleep mode, which is not built yet either.
 
 Findings
 --------
@@ -210,3 +210,23 @@ Findings
      - minor
      - The temperature sets come from the model_temperature bench, which no fault names, and the block runs' core transients are 90 ns instead of 140 ns, which moves a table by 0.0033 % of full scale at tt.
      - the fault list in signoff/ringclock.toml; the CI log
+   * - R24
+     - A vdd33 ramp of about 1 us took vref to 1.280 V against 1.083 V settled and vring to 1.373 V at tt and 1.442 V at ff_cold, above 1.32 V for up to 454 ns. The benches' 100 ns and 20 us ramps missed it. The reading blamed the start-up's kick capacitor, but a reproduction showed that the pull-up, whose gate sat on the core's NMOS gate line, coupled the ramp into the core (about 450 nA on a 1 us ramp).
+     - serious
+     - The start-up feeds the NMOS gate line through a small switch from a limited current, and the switch opens once a copy of the core's own current outweighs a copy of the gate line's, so the injection ends on the core's current whatever the ramp. A capacitor from vdd33 to the core's resistor node cancels the ride of the gate line on slow ramps. In the rail cell the detector's pull-up takes its gate from vg and the bleed from the detector, so that the rail's enable no longer kicks the reference. The start-up now takes up to 2.3 us, so the datasheet asks for that time between vdd33 and the release of rst_n, and the calibrate and startup benches start with vdd33 settled.
+     - rows reference_ramp_overshoot, ramp_vring_peak_vdd_first and ramp_vring_peak_vdd33_first at every corner (reference_ramps bench, vdd33 ramps of 0.1, 0.3, 1, 3, 10 and 20 us in both supply orders); vring_peak_vdd33_first with a 10 us vdd33 ramp on the whole macro; the whole macro with vdd first on a 10 us vdd33 ramp as a recorded run (``make sequence-slow``)
+   * - R25
+     - A wake from sleep that releases the DAC's reference, the V-to-I, the bits and the rail at once runs the ring up to 2.3 times fast, with pulses down to 21 % of a period.
+     - serious
+     - The wake is to be ordered: the reference and the V-to-I first, the bits and the rail once the gate line is back at its level.
+     - not built: the sleep mode (wake bench with rows on the shortest pulse and on the periods' departure)
+   * - R26
+     - A DAC reference switch on vdd33 makes the DAC's gain follow vdd by 0.79 % per 100 mV at ss_cold, about 0.3 % per 100 mV of clock.
+     - serious
+     - The reference's dummy switch stays on vdd, matched to the unit switches. A second switch beside it, driven by the rail's vdd33-domain detector, holds the gate line at its level only while vdd is down, so the vdd ramp no longer overdrives every unit.
+     - rows supply_pushing and supply_pushing_vdd33 at every corner; the sequence bench's figures of the gate line with vdd off and of the vdd33 surge at the core ramp
+   * - R27
+     - A clean-clone CI run took 255 CPU-minutes, past the 240 that a 2-core machine has within CI's 120-minute limit, and every later part adds runs.
+     - serious
+     - The calibrate deck stops 150 ns after done, restores ngspice's trtol that d_cosim lowers, and runs trapezoidal steps of at most 75 ps. The command benches' point transients run trapezoidal steps of at most 50 ps. The DAC fault is one entry, the vbp fault is aimed at the 16-sample code-63 bench, and the slow vdd-first supply case is a recorded run. The README's bench table gives each bench's CPU-minutes.
+     - the CPU time that .ci/run prints for ``make check`` (GNU time), and the run-time lines after each configuration
