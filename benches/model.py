@@ -35,10 +35,17 @@ CORE_STOP = 90e-9
 CORE_SETTLE = 20e-9
 
 
-def block_deck(vdd, vdd33, code_bits, temp=None):
-    """V-to-I and DAC, each into a diode like the mirror's input, and the core with its buffer on a forced current."""
+def block_deck(vdd, vdd33, code_bits, temp=None, part="core"):
+    """V-to-I and DAC, each into a diode like the mirror's input (part "sources"), or the core with its buffer on a
+    forced current (part "core").
+
+    The two parts share no node but the supplies, so each runs in a deck of its own. With the ring in the same deck
+    every operating point of the V-to-I and DAC grids went through gmin stepping.
+    """
+    if part not in ("sources", "core"):
+        raise ValueError(f"no block part {part!r}")
     trims = "\n".join(f"vtrim{k} trim{k} 0 {vdd if code_bits >> k & 1 else 0}" for k in range(6))
-    return f"""* ringclock blocks for the model
+    head = f"""* ringclock blocks for the model, {part}
 {bench.preamble(temp)}
 
 * supplies and bench bias
@@ -48,7 +55,9 @@ vbench vbench 0 {vdd33}
 ibench bref 0 10u
 xbref bref bref vbench vbench sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xbout ibias bref vdd33 vdd33 sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-
+"""
+    if part == "sources":
+        return head + f"""
 * V-to-I alone, into a copy of the mirror's diode
 vcontrol vctrl 0 1.4
 vmeter_vi vdd33 load_vi 0
@@ -60,7 +69,9 @@ xvtoi isum_vi vctrl 0 rc_vtoi
 vmeter_dac vdd33 load_dac 0
 xload_dac isum_dac isum_dac load_dac load_dac sg13_hv_pmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=9.52u ps=17.36u
 xdac ibias isum_dac trim0 trim1 trim2 trim3 trim4 trim5 0 vdd 0 rc_dac
-
+.save i(vmeter_vi) i(vmeter_dac)
+"""
+    return head + f"""
 * core on a forced summing current, on its rail and loaded as in the macro
 iforce isum 0 12u
 cwsum isum 0 10f
@@ -76,7 +87,7 @@ xclockpin clock_in clk_out vdd 0 sg13g2_buf_1
 .ic v(n1)=0
 * trapezoidal steps of at most 50 ps, as in the point decks of the other benches
 .option method=trap
-.save v(clk_out) i(vmeter_vi) i(vmeter_dac)
+.save v(clk_out)
 """
 
 
@@ -115,10 +126,14 @@ def block_runs(folder, vdd, vdd33, temp=None):
         control += op_lines(f"vtoi:{vctrl:g}", [("vcontrol", vctrl)], "vmeter_vi")
     for code in CODES:
         control += op_lines(f"dac:{code}", code_changes(code, vdd), "vmeter_dac")
+    deck = block_deck(vdd, vdd33, 0, temp, "sources") + ".control\n" + "\n".join(control) + "\n.endc\n"
+    found = readings(ngspice.run(deck, folder, name="blocks"))
+
+    control = []
     for microamps in CURRENTS_UA:
         control += tran_lines(f"core_{microamps}u", [("iforce", f"{microamps}u")])
-    deck = block_deck(vdd, vdd33, 0, temp) + ".control\n" + "\n".join(control) + "\n.endc\n"
-    found = readings(ngspice.run(deck, folder, name="blocks"))
+    deck = block_deck(vdd, vdd33, 0, temp, "core") + ".control\n" + "\n".join(control) + "\n.endc\n"
+    ngspice.run(deck, folder, name="core")
     try:
         vtoi = {vctrl: found[f"vtoi:{vctrl:g}"] for vctrl in CONTROLS}
         dac = {code: found[f"dac:{code}"] for code in CODES}
@@ -137,12 +152,15 @@ def term_runs(folder, vdd, vdd33, core_current):
             control += op_lines(f"vtoi_vdd33_{side}:{vctrl:g}", [("vcontrol", vctrl)], "vmeter_vi")
         for code in TERM_CODES:
             control += op_lines(f"dac_vdd33_{side}:{code}", code_changes(code, vdd), "vmeter_dac")
+    deck = block_deck(vdd, vdd33, 0, part="sources") + ".control\n" + "\n".join(control) + "\n.endc\n"
+    found = readings(ngspice.run(deck, folder, name="terms"))
+
     # the core follows vdd33 through its rail and its mirror, and vdd only through the buffer
-    control += [f"alter iforce dc={core_current:.6g}"]
+    control = [f"alter iforce dc={core_current:.6g}"]
     for side, supply in (("low", vdd33 - VDD33_STEP), ("high", vdd33 + VDD33_STEP)):
         control += tran_lines(f"core_vdd33_{side}", [("vsup33", f"{supply:g}"), ("vbench", f"{supply:g}")])
-    deck = block_deck(vdd, vdd33, 0) + ".control\n" + "\n".join(control) + "\n.endc\n"
-    found = readings(ngspice.run(deck, folder, name="terms"))
+    deck = block_deck(vdd, vdd33, 0, part="core") + ".control\n" + "\n".join(control) + "\n.endc\n"
+    ngspice.run(deck, folder, name="terms_core")
 
     def relative(block, kind, points, span):
         try:

@@ -334,7 +334,7 @@ The sequence deck ran its four cases as four macros in one netlist, so every cas
 Stale model tables
 ------------------
 
-The logic bench and the model records read the committed tables in model/tables, while the model bench built its own at every CI run and compared only the point at code 32 and 1.5 V with the whole circuit. With the DAC's top bit at half weight, model_agreement failed and logic_bench still passed on the old tables. The model bench now compares the table it builds with the committed table of its corner, line by line, and prints the largest change of a value as a share of its column's full scale (the top DAC current, the highest core frequency, the largest supply term of its kind). The row model_tables holds it to 0.1 %. Repeated runs on one machine give exactly zero, the tables print seven significant digits, and one trim step is worth 1.0 to 1.5 % of frequency. A value near zero, such as the DAC's leakage at code 0 now that the base is gone, would otherwise set the figure against itself. The DAC fault fails the row at every corner (24.8 to 25.2 %, clean-clone CI run of f8bf855), and a second [[fault]] entry names it. ``make model-tables`` now records the table whatever the run's verdict, since model_tables misses whenever the tables are stale.
+The logic bench and the model records read the committed tables in model/tables, while the model bench built its own at every CI run and compared only the point at code 32 and 1.5 V with the whole circuit. With the DAC's top bit at half weight, model_agreement failed and logic_bench still passed on the old tables. The model bench now compares the table it builds with the committed table of its corner, line by line, and prints the largest change of a value as a share of its column's full scale (the top DAC current, the highest core frequency, the largest supply term of its kind). The row model_tables holds it to 0.1 %. Repeated runs on one machine give exactly zero, the tables print seven significant digits, and one trim step is worth 1.0 to 1.5 % of frequency. A value near zero, such as the DAC's leakage at code 0 now that the base is gone, would otherwise set the figure against itself. The DAC fault fails the row at every corner (24.8 to 25.2 %, clean-clone CI run of f8bf855). A second [[fault]] entry named it until the CI time was cut, and the single entry now names model_agreement. ``make model-tables`` now records the table whatever the run's verdict, since model_tables misses whenever the tables are stale.
 
 Margin and crossings after the trim-range change
 ------------------------------------------------
@@ -605,6 +605,20 @@ sample 2                                           202    18, 250.464, 49.817, 2
 
 The samples are the first two fixed-seed mismatch samples at tt (``--samples 2``, which also ran tt, 606 s for the three runs, two at a time), and sample 1 before was run by ngspice alone on the same netlist. Every done time stayed within 0.1 ns. Outside the two flipped codes, every figure lies within 0.1 % of the former deck. Over CI's 17 runs at tt and the three other corners the bench comes to about 68 CPU-minutes against about 107, a factor of 1.6. The factor of two was not reached with the figures held to 0.2 %.
 
+The repaired DAC then added 37 devices to the macro, about a quarter more, and with them the deck as committed above took 220 s at tt (``signoff sim``, circuit of 71c5436). The whole CI run still came to about 190 CPU-minutes by the benches' times, so the trapezoidal method at 75 ps (attempt 10) was taken after all. The check that the deck's figures stay within 0.2 % holds at tt and at ss_hot, and the frequencies lie closer to the 25 ps step than those of the former deck. At ff_cold its power reads 0.35 % above the former deck, because the core supply's current reads about 1 % high with trapezoidal steps, and this is a known error of the power row's figure, which keeps 15 % of its limit at tt. With the same settings on the present circuit (vdd33 settled from the start, see "Calibration with the slower reference start") the deck gives:
+
+========== ====== ================================
+Corner     CPU s  Code, MHz, duty %, uW
+========== ====== ================================
+tt         187    16, 250.930, 48.985, 254.09
+ss_hot     185    22, 250.602, 50.447, 228.38
+ss_cold    191    31, 248.851, 50.898, 229.81
+========== ====== ================================
+
+These are ``signoff sim signoff/ringclock.toml calibrate --corner NAME --samples 0 -j 1`` on commit 8dffd68's circuit, up to eight runs sharing the machine. With gear at 50 ps and reltol 2e-3 the same circuit took 220 s at tt for 250.80 MHz, and reltol 2e-3 on top of the trapezoidal steps saved nothing (175 s against 171 s at tt on the same copy), so it was not kept.
+
+The command benches' point transients (ringclock/bench.py, and the own decks of the model, rail and step benches) ran gear with the time step bounded by a 25 ps print step. Trapezoidal steps of at most 50 ps gave, on the schematic core run by ngspice directly, 308.37 against 308.45 MHz at tt and code 16, 343.19 against 343.31 MHz at ss_cold and code 40 and 308.25 against 308.26 MHz at ff_cold and code 10, the duty within 0.03 points, in 4.9 to 5.7 s against 7.6 to 8.1 s. At 60 ps the frequency read 0.1 % low at tt, and at 75 ps 0.25 %, so 50 ps was kept. Through signoff at tt, the tune bench took 161 s against 253 s with the same codes and frequencies within 0.05 %, the model bench 119 s against 185 s, and the step bench 99 s against 117 s. The model tables moved by 0.10 to 0.27 % of full scale with the change, and were recorded again (``make model-tables``). The sequence bench keeps gear, because its supply-current peaks read 8 % higher with trapezoidal steps.
+
 Reference overshoot on vdd33 ramps
 ----------------------------------
 
@@ -679,6 +693,8 @@ ff_cold    1.1125       1.1139       1.1172       1.1195       536
 
 Figures are vring's peak in each case from ``signoff sim signoff/ringclock.toml sequence --corner CORNER`` (extracted rc_core with the other cells as schematics, circuit of 7750f53), and the last column is the bench's CPU time, against 147 to 194 s a corner for the three cases before. The slow cases peak 1 to 10 mV above the fast ones, and every peak lies more than 0.18 V below 1.32 V. At a 1 ns print step case e read 37 to 41 mV lower at tt and ss_hot, presumably because the longer steps passed over the rail's rise at enable. Case e was not run at 0.1 ns, so the 0.5 ns figures may still read low.
 
+Case f took 229 s of the 455 s at tt, because the ring runs through most of its 10 us ramp, and with it the CI run could not be held within its CPU budget. It is therefore a recorded run (``make sequence-slow``, benches/records/ringclock.toml), and the row vring_peak_vdd_first holds case b. The vdd-first order on every ramp of 0.1 to 20 us stays a row on the reference and rail with the ring's load (ramp_vring_peak_vdd_first), and case e, which is cheap because the ring is stopped through its ramp, stays in vring_peak_vdd33_first.
+
 Calibration with the slower reference start
 -------------------------------------------
 
@@ -689,3 +705,5 @@ The new start-up is slower where the injection is weakest. On the reference benc
 At tt the bench now ends at code 15 and 246.64 MHz with done at 3.563 us and 249.23 uW, and at ff_cold at code 9 and 251.67 MHz with done at 3.563 us, against codes 16 and 8, 250.92 and 247.15 MHz and 3.063 us in the clean-clone CI run of 1ce59e1. Every corner run now repeats at least one trial while the reference starts, and the tt calibration ends one step lower.
 
 A 0.3/25 um limit brought vring within 10 % in 1.11 us at ss_hot but overshot by 1.6 % at ff_cold on a 0.1 us ramp, because the injection grows threefold from ss_hot at 3.0 V to ff_cold at 3.6 V and the switch opens once the core carries about a fifth of the injection. A switch that opens at a fixed fraction of the core's settled current at every corner, for instance a sense branch that copies xna and R1 at another area ratio, would let the injection run close to the operating point. That, or a longer wait between vdd33 and the release of rst_n, is open, and until then done_time fails at ss_hot and ss_cold.
+
+The wait was taken. A reference that settles in 2.3 us at the slowest corner is an ordinary start-up time for a bandgap, and an integrator releases rst_n from a power-on reset that follows the supplies. The datasheet therefore asks for 2.5 us between vdd33 and the bias reaching their range and the release of rst_n, and the calibrate and startup benches start with vdd33 and the bias at their levels, so that the reference has settled when the core ramps (the startup bench's own title already described that order). The supply orders and ramps with the reference still starting remain on the reference_ramps and sequence benches. With that, the calibrate bench gives code 16 and 250.93 MHz at tt, code 22 and 250.60 MHz at ss_hot and code 31 and 248.85 MHz at ss_cold, each with done 3.063 us after release, because the first window now opens on a running ring (table in "Calibrate deck run time"). The startup bench gives 80.8 ns at tt and 140.4 ns at ss_cold, against 60.2 and 128.5 ns in the clean-clone CI run of 1ce59e1, where the DAC's gate line, parked at vdd33 before the core ramp, kicked the ring into motion. The startup deck's core ramp moved from 400 to 100 ns after the start, because nothing else now happens before it.

@@ -131,6 +131,7 @@ def test_missing_file_fails(spec, tmp_path):
 
 @pytest.mark.parametrize("log, line", [("tune/ff_cold/command.log", "code 11: 1.0V=133.92 1.5V=\n"),
                                        ("tune/ss_hot/command.log", "code 11 supply: 1.020V=240.1 MHz\n"),
+                                       ("tune/ss_hot/command.log", "code 13 vdd: 1.080V=246.8 MHz, 1.080V +0.013 %/100mV\n"),
                                        ("calibrate/tt_sample_2/post.log", "freq_mhz = 250.4 MHz\n")])
 def test_garbled_line_fails(spec, tmp_path, log, line):
     data = tmp_path / "data"
@@ -179,3 +180,14 @@ def test_track_garbled_or_missing_fails(tmp_path, bad, missing, message):
     assert done.returncode != 0
     assert message in done.stderr
     assert not (tmp_path / "data").exists()
+
+
+def test_supply_lines_of_the_tune_log_are_read_past(spec, tmp_path):
+    for corner in CORNERS:
+        with open(spec / "tune" / corner / "command.log", "a") as handle:
+            handle.write("code 13 vdd: 1.140V=246.43 1.200V=239.86 1.260V=230.94 MHz, 1.140V +2.729 1.260V -3.719 %/100mV\n"
+                         "code 13 vdd33: 3.150V=240.01 3.300V=239.86 MHz, 3.150V +0.042 %/100mV\n")
+    done = extract("spec", spec, "--out", tmp_path / "data")
+    assert done.returncode == 0, done.stderr
+    assert len(rows(tmp_path / "data/tune.csv")) == 4 * 2 * 3
+

@@ -20,6 +20,8 @@ CALIBRATE_PERIODS = 25
 TRACK_EVERY_US = 20.0
 FIGURE = re.compile(r"(\w+) = (\S+)$")
 SWEEP = re.compile(r"code (\d+): (.+)$")
+# the tune bench's supply points, which the curves do not use
+PUSHING = re.compile(r"code \d+ vdd(?:33)?: (?:\d+\.\d{3}V=\d+\.\d{2} )+MHz,(?: \d+\.\d{3}V [-+]\d+\.\d{3})+ %/100mV$")
 
 
 class InputError(Exception):
@@ -66,7 +68,7 @@ def parse_sweeps(path, unit):
             sweeps[code] = points
         elif figure:
             figures[figure[1]] = number(figure[2], where)
-        else:
+        elif not PUSHING.match(line):
             raise InputError(f"{where}: garbled line {line[:60]!r}")
     if not sweeps:
         raise InputError(f"{path}: no sweep line")
