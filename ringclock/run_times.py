@@ -28,19 +28,40 @@ def bench_times(spec):
     return times
 
 
+def fault_times(faults):
+    """{fault: {bench: [seconds of each run]}} of the planted faults' reruns under faults/NAME/run/spec. A fault
+    judged by a check other than a bench row (lvs, for instance) leaves no spec folder and is left out."""
+    times = {}
+    for fault in sorted(path for path in faults.iterdir() if path.is_dir()):
+        spec = fault / "run" / "spec"
+        if spec.is_dir():
+            times[fault.name] = bench_times(spec)
+    return times
+
+
+def line(name, seconds):
+    span = f"{min(seconds):.0f} s" if len(seconds) == 1 else f"{min(seconds):.0f} to {max(seconds):.0f} s"
+    return f"run time {name}: {len(seconds)} run{'s' if len(seconds) > 1 else ''}, {span} a run, " \
+           f"{sum(seconds) / 60:.1f} min in all"
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("output", type=Path, help="signoff's folder of one configuration, such as build/signoff/NAME")
     options = parser.parse_args()
     try:
         times = bench_times(options.output / "spec")
+        faults = fault_times(options.output / "faults") if (options.output / "faults").is_dir() else {}
     except (OSError, ValueError) as error:
         print(f"run_times: {error}", file=sys.stderr)
         sys.exit(1)
     for bench, seconds in times.items():
-        span = f"{min(seconds):.0f} s" if len(seconds) == 1 else f"{min(seconds):.0f} to {max(seconds):.0f} s"
-        print(f"run time {bench}: {len(seconds)} run{'s' if len(seconds) > 1 else ''}, {span} a run, "
-              f"{sum(seconds) / 60:.1f} min in all")
+        print(line(bench, seconds))
+    for fault, benches in faults.items():
+        for bench, seconds in benches.items():
+            print(line(f"fault {fault} {bench}", seconds))
+    total = sum(map(sum, times.values())) + sum(sum(map(sum, benches.values())) for benches in faults.values())
+    print(f"run time in all: {total / 60:.1f} min")
 
 
 if __name__ == "__main__":
