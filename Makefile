@@ -127,9 +127,9 @@ model-records: all
 record-temperature-model:
 	$(PYTHON) model/temperature.py
 
-# datasheet curves, from the clean-clone CI run of 1ce59e1 and the recorded temperature and track runs
-CURVES_SPEC ?= build/ci_1ce59e1/spec
-CURVES_RUN ?= the clean-clone CI run of 1ce59e1, extracted rc_core, schematic V-to-I, DAC, reference, rail and buffer
+# datasheet curves, from the clean-clone CI run of 6ced27a and the recorded temperature and track runs
+CURVES_SPEC ?= build/ci_6ced27a/spec
+CURVES_RUN ?= the clean-clone CI run of 6ced27a, extracted rc_core, schematic V-to-I, DAC, reference, rail and buffer
 TEMPERATURE_RUN ?= the recorded temperature bench on the 1ce59e1 circuit, extracted rc_core, schematic V-to-I, DAC, reference, rail and buffer
 TEMPERATURE_RECORDS := $(foreach corner,$(MODEL_CORNERS),record-temperature-$(corner))
 

@@ -21,11 +21,11 @@ LatchTrim RingClock DAC steps between codes 31 and 32 with the ring running at 1
 .param t3={first + 2 * gap}
 .param t4={first + 3 * gap}
 
-* supplies, control domain and bias first
-vsup33 vdd33 0 pwl(0 0 100n {vdd33})
+* control domain and bias long up, with the reference settled, then the core ramp
+vsup33 vdd33 0 {vdd33}
 * bench bias through a thick-oxide PMOS mirror, which cannot lift ibias above vdd33
-vbench vbench 0 pwl(0 0 100n {vdd33})
-ibench bref 0 pwl(0 0 100n 10u)
+vbench vbench 0 {vdd33}
+ibench bref 0 10u
 xbref bref bref vbench vbench sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xbout ibias bref vdd33 vdd33 sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 vsup vdd 0 pwl(0 0 100n 0 200n {vdd})

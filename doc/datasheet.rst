@@ -55,38 +55,40 @@ load on clk_out                                       50        fF
 Electrical characteristics
 --------------------------
 
-Minimum, typical and maximum are taken over the four corners of the sign-off: tt (1.2 V, 3.3 V, 27 C), ss_hot (1.08 V, 3.0 V, 125 C), ss_cold (1.08 V, 3.0 V, -40 C) and ff_cold (1.32 V, 3.6 V, -40 C). Typical is tt. Unless the source column says otherwise, the figures come from the clean-clone CI run of commit 1ce59e1, in which rc_core is its extracted layout (capacitance only) and the V-to-I, DAC, reference, rail, buffer and the kit cells on the logic pins are schematics with estimated wire loads.
+Minimum, typical and maximum are taken over the four corners of the sign-off: tt (1.2 V, 3.3 V, 27 C), ss_hot (1.08 V, 3.0 V, 125 C), ss_cold (1.08 V, 3.0 V, -40 C) and ff_cold (1.32 V, 3.6 V, -40 C). Typical is tt. Unless the source column says otherwise, the figures come from the clean-clone CI run of commit 6ced27a, in which rc_core is its extracted layout (capacitance only) and the V-to-I, DAC, reference, rail, buffer and the kit cells on the logic pins are schematics with estimated wire loads.
 
 ========================================= ====== ====== ====== ======= =============================================
 Parameter                                 Min    Typ    Max    Unit    Source
 ========================================= ====== ====== ====== ======= =============================================
-calibrated frequency, vctrl 1.5 V         246.68 250.92 250.92 MHz     calibrate bench, whole circuit with the logic
-calibrated frequency, 16 mismatch samples 246.19        252.27 MHz     calibrate bench at tt
+calibrated frequency, vctrl 1.5 V         247.20 250.93 250.93 MHz     calibrate bench, whole circuit with the logic
+calibrated frequency, 16 mismatch samples 246.61        252.01 MHz     calibrate bench at tt
 trim code found                           8      16     31             calibrate bench
-done after reset release                  3.063  3.063  3.563  us      calibrate bench
-duty cycle into 50 fF                     48.10  49.02  50.95  %       calibrate bench
-duty cycle, 16 mismatch samples           47.17         50.81  %       calibrate bench at tt
-duty cycle at ss_cold, mean -/+ 3 sigma   48.25         53.47  %       duty bench, 16 samples
-frequency at vctrl 1.0 V                  115.2  144.2  179.4  MHz     tune bench, calibrated codes
-frequency at vctrl 2.0 V                  321.3  350.7  379.1  MHz     tune bench, calibrated codes
-least rise over a 0.1 V control step      13.9   19.6   25.1   MHz     tune bench
-supply pushing against vdd, worse side    +0.007 +0.012 +0.013 %/100mV pushing bench, calibrated codes
-supply pushing against vdd33, worse side  +0.033 +0.083 +0.255 %/100mV pushing bench, calibrated codes
-ring rail vring, 1.0 to 2.0 V control     1.081  1.132  1.186  V       rail bench, eight corners and crossings
-ripple on vring, calibrated code          4.2    5.5    6.5    mV      rail bench, eight corners and crossings
+done after reset release                  3.063  3.063  3.063  us      calibrate bench
+duty cycle into 50 fF                     48.09  48.99  50.90  %       calibrate bench
+duty cycle, 16 mismatch samples           47.10         51.10  %       calibrate bench at tt
+duty cycle at ss_cold, mean -/+ 3 sigma   48.48         53.13  %       duty bench, 16 samples
+frequency at vctrl 1.0 V                  115.1  144.2  179.5  MHz     tune bench, calibrated codes
+frequency at vctrl 2.0 V                  321.3  350.5  378.7  MHz     tune bench, calibrated codes
+least rise over a 0.1 V control step      13.95  19.58  25.05  MHz     tune bench
+supply pushing against vdd, worse side    +0.006 +0.020 +0.020 %/100mV tune bench, calibrated codes
+supply pushing against vdd33, worse side  +0.030 +0.083 +0.255 %/100mV tune bench, calibrated codes
+ring rail vring, 1.0 to 2.0 V control     1.081  1.132  1.187  V       rail bench, eight corners and crossings
+ripple on vring, calibrated code          4.1    5.5    6.5    mV      rail bench, eight corners and crossings
 code 0, fast 1.08 V 125 C, mean + 3 sigma               210.5  MHz     trim_floor bench, 16 samples
-code 63, ss_cold + 1 fF, mean - 3 sigma   281.6                MHz     trim_ceiling bench, 16 samples
-drift, -40 to 125 C, code held from 27 C         3.91          %       drift bench at tt
+code 63, ss_cold + 1 fF, mean - 3 sigma   290.3                MHz     trim_ceiling bench, 16 samples
+period departure after a trim step               0.093  0.194  %       dac_step bench, steps across 16, 32 and 48
+DAC settling after a trim step                   17.5   20.6   ns      dac_step bench
+drift, -40 to 125 C, code held from 27 C         3.87          %       drift bench at tt
 drift at the process corners              6.27          13.40  %       temperature record (below)
-error in track mode, 50 C per ms ramp     1.41   1.41   1.66   %       track bench, model (below)
-start-up, end of core ramp to fifth edge  60.2   60.2   128.5  ns      startup bench
-period jitter, estimate from .noise       5.98   7.73   7.74   ps      jitter bench
-power, both domains, code frozen          225.4  252.9  280.6  uW      calibrate bench, transistors
-model against the whole circuit, code 32  0.20   0.25   0.29   %       model bench
+error in track mode, 50 C per ms ramp     1.44   1.55   1.69   %       track bench, model (below)
+start-up, end of core ramp to fifth edge  59.2   80.8   140.4  ns      startup bench
+period jitter, estimate from .noise       5.98   7.73   7.75   ps      jitter bench
+power, both domains, code frozen          228.4  254.1  285.4  uW      calibrate bench, transistors
+model against the whole circuit, code 32  0.20   0.25   0.30   %       model bench
 model against the circuit, -40 to 125 C   0.24   0.33   0.50   %       model_temperature bench
 ========================================= ====== ====== ====== ======= =============================================
 
-The calibrated frequency lies between one trim step low and one count (1 %) high of 250 MHz, and one trim step moves the output by 1.0 to 1.5 %, so the error is set by the 6-bit step rather than by the analog blocks. The ends of the trim range hold to four sigma of mismatch: code 0 stays below 250 MHz where the ring runs fastest for its current, and code 63 above 250 MHz where it runs slowest, with 1 fF more on each ring node. At a held code the output moves with the core supply by +0.012 % per 100 mV at tt, +0.013 % at ss_hot, +0.012 % at ss_cold and +0.007 % at ff_cold, each the worse side of a 60 mV step from the corner's supply with both points inside 1.08 to 1.32 V, because the ring runs on its own rail and only the buffer's delay follows vdd. Against vdd33 it moves by +0.083 % per 100 mV at tt, +0.099 % at ss_hot, +0.255 % at ss_cold and +0.033 % at ff_cold (the worse side of a 0.15 V step with both points inside 3.0 to 3.6 V), through the output resistance of the V-to-I, the DAC and the follower and the reference's own term. These are the pushing bench's figures at the calibrated codes. Before the ring rail the same bench gave -6.05, -0.70, +5.01 and -9.00 % per 100 mV against vdd. At the process corners the code held from 27 C drifts further than at tt, 13.4 % with slow devices at 1.08 V and 6.3 % with fast devices at 1.32 V, because the ring's delay and the V-to-I then move the same way with temperature. At tt the drift is 3.91 %, against 1.75 % with the ring on vdd at 1.2 V. The rail itself moves by only 10.7 mV over the range, so the rise comes from the ring's own temperature behaviour at its lower supply, which no run has separated further. The drift limit of the specification is set at tt, and a design that must hold its frequency over temperature at the process corners should use track mode. The jitter is not a simulated figure: ngspice has no periodic noise analysis and its devices make no noise in a transient, so the jitter bench estimates the period jitter from .noise at fixed operating points, with the reference and the rail in the circuit.
+The calibrated frequency lies between one trim step low and one count (1 %) high of 250 MHz, and one trim step moves the output by 1.0 to 1.5 %, so the error is set by the 6-bit step rather than by the analog blocks. The ends of the trim range hold to four sigma of mismatch: code 0 stays below 250 MHz where the ring runs fastest for its current, and code 63 above 250 MHz where it runs slowest, with 1 fF more on each ring node. At a held code the output moves with the core supply by +0.020 % per 100 mV at tt, +0.011 % at ss_hot, +0.009 % at ss_cold and +0.006 % at ff_cold, each the worse side of a 60 mV step from the corner's supply with both points inside 1.08 to 1.32 V, because the ring runs on its own rail and only the buffer's delay follows vdd. Against vdd33 it moves by +0.083 % per 100 mV at tt, +0.098 % at ss_hot, +0.255 % at ss_cold and +0.030 % at ff_cold (the worse side of a 0.15 V step with both points inside 3.0 to 3.6 V), through the output resistance of the V-to-I, the DAC and the follower and the reference's own term. These are the tune bench's figures at the calibrated codes. Before the ring rail the same bench gave -6.05, -0.70, +5.01 and -9.00 % per 100 mV against vdd. At the process corners the code held from 27 C drifts further than at tt, 13.4 % with slow devices at 1.08 V and 6.3 % with fast devices at 1.32 V, because the ring's delay and the V-to-I then move the same way with temperature. At tt the drift is 3.87 %, against 1.75 % with the ring on vdd at 1.2 V. The rail itself moves by only 10.7 mV over the range, so the rise comes from the ring's own temperature behaviour at its lower supply, which no run has separated further. The drift limit of the specification is set at tt, and a design that must hold its frequency over temperature at the process corners should use track mode. The jitter is not a simulated figure: ngspice has no periodic noise analysis and its devices make no noise in a transient, so the jitter bench estimates the period jitter from .noise at fixed operating points, with the reference and the rail in the circuit.
 
 .. figure:: datasheet_tune.png
 
@@ -121,7 +123,7 @@ A reference that stops for longer than about 0.6 us inside a count window is cau
 
 .. figure:: datasheet_sequence.png
 
-   Trim code and output frequency against time after reset release at tt, one point a reference cycle (calibrate bench, whole circuit with the logic in co-simulation). The first cycle reads 0 MHz and the next ones rise, because the ring's rail is still following the reference's start-up, which the trial of the top bit tolerates.
+   Trim code and output frequency against time after reset release at tt, one point a reference cycle (calibrate bench, whole circuit with the logic in co-simulation). The bench starts with vdd33 settled, so the ring runs at its code-32 frequency from the release on.
 
 Track mode
 ----------
@@ -135,19 +137,19 @@ The track bench calibrates the die at 27 C through the real-number model, ramps 
 ========= ============ ============== ====== ============= ==============
 Table     Code at 27 C Codes tracking Steps  Track error   Frozen drift
 ========= ============ ============== ====== ============= ==============
-tt        15           15 to 17       6      1.41 %        4.25 %
-ss_hot    26           22 to 31       23     1.66 %        13.39 %
-ss_cold   26           22 to 31       23     1.66 %        13.39 %
-ff_cold   8            8 to 11        8      1.50 %        6.19 %
+tt        15           15 to 17       6      1.55 %        4.23 %
+ss_hot    26           22 to 31       22     1.69 %        13.36 %
+ss_cold   26           22 to 31       22     1.69 %        13.36 %
+ff_cold   9            8 to 11        7      1.44 %        6.03 %
 ========= ============ ============== ====== ============= ==============
 
-The track error is the largest distance of any period from 250 MHz after the first track window, and the frozen drift is the frozen die's range over the ramp as a share of its frequency at 27 C (clean-clone CI run of 1ce59e1, track bench). At tt the die now steps six times, because the frozen drift at tt grew with the ring rail, and the largest error falls at -23.5 C on the way down. The ss_hot and ss_cold tables hold the same temperature sets, so they give the same figures. The model's frozen drift lies within 0.08 points of the transistors' record at every corner (table above, on the circuit of 1ce59e1).
+The track error is the largest distance of any period from 250 MHz after the first track window, and the frozen drift is the frozen die's range over the ramp as a share of its frequency at 27 C (clean-clone CI run of 6ced27a, track bench). At tt the die steps six times and the largest error falls at -25.9 C on the way down. The ss_hot and ss_cold tables hold the same temperature sets, so they give the same figures. The model's frozen drift lies within 0.08 points of the transistors' record at every corner (table above, on the circuit of 1ce59e1).
 
 .. figure:: datasheet_track.png
 
    Output frequency against temperature over the ramp, tracking and with the code frozen at done, through the model at each corner's table (``make record-track``). The dotted lines lie 2 % either side of 250 MHz.
 
-Two recorded transistor runs show track mode on the whole circuit (extracted rc_core, schematic V-to-I, DAC and buffer). Both were made before the ring rail, with the ring on vdd, and were not run again on the present circuit, so their frequencies and powers belong to that circuit. At tt with a track interval of 40 reference cycles (``make track-cosim``), a 30 mV step of vctrl down after done takes the output from 246.54 to 240.10 MHz, and the code steps from 15 to 16 and 17 on the second and fourth windows, ending at 248.56 MHz. The transistors draw 207.07 uW at code 15 and 208.55 uW at code 17 with track high. At ss_cold the steps between codes 31 and 32 (``make dac-step``) settle within 51 ns, but for a few nanoseconds after each step the period is up to 8.6 % short (274.9 MHz), because a DAC bit that turns off keeps drawing from isum until its switch node has charged. This excursion follows every step that turns a DAC bit off, smallest for the low bits, and is an open item of the design (design notes, "Steps across code 32").
+Two recorded transistor runs show track mode on the whole circuit (extracted rc_core, schematic V-to-I, DAC and buffer). The track co-simulation was made before the ring rail, with the ring on vdd, and was not run again on the present circuit, so its frequencies and powers belong to that circuit. At tt with a track interval of 40 reference cycles (``make track-cosim``), a 30 mV step of vctrl down after done takes the output from 246.54 to 240.10 MHz, and the code steps from 15 to 16 and 17 on the second and fourth windows, ending at 248.56 MHz. The transistors draw 207.07 uW at code 15 and 208.55 uW at code 17 with track high. At ss_cold the steps between codes 31 and 32 (``make dac-step``, run again on the present circuit with vdd33 settled at the start, extracted rc_core) settle within 19.3 ns, and with the top bit 100 ps before or after the low bits no period is more than 0.28 % short or 0.07 % long, against 8.6 % short (274.9 MHz) before the DAC's switch repair. Each off bit's switch node is now lifted from vdd by a thick-oxide follower on the bit's complement, so a bit that turns off draws nothing from isum. The dac_step bench holds every period in the 200 ns after steps both ways across 15/16, 31/32 and 47/48 within 0.19 % of the span between the two codes' settled periods at every corner (row dac_step_departure, at most 1 %), and the DAC settles within 20.6 ns (row dac_step_settle, at most 50 ns), inside the reference cycle that the logic lets pass before a count window.
 
 Track mode adds these crossings to the logic, each constrained in flow/constraint.sdc:
 
@@ -165,22 +167,22 @@ A late or runt edge of the counter's clock at the gate's opening or closing find
 Ring rail
 ---------
 
-The ring, its bias diodes and its taps run on vring. A thick-oxide NMOS follower (rc_vring) drives it from vdd33, with its gate at the reference's vref plus the gate-source voltage of a replica device and the drop of a level resistor, so that vring sits near 1.13 V. vref (rc_bgr) is a base-emitter voltage plus a PTAT drop from a self-biased PTAT core without an amplifier. It is 1.08 V at tt and falls 0.4 mV/K, which cancels the level resistor's rise with the same PTAT current. A 1.35 pF MIM capacitor holds vring's ripple, a 0.2 pF one on the follower's gate keeps load steps out of the reference, and a long device on vref bleeds vring. The rail's path is enabled from vdd: a detector of vdd in the vdd33 domain closes a thick-oxide switch between the follower's source and vring, and a thick-oxide PMOS in the follower's drain limits the current that charges the rail at enable. With vdd off the rail is cut off and bled to ground, so no thin-oxide device sees vdd33. The reference runs from vdd33 and starts by itself, and it draws 1.86 uA at tt, its output branch of 1.25 uA included.
+The ring, its bias diodes and its taps run on vring. A thick-oxide NMOS follower (rc_vring) drives it from vdd33, with its gate at the reference's vref plus the gate-source voltage of a replica device and the drop of a level resistor, so that vring sits near 1.13 V. vref (rc_bgr) is a base-emitter voltage plus a PTAT drop from a self-biased PTAT core without an amplifier. It is 1.08 V at tt and falls 0.4 mV/K, which cancels the level resistor's rise with the same PTAT current. A 1.35 pF MIM capacitor holds vring's ripple, a 0.2 pF one on the follower's gate keeps load steps out of the reference, and a long device on the detector's output bleeds vring while vdd is down. The rail's path is enabled from vdd: a detector of vdd in the vdd33 domain closes a thick-oxide switch between the follower's source and vring, and a thick-oxide PMOS in the follower's drain limits the current that charges the rail at enable. With vdd off the rail is cut off and bled to ground, so no thin-oxide device sees vdd33. The reference runs from vdd33 and starts by itself, and it draws 1.85 uA at tt, its output branch of 1.25 uA included.
 
 ================= ====== ======================== ============ ============== =================
 Corner            Code   vring at 1.0/1.5/2.0 V   Ripple (mV)  Step 0 to 63   Settling (ns)
 ================= ====== ======================== ============ ============== =================
-tt                16     1.161 / 1.132 / 1.109    5.5          -60 mV         22.5
-ss_hot            22     1.160 / 1.133 / 1.111    4.7          -70 mV         31.4
-ss_cold           32     1.130 / 1.109 / 1.092    4.2          -59 mV         23.4
-ff_cold           8      1.161 / 1.128 / 1.104    6.5          -52 mV         17.2
-ss, bcs, -40 C    26     1.148 / 1.123 / 1.103    5.3          -55 mV         18.9
-ss, bcs, 125 C    17     1.186 / 1.152 / 1.127    6.3          -69 mV         25.3
-ff, wcs, -40 C    14     1.142 / 1.115 / 1.094    5.1          -53 mV         20.7
-ff, wcs, 125 C    17     1.134 / 1.104 / 1.081    5.9          -68 mV         29.0
+tt                16     1.162 / 1.132 / 1.110    5.5          -61 mV         18.0
+ss_hot            22     1.161 / 1.133 / 1.111    4.7          -71 mV         25.6
+ss_cold           32     1.130 / 1.110 / 1.093    4.1          -59 mV         19.8
+ff_cold           8      1.162 / 1.129 / 1.104    6.5          -52 mV         14.7
+ss, bcs, -40 C    26     1.149 / 1.124 / 1.103    5.3          -55 mV         16.6
+ss, bcs, 125 C    17     1.187 / 1.153 / 1.127    6.3          -69 mV         21.4
+ff, wcs, -40 C    14     1.143 / 1.116 / 1.095    5.1          -55 mV         17.2
+ff, wcs, 125 C    17     1.135 / 1.105 / 1.081    5.9          -68 mV         22.1
 ================= ====== ======================== ============ ============== =================
 
-The levels are vring's mean at the calibrated code and 1.0, 1.5 and 2.0 V of control, in volts. The ripple is peak to peak at 1.5 V. The step is the change of level when the trim code steps from 0 to 63, and the settling the time to come back within 1 % of the new level after that step and after the step back (rail bench, rows rail_low and rail_high at 1.05 to 1.32 V, rail_ripple at most 11 mV and rail_settle at most 50 ns). The ss crossings run at 1.08 V and vdd33 3.0 V, ff with wcs at -40 C at 1.32 V and 3.6 V, and ff with wcs at 125 C at 1.08 V and 3.0 V. At tt the code found at 27 C gives vring of 1.123, 1.132 and 1.134 V at -40, 27 and 125 C (row rail_temperature, 10.7 mV against at most 66 mV). These figures come from the clean-clone CI run of 1ce59e1 (signoff/rc_vring.toml), with rc_core extracted and rc_bgr and rc_vring as schematics with estimated wire loads. The least margin is rail_low at ff with wcs passives at 125 C and 2.0 V control, 1.081 V against 1.05 V (2.9 %), a named risk. Lengthening the level resistor by a tenth would add about 6.5 mV.
+The levels are vring's mean at the calibrated code and 1.0, 1.5 and 2.0 V of control, in volts. The ripple is peak to peak at 1.5 V. The step is the change of level when the trim code steps from 0 to 63, and the settling the time to come back within 1 % of the new level after that step and after the step back (rail bench, rows rail_low and rail_high at 1.05 to 1.32 V, rail_ripple at most 11 mV and rail_settle at most 50 ns). The ss crossings run at 1.08 V and vdd33 3.0 V, ff with wcs at -40 C at 1.32 V and 3.6 V, and ff with wcs at 125 C at 1.08 V and 3.0 V. At tt the code found at 27 C gives vring of 1.124, 1.132 and 1.135 V at -40, 27 and 125 C (row rail_temperature, 10.8 mV against at most 66 mV). These figures come from the clean-clone CI run of 6ced27a (signoff/rc_vring.toml), with rc_core extracted and rc_bgr and rc_vring as schematics with estimated wire loads. The least margin is rail_low at ff with wcs passives at 125 C and 2.0 V control, 1.081 V against 1.05 V (2.98 %), a named risk. Lengthening the level resistor by a tenth would add about 6.5 mV.
 
 ============================================ ======= ======= ======= ======= ==========
 Reference and supply order                   tt      ss_hot  ss_cold ff_cold Row
@@ -188,48 +190,51 @@ Reference and supply order                   tt      ss_hot  ss_cold ff_cold Row
 vref (V)                                     1.083   1.038   1.103   1.113
 vref from -40 to 125 C (mV)                  65.7    64.6    64.6    66.6
 vref from vdd33 3.0 to 3.6 V (mV)            3.9     4.0     4.0     4.1
-reference current (uA)                       1.86    2.16    1.29    1.69
-vring, ring's 30 uA in a resistor (V)        1.127   1.126   1.099   1.127      at least 1.05
-start-up, 100 ns vdd33 ramp, to 0.5 % (us)   0.77    1.96    1.58    1.23       at most 2.8
-overshoot on that start-up (% of vref)       0.08    0       4.30    2.76
-start-up, 20 us vdd33 ramp, to 0.5 % (us)    0.74    0.86    0.76    0.66       at most 2.8
-after a 20 fC kick, to 0.1 % (us)            1.60    1.84    1.67    1.45
+reference current (uA)                       1.85    2.18    1.31    1.63
+vring, ring's 30 uA in a resistor (V)        1.128   1.127   1.100   1.127      at least 1.05
+start-up, 100 ns vdd33 ramp, to 0.5 % (us)   1.45    2.23    1.37    0.77       at most 2.8
+start-up, 20 us vdd33 ramp, to 0.5 % (us)    0       0       0       0          at most 2.8
+vref past its level, ramps of 0.1 to 20 us   0.108   0.172   0.137   0.190      at most 1
+after a 20 fC kick, to 0.1 % (us)            1.36    1.58    1.41    1.22
 ringing after the kick (mV)                  0       0       0       0          at most 1
-vring peak, vdd33 first (V)                  1.137   1.144   1.124   1.126      at most 1.32
-vring peak, vdd first (V)                    1.130   1.126   1.184   1.169      at most 1.32
-vring with vdd never up (V)                  0.007   0.005   0.007   0.007      at most 0.1
+vring peak over those ramps, vdd first (V)   1.129   1.129   1.101   1.130      at most 1.32
+vring peak over those ramps, vdd33 first (V) 1.128   1.127   1.100   1.130      at most 1.32
+vring peak, whole macro, vdd33 first (V)     1.122   1.128   1.113   1.114      at most 1.32
+vring peak, whole macro, vdd first (V)       1.122   1.125   1.113   1.117      at most 1.32
+vring with vdd never up (V)                  0.001   0.003   0.001   0.000      at most 0.1
 ============================================ ======= ======= ======= ======= ==========
 
-The reference figures come from the reference bench, which runs rc_bgr and rc_vring alone with vdd up and the ring's load drawn by a resistor, and the peaks from the sequence bench on the whole macro at code 32 (clean-clone CI run of 1ce59e1). vref falls with temperature by design. The rail follows vref plus a drop that rises with it, so vring itself moves by 10.7 mV at tt. The reference is a self-biased loop without an amplifier whose positive-feedback gain is below one at its operating point, so it has no phase margin to show. A kick of 20 fC into its NMOS gate line lifts vref by about 29 mV, and vref returns on one side with a single time constant and no ringing at any corner. The follower is a unity-gain stage whose load steps settle as in the rail table, with at most 7.2 mV past the new level. Under mismatch (16 fixed-seed samples at tt, reference bench) vref has a sigma of 8.4 mV and vring at the operating point one of 14.6 mV. In the vdd-first order the rail follows the reference's start-up, and the 4.3 % overshoot of vref at ss_cold takes vring to 1.184 V before it settles near 1.11 V.
+The reference figures come from the reference bench, which runs rc_bgr and rc_vring alone with vdd up and the ring's load drawn by a resistor, the ramp figures from the reference_ramps bench, which runs the same cells on vdd33 ramps of 0.1, 0.3, 1, 3, 10 and 20 us with vdd up throughout or ramped in 100 ns as vdd33 arrives, and the whole-macro peaks from the sequence bench at code 32 (clean-clone CI run of 6ced27a). A start-up time of 0 on the 20 us ramp means that vref had settled before the ramp ended. vref falls with temperature by design. The rail follows vref plus a drop that rises with it, so vring itself moves by 10.7 mV at tt. The reference is a self-biased loop without an amplifier whose positive-feedback gain is below one at its operating point, so it has no phase margin to show. A kick of 20 fC into its NMOS gate line lifts vref by about 27 mV, and vref returns on one side with a single time constant and no ringing at any corner. The follower is a unity-gain stage whose load steps settle as in the rail table, with at most 7.2 mV past the new level. Under mismatch (16 fixed-seed samples at tt, reference bench) vref has a sigma of 8.4 mV and vring at the operating point one of 14.6 mV. The reference's start-up feeds its NMOS gate line from a limited current through a small switch, and the switch opens once a copy of the core's own current outweighs a copy of the gate line's, so the injection ends on the core's current whatever the ramp. A capacitor from vdd33 to the core's resistor node cancels the ride of the gate line on a slow ramp. vref therefore comes up from below on every ramp and stays within 0.19 % of its level, where the former start-up took it 18 % high on a 1 us ramp at tt and vring to 1.37 V. The start-up is slower than before where its injection is weakest (2.23 us at ss_hot), hence the wait before the release of rst_n (section Supply order).
 
 Power
 -----
 
-At tt with the code frozen the transistors draw 252.9 uW, of which vdd supplies 28.6 uW and vdd33 224.3 uW, the bias included (calibrate bench, code 16, clean-clone CI run of 1ce59e1, power by domain from the same run by doc/curves/extract.py). The ring's current now comes from vdd33 through the rail's follower, so vdd carries only the buffer. The logic draws no current in co-simulation, so that figure leaves it out. The flow's estimate for the logic at typical (sg13g2 typical Liberty, activities and method stated in flow/power.tcl, flow bench) is 7.2 uW after done with track low, when only the clock gates and the track synchroniser see their clocks, 434 uW during the 3 us of calibration, and 37.0 uW in track mode, the windows' share included. The whole macro thus draws about 260 uW at tt with the code frozen and 289.9 uW in track mode (goal power_track_uw, the power row's transistor figure plus the logic in track mode), against the specification's limit of 300 uW. A track step moves the DAC by one unit of 0.25 uA, which moves isum, iring and the rail's current together and changes the transistors' power by under 4 uW.
+At tt with the code frozen the transistors draw 254.1 uW, of which vdd supplies 30.0 uW and vdd33 224.1 uW, the bias included (calibrate bench, code 16, clean-clone CI run of 6ced27a, power by domain from the same run by doc/curves/extract.py). The ring's current comes from vdd33 through the rail's follower, so vdd carries the buffer and the DAC's complement inverters and leak bias. The logic draws no current in co-simulation, so that figure leaves it out. The flow's estimate for the logic at typical (sg13g2 typical Liberty, activities and method stated in flow/power.tcl, flow bench) is 7.2 uW after done with track low, when only the clock gates and the track synchroniser see their clocks, 434 uW during the 3 us of calibration, and 37.0 uW in track mode, the windows' share included. The whole macro thus draws about 261 uW at tt with the code frozen and 291.1 uW in track mode (goal power_track_uw, the power row's transistor figure plus the logic in track mode), against the specification's limit of 300 uW, 2.96 % inside it, which the design notes name as a risk ("Track-mode power after the DAC repair"). A track step moves the DAC by one unit of 0.25 uA, which moves isum, iring and the rail's current together and changes the transistors' power by under 4 uW.
 
 ============================================== ========== ===========================================================
 Block                                          Power (uW) Source
 ============================================== ========== ===========================================================
 bench bias into the DAC reference, vdd33       33.2       ``make record-power``, transistors, tt, code 16
 transfer mirror, isum and iring, vdd33         93.6       ``make record-power``
-ring rail (follower, ring, bias, taps), vdd33  91.1       ``make record-power``
+ring rail (follower, ring, bias, taps), vdd33  91.0       ``make record-power``
 reference, vdd33                               6.1        ``make record-power``
-buffer, vdd                                    29.2       ``make record-power``
-transistors on vdd33                           224.0      ``make record-power``
-transistors on vdd                             29.2       ``make record-power``
+buffer, vdd                                    29.0       ``make record-power``
+DAC's complements, followers and leak, vdd     0.9        ``make record-power``
+transistors on vdd33                           223.9      ``make record-power``
+transistors on vdd                             29.9       ``make record-power``
 logic after done                               7.2        flow's estimate, typical Liberty, track low
 logic in track mode                            37.0       flow's estimate, typical Liberty, track high
 logic while calibrating                        434        flow's estimate, typical Liberty, about 3 us
 ============================================== ========== ===========================================================
 
-``make record-power`` runs the macro's blocks at the top level with a meter on each block's supply pins (extracted rc_core, the other blocks as schematics), after the same trim search, and leaves out the kit drivers and the logic's clock pin, which are the bench's. Its total lies within 0.4 uW of the calibrate bench's figure at the same code. The V-to-I and the DAC draw their current through the transfer mirror's diode, so they are counted in its line. The DAC's switch gates and dummy on vdd draw no static current.
+``make record-power`` runs the macro's blocks at the top level with a meter on each block's supply pins (extracted rc_core, the other blocks as schematics), after the same trim search, and leaves out the kit drivers and the logic's clock pin, which are the bench's. Its total, 253.8 uW (recorded on commit 6ced27a's circuit), lies within 0.3 uW of the calibrate bench's figure at the same code. The V-to-I and the DAC draw their current through the transfer mirror's diode, so they are counted in its line. On vdd the DAC draws the leak bias (0.46 uA at tt) and the leaks of its off units through their followers.
 
 Supply order
 ------------
 
-vdd33 and the bias come up first, then vdd, and rst_n is released once both are within their ranges. The reference starts with vdd33 and needs up to 2 us to settle (table in Ring rail). The sign-off benches release rst_n 200 ns after vdd33 is up, and the calibration's trials tolerate a rail a few percent off, because the ring's frequency moves by about 0.15 % for 1 % of vring. At the cold, fast crossing with wcs passives the reference's start-up overshoot made the trial of bit 4 keep its bit, and the calibration ended one trim step high at 256.79 MHz, 0.3 % inside the window (design notes, "Calibration during the reference's start-up"). An integrator who needs the full margin should release rst_n at least 2 us after vdd33 reaches its range. With vdd off the rail's switch is open and the rail rests at ground, and the DAC is off, because its reference switch and the trim drivers are on vdd, so the DAC's gate line rests at vdd33. When vdd rises, the rail charges through the follower's current limit, and the gate line overdrives every DAC unit until the reference pulls it back, which shows as a brief surge on vdd33 with the ring running fast, inside the reset. If vdd comes up first, the rail stays at ground until vdd33 rises and then follows the reference's start-up, and the ring starts once the rail is up. Neither order harms the macro, and a calibration that starts before the ring runs is held back by the dead-trial rule.
+vdd33 and the bias come up first, then vdd, and rst_n is released at least 2.5 us after vdd33 and the bias are within their ranges and once vdd is. The reference starts with vdd33 and settles within 0.5 % in up to 2.23 us (table in Ring rail), and a calibration that starts earlier runs its first trials on a slow rail. At ss_hot and ss_cold such a calibration, released 200 ns after a 100 ns vdd33 ramp, had not finished 3.8 us after release (design notes, "Calibration with the slower reference start"). The calibrate and startup benches therefore start with vdd33 and the bias at their levels and ramp the core supply from 100 to 200 ns, and the orders and ramps with the reference still starting are the sequence and reference_ramps benches'. With vdd off the rail's switch is open and the rail rests at ground, and the DAC is off, because its reference's dummy switch and the trim drivers are on vdd. The rail's vdd33-domain detector then closes a second switch beside the dummy, so the bench bias holds the DAC's gate line at its operating level (0.78 to 0.88 V) rather than at vdd33. When vdd rises, the rail charges through the follower's current limit, which shows as a surge on vdd33 with the ring briefly fast, inside the reset. If vdd comes up first, the rail stays at ground until vdd33 rises and then follows the reference's start-up, and the ring starts once the rail is up. Neither order harms the macro, and a calibration that starts before the ring runs is held back by the dead-trial rule.
 
-The sequence bench (rows vring_peak_vdd33_first, vring_peak_vdd_first and vring_vdd_off, code 32, 1.5 V control) gives these figures at tt in the clean-clone CI run of 1ce59e1. With vdd33 and the bias up and vdd off, vdd33 draws 21.8 uA (the bias, the V-to-I and the reference) and the gate line sits at 3.3 V. When vdd then rises, vring peaks at 1.137 V, vdd33's current peaks at 423 uA, the largest sample of vdd's current during its ramp is 0.61 mA, and the ring briefly reaches 456 MHz. With vdd up and vdd33 off, vdd draws 2 nA and the ring nodes rest at 11 mV and 2 mV. With vdd33 alone and 0 V of control, vdd33 draws 1.9 uA and vring stays at 7 mV. Once both supplies are up, the two orders give the same frequency within 0.25 %. The peaks at every corner are in the table of the section Ring rail.
+The sequence bench (rows vring_peak_vdd33_first, vring_peak_vdd_first and vring_vdd_off, code 32, 1.5 V control) gives these figures at tt in the clean-clone CI run of 6ced27a. With vdd33 and the bias up and vdd off, vdd33 draws 31.8 uA (the bias through the DAC's reference, the V-to-I and the reference) and the gate line sits at 0.80 V. When vdd then rises, vring peaks at 1.121 V, vdd33's current peaks at 314 uA, the largest sample of vdd's current during its ramp is 0.59 mA, and the ring briefly reaches 370 MHz, against 423 uA and 456 MHz with the gate line at vdd33. With vdd up and vdd33 off, vdd draws 0.49 uA (the DAC's leak bias) and the ring nodes rest at 11 mV and 2 mV. With vdd33 alone and 0 V of control, vdd33 draws 11.8 uA and vring stays at 1 mV. Once both supplies are up, the two orders give the same frequency within 0.25 %. The same bench repeats the vdd33-first order on a 10 us vdd33 ramp with the core ramp right after it, and ``make sequence-slow`` adds the vdd-first order on a 10 us ramp, whose ring runs through the ramp and which is therefore a recorded run (design notes, "Supply-order cases on a 10 us ramp"). The peaks at every corner are in the table of the section Ring rail.
 
 Model
 -----

@@ -695,6 +695,19 @@ Figures are vring's peak in each case from ``signoff sim signoff/ringclock.toml 
 
 Case f took 229 s of the 455 s at tt, because the ring runs through most of its 10 us ramp, and with it the CI run could not be held within its CPU budget. It is therefore a recorded run (``make sequence-slow``, benches/records/ringclock.toml), and the row vring_peak_vdd_first holds case b. The vdd-first order on every ramp of 0.1 to 20 us stays a row on the reference and rail with the ring's load (ramp_vring_peak_vdd_first), and case e, which is cheap because the ring is stopped through its ramp, stays in vring_peak_vdd33_first.
 
+``make sequence-slow`` on the circuit of 6ced27a (repaired DAC and new start-up, extracted rc_core, the other cells as schematics) gives vring's peak in V:
+
+========== ============ ============ ============ ============ ============
+Corner     a            e            b            f            Run (s)
+========== ============ ============ ============ ============ ============
+tt         1.1206       1.1223       1.1224       1.1277       543
+ss_hot     1.1233       1.1277       1.1246       1.1347       443
+ss_cold    1.1111       1.1133       1.1130       1.1183       421
+ff_cold    1.1124       1.1139       1.1172       1.1195       659
+========== ============ ============ ============ ============ ============
+
+The slow vdd-first case f stays the highest by 2 to 10 mV and at least 0.185 V under 1.32 V at every corner. The run times are the whole bench with all five cases, four corners at a time on a machine shared with other runs.
+
 Calibration with the slower reference start
 -------------------------------------------
 
@@ -707,3 +720,47 @@ At tt the bench now ends at code 15 and 246.64 MHz with done at 3.563 us and 249
 A 0.3/25 um limit brought vring within 10 % in 1.11 us at ss_hot but overshot by 1.6 % at ff_cold on a 0.1 us ramp, because the injection grows threefold from ss_hot at 3.0 V to ff_cold at 3.6 V and the switch opens once the core carries about a fifth of the injection. A switch that opens at a fixed fraction of the core's settled current at every corner, for instance a sense branch that copies xna and R1 at another area ratio, would let the injection run close to the operating point. That, or a longer wait between vdd33 and the release of rst_n, is open, and until then done_time fails at ss_hot and ss_cold.
 
 The wait was taken. A reference that settles in 2.3 us at the slowest corner is an ordinary start-up time for a bandgap, and an integrator releases rst_n from a power-on reset that follows the supplies. The datasheet therefore asks for 2.5 us between vdd33 and the bias reaching their range and the release of rst_n, and the calibrate and startup benches start with vdd33 and the bias at their levels, so that the reference has settled when the core ramps (the startup bench's own title already described that order). The supply orders and ramps with the reference still starting remain on the reference_ramps and sequence benches. With that, the calibrate bench gives code 16 and 250.93 MHz at tt, code 22 and 250.60 MHz at ss_hot and code 31 and 248.85 MHz at ss_cold, each with done 3.063 us after release, because the first window now opens on a running ring (table in "Calibrate deck run time"). The startup bench gives 80.8 ns at tt and 140.4 ns at ss_cold, against 60.2 and 128.5 ns in the clean-clone CI run of 1ce59e1, where the DAC's gate line, parked at vdd33 before the core ramp, kicked the ring into motion. The startup deck's core ramp moved from 400 to 100 ns after the start, because nothing else now happens before it.
+
+Margin and crossings after the repairs
+--------------------------------------
+
+``make margin`` and ``make crossings`` were run again on commit db76c4a, with the repaired DAC, the new start-up, vdd33 settled in the calibrate and startup decks and the trapezoidal point runs (extracted rc_core, the other cells as schematics). With 1 fF more on each ring node the tune bench gives:
+
+========== ====== ============== ============== =================
+Corner     Codes  f(1.5 V) (MHz) f(1.0 V) (MHz) f(2.0 V) (MHz)
+========== ====== ============== ============== =================
+tt         21, 22 246.81         156.72         336.93
+ss_hot     28, 29 247.84         178.68         317.14
+ss_cold    39, 40 248.13         187.75         311.72
+ff_cold    13, 14 246.36         132.36         361.68
+========== ====== ============== ============== =================
+
+The least margins are 6.1 % below 200 MHz and 3.9 % above 300 MHz, both at ss_cold, against 6.2 % and 3.9 % before the repairs. At the crossings:
+
+======================================== ========== ========== ========== ========== ========== ========== ========== ===========
+Crossing                                 Code       f (MHz)    Duty (%)   Power (uW) f(1.0 V)   f(2.0 V)   Start (ns) Core (%)
+======================================== ========== ========== ========== ========== ========== ========== ========== ===========
+ss, 1.32 V, vdd33 3.6 V, -40 C            30         249.36     48.10      286.4      175.56     322.66     127.2      22.1
+ff, 1.08 V, vdd33 3.0 V, 125 C            12         250.53     49.76      267.0      126.92     380.86     62.6       15.5
+ss with bcs passives, 1.08 V, 125 C       16         246.86     50.62      229.8      149.51     343.48     79.6       12.7
+ff with wcs passives, 1.32 V, -40 C       14         247.59     47.99      281.8      136.90     358.07     71.5       8.8
+ss with bcs passives, 1.08 V, -40 C       26         251.52     51.02      233.1      163.43     335.25     123.5      22.7
+======================================== ========== ========== ========== ========== ========== ========== ========== ===========
+
+Every row that these benches carry is met at every crossing, and done rises 3.063 us after release at each. With fast devices and wcs passives at -40 C the calibration now ends at code 14, which is the tune bench's code there, at 247.59 MHz, where it ended one step high at 256.79 MHz with the reference still overshooting. The supply pushing that the tune bench now prints stays at or under 0.018 % per 100 mV of vdd and 0.267 % per 100 mV of vdd33 in every one of these runs.
+
+The recorded step run at ss_cold (``make dac-step``) first failed its own settled check on the present circuit, because its deck ramped vdd33 at the start and the ring's frequency was still following the slower reference when the first step came. Its deck now starts with vdd33 and the bias settled, as the calibrate deck does. With the top bit's driver 100 ps before or after the low bits' (kit drivers buf_1 to buf_16) the steps between codes 31 and 32 then settle within 19.3 ns and no period is more than 0.28 % short or 0.07 % long (248.66 to 252.89 MHz over the run, extracted rc_core, schematic DAC), where the floating switch nodes gave 8.6 % short.
+
+CI time after the repairs
+-------------------------
+
+A clean-clone run of .ci/run with an empty HOME (GNU time over the whole script) took 255 CPU-minutes before these repairs. The cuts, each described above, were the calibrate deck's stop after done, trtol and trapezoidal steps, the point runs' trapezoidal steps, the V-to-I and DAC grids of the model bench in a deck without the ring (their 77 operating points had each gone through gmin stepping with the ring in the deck, 40 s of a 150 s model run), the supply pushing taken from the tune bench's own search instead of a second search on a bench of its own, one planted entry for the DAC fault, the vbp fault aimed at the 16-sample code-63 bench (1.5 CPU-minutes against about 11 for four tune runs, and the patched copy misses it at 195 MHz), and the slow vdd-first supply case as a recorded run. The repairs added runs of their own: the DAC's 37 devices make every whole-circuit run about a fifth slower, the step bench and its planted fault take about 16 CPU-minutes together, and the ramp sweep and the slow vdd33-first case about 3.
+
+The first clean-clone run with the repairs, of commit 8dffd68, took 197.7 CPU-minutes and 37 min 1 s, with the calibrate bench at 66 of them, and missed the step rows at ff_cold, where the step bench's trapezoidal steps left 0.13 % of period noise in its settled window. The step bench went back to gear, and the model bench's split and the pushing's move into the tune bench came after it. The run of commit 6ced27a took 168 CPU-minutes and 31 min 1 s. That is 8 CPU-minutes over the 160 that the run must stay within, so the budget stands in signoff/pending as ci_cpu_minutes. The calibrate bench's 20 runs are the largest share (62 CPU-minutes), and its 16 mismatch samples are fixed by the specification.
+
+The run-time lines of that run give the largest shares: calibrate 61.8 minutes, sequence 17.4, tune 11.1, duty 11.1, the rail bench 9.5, model_temperature 9.5, dac_step 7.8 and the faults 28 (the step fault 12.4 and the DAC fault 8.4 of them), counted with some waiting for a core while the faults ran beside the last benches. Levers that were not taken in time: the sequence bench's cases a and d spend about 60 s a corner with the ring stopped at a 100 ps step, and case a could start with vdd33 settled as the calibrate deck does; the search trials of the command benches could end at 60 ns instead of 80 ns; the jitter bench could take its code from the model's calibration instead of a search of its own on transistors, since its row is a stretch row; and the duty bench could read the duty from the search's own trial at the code found. Together these come to an estimated 10 CPU-minutes, which would bring the run under 160 with little room. A larger cut needs the whole-circuit runs themselves to get cheaper, and the DAC's 37 new devices, 10 of them dummy gates that only load the trim pins, are a quarter of the macro's MOS devices in every such run.
+
+Track-mode power after the DAC repair
+-------------------------------------
+
+The goal power_track_uw (the power row's transistors plus the flow's estimate of the logic in track mode) came to 291.12 uW at tt in the clean-clone run of 8dffd68, 2.96 % inside 300 uW, against 289.9 uW before the DAC's switch repair. The power row itself rose from 252.9 to 254.1 uW: the leak bias draws 0.46 uA from vdd at tt and the leaks of the off units about 10 nA each through their followers (DAC-alone operating points), about 1 uW together. This is named here as a risk. By hand estimate, a leak bias of half the current, with the leaks' own width halved, would give back about 0.5 uW and still hold a lifted node above its unit's cut-off, but that was not run.

@@ -303,12 +303,9 @@ class PeriodRange(NamedTuple):
     shortest_end: float
 
 
-def period_range(time, value, level, start, stop, least=10):
-    """Longest and shortest period between rising crossings of level that end strictly inside start to stop.
-
-    Each period is dated by the crossing at its end. A window with fewer than least periods is refused.
-    """
-    time, value = _waveform(time, value)
+def _periods_inside(time, value, level, start, stop, least):
+    """End times and durations of the periods between rising crossings that end strictly inside start to stop,
+    refused when fewer than least end there or when the waveform stops before stop."""
     rises = crossings(time, value, level, "rise")
     ends = rises[1:]
     inside = (ends > start) & (ends < stop)
@@ -319,6 +316,16 @@ def period_range(time, value, level, start, stop, least=10):
     if stop <= time[-1] and stop - ends[-1] > 2 * np.max(durations):
         raise MeasurementError(f"no period ends in the last {stop - ends[-1]:.4g} s before {stop:.4g} s, "
                                f"the waveform has stopped")
+    return ends, durations
+
+
+def period_range(time, value, level, start, stop, least=10):
+    """Longest and shortest period between rising crossings of level that end strictly inside start to stop.
+
+    Each period is dated by the crossing at its end. A window with fewer than least periods is refused.
+    """
+    time, value = _waveform(time, value)
+    ends, durations = _periods_inside(time, value, level, start, stop, least)
     longest, shortest = np.argmax(durations), np.argmin(durations)
     return PeriodRange(float(durations[longest]), float(ends[longest]),
                        float(durations[shortest]), float(ends[shortest]))
@@ -394,16 +401,7 @@ def span_departure(time, value, level, start, stop, low, high, least=10):
     time, value = _waveform(time, value)
     if stop > time[-1]:
         raise MeasurementError(f"the record ends at {time[-1]:.4g} s, before the window's end at {stop:.4g} s")
-    rises = crossings(time, value, level, "rise")
-    ends = rises[1:]
-    inside = (ends > start) & (ends < stop)
-    durations = np.diff(rises)[inside]
-    ends = ends[inside]
-    if len(durations) < least:
-        raise MeasurementError(f"{len(durations)} periods end from {start:.4g} s to {stop:.4g} s, {least} needed")
-    if stop - ends[-1] > 2 * np.max(durations):
-        raise MeasurementError(f"no period ends in the last {stop - ends[-1]:.4g} s before {stop:.4g} s, "
-                               f"the waveform has stopped")
+    ends, durations = _periods_inside(time, value, level, start, stop, least)
 
     departures = np.where(durations > high, durations / high - 1, np.where(durations < low, durations / low - 1, 0.0))
     worst = int(np.argmax(np.abs(departures)))
