@@ -170,8 +170,8 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 | rules (rc_core.toml) | command, rules/check.py on the drawn GDS | rules_markers | 2 s a run, 1 run | 0.0 |
 | rail (rc_vring.toml) | command, trim search at 1.5 V, the rail's level at 1.0, 1.5 and 2.0 V and its ripple, then the code stepped from 0 to 63 and back | rail_low, rail_high, rail_ripple, rail_settle | 67 to 76 s a run, 8 runs | 9.5 |
 | rail_temperature (rc_vring.toml) | command, trim search at 27 C, the rail at -40 and 125 C at that code | rail_temperature | 42 s a run, 1 run | 0.7 |
-| track_cosim | deck and post script, the whole circuit at tt with the logic built for a 40-cycle track interval, vctrl stepped 30 mV after done (recorded run, no row) | | not run in CI, 21 min | |
-| dac_settle | deck, the DAC stepped between codes 31 and 32 four times with the ring running, the top bit 100 ps before or after the low bits (recorded run, no row) | | not run in CI | |
-| sequence_slow (benches/records) | the sequence bench with the vdd-first order on a 10 us vdd33 ramp added (recorded run, no row) | | not run in CI | |
+| track_cosim | deck and post script, the whole circuit at tt with the logic built for a 40-cycle track interval, vctrl stepped 30 mV after done (recorded run, no row) | | not run in CI, 21 min on the circuit before the ring rail | about 21 |
+| dac_settle | deck, the DAC stepped between codes 31 and 32 four times with the ring running, the top bit 100 ps before or after the low bits (recorded run, no row) | | not run in CI, 229 s at ss_cold | 3.8 |
+| sequence_slow (benches/records) | the sequence bench with the vdd-first order on a 10 us vdd33 ramp added (recorded run, no row) | | not run in CI, 421 to 659 s a corner, four at a time | 7.0 to 11.0 a corner |
 
 The CI time of a run is the time from the first to the last file that it wrote, which `make signoff` prints after each configuration with the faults' reruns and the total. Every run is one ngspice, Icarus or flow process on one core, so its time is its CPU time as long as no more runs than cores are active. When more are, as while the faults run beside the last benches, the times include waiting for a core, so the lines add up to 179 minutes against the 168 CPU-minutes that GNU time gives for the whole `make check`, builds, pytest, the logic tests, DRC, LVS and extraction included. The column therefore reads somewhat high for the faults and the benches that ran with them. Benches start from ramped supplies or from an operating point with one ring node held, never from an operating point alone, because a ring can rest at its metastable point there. Every logic pin reaches the macro through a kit standard cell (sg13g2_buf_1), the reference clock has 0.5 ns edges through 50 ohm, the control has 1 kohm of source impedance, and the bench bias is a thick-oxide PMOS mirror on vdd33. The decks hold no supply values of their own: signoff sets them at each corner, and the project's own scripts read the same corners from signoff/ringclock.limits.toml.
