@@ -11,6 +11,9 @@ xsref sref vdd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=40 ad=0.17p as=0.17p p
 * The dummy switch is off without vdd, and the bench bias would then park ibias at vdd33, so that every unit
 * ran at full gate drive while vdd rose. The rail's detector (vdd_low, vdd33 domain) closes this second path
 * for the reference until vdd is up. It is off in operation, so the dummy switch alone matches the units' switches
+* One 1/0.45 um device at vdd33's gate drive holds the line at 0.802 V at tt, against 0.786 V in operation
+* (sequence bench, and the tune bench's operating point at code 16 in the CI run of 6ced27a), so the units start
+* near their current when vdd rises
 xhold sref vdd_low vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * no base current: code 0 is the V-to-I alone, which with fast devices at 1.08 V and 125 C already runs the ring
@@ -54,6 +57,8 @@ xfeed vleak vss vdd vdd sg13_lv_pmos w=0.15u l=12u ng=1 ad=0.051p as=0.051p pd=0
 xbias vleak vleak vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * complements on vdd, one size for every bit
+* each drives 32 follower gates, about 50 fF by hand estimate, in about 0.1 ns at 1.08 V, near the trim drivers'
+* own edges, so that a follower lifts its node as its switch opens
 xip0 off0 trim0 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 xin0 off0 trim0 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xip1 off1 trim1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u

@@ -719,7 +719,7 @@ At tt the bench now ends at code 15 and 246.64 MHz with done at 3.563 us and 249
 
 A 0.3/25 um limit brought vring within 10 % in 1.11 us at ss_hot but overshot by 1.6 % at ff_cold on a 0.1 us ramp, because the injection grows threefold from ss_hot at 3.0 V to ff_cold at 3.6 V and the switch opens once the core carries about a fifth of the injection. A switch that opens at a fixed fraction of the core's settled current at every corner, for instance a sense branch that copies xna and R1 at another area ratio, would let the injection run close to the operating point. That, or a longer wait between vdd33 and the release of rst_n, is open, and until then done_time fails at ss_hot and ss_cold.
 
-The wait was taken. A reference that settles in 2.3 us at the slowest corner is an ordinary start-up time for a bandgap, and an integrator releases rst_n from a power-on reset that follows the supplies. The datasheet therefore asks for 2.5 us between vdd33 and the bias reaching their range and the release of rst_n, and the calibrate and startup benches start with vdd33 and the bias at their levels, so that the reference has settled when the core ramps (the startup bench's own title already described that order). The supply orders and ramps with the reference still starting remain on the reference_ramps and sequence benches. With that, the calibrate bench gives code 16 and 250.93 MHz at tt, code 22 and 250.60 MHz at ss_hot and code 31 and 248.85 MHz at ss_cold, each with done 3.063 us after release, because the first window now opens on a running ring (table in "Calibrate deck run time"). The startup bench gives 80.8 ns at tt and 140.4 ns at ss_cold, against 60.2 and 128.5 ns in the clean-clone CI run of 1ce59e1, where the DAC's gate line, parked at vdd33 before the core ramp, kicked the ring into motion. The startup deck's core ramp moved from 400 to 100 ns after the start, because nothing else now happens before it.
+The wait was taken. A reference that settles in 2.3 us at the slowest corner is an ordinary start-up time for a bandgap, and an integrator releases rst_n from a power-on reset that follows the supplies. The datasheet therefore asks for 2.5 us between vdd33 and the bias reaching their range and the release of rst_n, and the calibrate and startup benches start with vdd33 and the bias at their levels, so that the reference has settled when the core ramps (the startup bench's own title already described that order). The supply orders and ramps with the reference still starting remain on the reference_ramps and sequence benches. With that, the calibrate bench gives code 16 and 250.93 MHz at tt, code 22 and 250.60 MHz at ss_hot and code 31 and 248.85 MHz at ss_cold, each with done 3.063 us after release, because the first window now opens on a running ring (table in "Calibrate deck run time"). The startup bench gives 80.8 ns at tt and 140.4 ns at ss_cold (``signoff sim``, circuit of 997e494, extracted rc_core with the other cells as schematics), against 60.2 and 128.5 ns in the clean-clone CI run of 1ce59e1, where the DAC's gate line, parked at vdd33 before the core ramp, kicked the ring into motion. The startup deck's core ramp moved from 400 to 100 ns after the start, because nothing else now happens before it.
 
 Margin and crossings after the repairs
 --------------------------------------
