@@ -27,10 +27,11 @@ xlevel rtop vref vss rppd w=0.5u l=100u b=0
 xhold vg vss cap_cmim w=11.5u l=11.5u
 
 * enable from vdd
-* The switch sits between the follower's source and vring, and the follower's drain stays up. With vdd off
-* the rail is cut off and bled to ground, so thin-oxide devices never see vdd33. A switch in the drain let the
-* drain jump from ground to vdd33 at enable and kick vg up through the follower's gate capacitance, and the rail
-* peaked at 1.43 V on the vdd ramp
+* The switch sits between the follower's source and vring, and the follower's drain stays up. With vdd off and
+* vdd33 in its range the rail is cut off and bled to ground, so thin-oxide devices never see vdd33. On a slow
+* vdd33 ramp when hot the detector can lag while vdd33 passes mid-range, and the switch then lets vring rise
+* toward its level for that part of the ramp. A switch in the drain let the drain jump from ground to vdd33 at
+* enable and kick vg up through the follower's gate capacitance, and the rail peaked at 1.43 V on the vdd ramp
 xsense vdd_low vdd vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * the detector's pull-up takes its gate from vg, fully on until the reference runs. On pbias its gate-drain
 * capacitance kicked the core as vdd_low fell at enable, and vref rose 1.3 % for about a microsecond. It is short

@@ -117,7 +117,7 @@ Calibration
 
 Reset holds the trim code at 32. rst_n is released through a two-flop synchroniser in each clock domain. The logic then runs trials of ten reference cycles. Each trial sets one bit from the top, waits a cycle for the current to settle, counts ring cycles over eight reference cycles (400 ns, 100 cycles at 250 MHz), drains the window's synchroniser for a cycle and clears the bit if the count exceeds 100. The first window counts as the top bit's trial when the ring was already running while the counter was held clear, so done rises on the 62nd reference edge after release, 3.06 us. vctrl must be held at 1.5 V from release until done.
 
-A trial that counts fewer than 16 cycles shows a ring that is not running. It is run again with done held low, and the decision before it is taken back, because that window may have been cut short. A trial whose counter fills (255 counts) is run again too, because a count that fills the counter cannot be told from a reference that stopped inside the window. A ring that starts inside the first window therefore costs one trial (done at 3.56 us), and with no ring at all done stays low and the code stays at 32. Asserting rst_n at any time restarts the calibration. After done with track low both clock domains of the logic are stopped by clock gates, and the code stays frozen while vctrl moves.
+A trial that counts fewer than 16 cycles shows a ring that is not running. It is run again with done held low, and the decision before it is taken back, because that window may have been cut short. A trial whose counter fills (255 counts) is run again too, because a count that fills the counter cannot be told from a reference that stopped inside the window. A ring that starts early enough to count 16 cycles in the first window therefore costs one trial (done at 3.56 us). One that starts later, or after that window, costs two trials, because the next live window is then taken as the first and discarded as well, and done rises later than the specification's 4 us, so rst_n must be released with the ring running (section Supply order). With no ring at all done stays low and the code stays at 32. Asserting rst_n at any time restarts the calibration. After done with track low both clock domains of the logic are stopped by clock gates, and the code stays frozen while vctrl moves.
 
 A reference that stops for longer than about 0.6 us inside a count window is caught by the full counter. A shorter gap lengthens the window without filling the counter and can move the code, so the reference must run without gaps from reset release until done.
 
@@ -167,7 +167,7 @@ A late or runt edge of the counter's clock at the gate's opening or closing find
 Ring rail
 ---------
 
-The ring, its bias diodes and its taps run on vring. A thick-oxide NMOS follower (rc_vring) drives it from vdd33, with its gate at the reference's vref plus the gate-source voltage of a replica device and the drop of a level resistor, so that vring sits near 1.13 V. vref (rc_bgr) is a base-emitter voltage plus a PTAT drop from a self-biased PTAT core without an amplifier. It is 1.08 V at tt and falls 0.4 mV/K, which cancels the level resistor's rise with the same PTAT current. A 1.35 pF MIM capacitor holds vring's ripple, a 0.2 pF one on the follower's gate keeps load steps out of the reference, and a long device on the detector's output bleeds vring while vdd is down. The rail's path is enabled from vdd: a detector of vdd in the vdd33 domain closes a thick-oxide switch between the follower's source and vring, and a thick-oxide PMOS in the follower's drain limits the current that charges the rail at enable. With vdd off the rail is cut off and bled to ground, so no thin-oxide device sees vdd33. The reference runs from vdd33 and starts by itself, and it draws 1.85 uA at tt, its output branch of 1.25 uA included.
+The ring, its bias diodes and its taps run on vring. A thick-oxide NMOS follower (rc_vring) drives it from vdd33, with its gate at the reference's vref plus the gate-source voltage of a replica device and the drop of a level resistor, so that vring sits near 1.13 V. vref (rc_bgr) is a base-emitter voltage plus a PTAT drop from a self-biased PTAT core without an amplifier. It is 1.08 V at tt and falls 0.4 mV/K, which cancels the level resistor's rise with the same PTAT current. A 1.35 pF MIM capacitor holds vring's ripple, a 0.2 pF one on the follower's gate keeps load steps out of the reference, and a long device on the detector's output bleeds vring while vdd is down. The rail's path is enabled from vdd: a detector of vdd in the vdd33 domain closes a thick-oxide switch between the follower's source and vring, and a thick-oxide PMOS in the follower's drain limits the current that charges the rail at enable. With vdd off and vdd33 in its range the rail is cut off and bled to ground, so no thin-oxide device sees vdd33. On a slow vdd33 ramp at high temperature the detector can lag while vdd33 passes mid-range, so the switch conducts and vring rises toward its operating level for that part of the ramp (section Supply order). The reference runs from vdd33 and starts by itself, and it draws 1.85 uA at tt, its output branch of 1.25 uA included.
 
 ================= ====== ======================== ============ ============== =================
 Corner            Code   vring at 1.0/1.5/2.0 V   Ripple (mV)  Step 0 to 63   Settling (ns)
@@ -201,7 +201,7 @@ vring peak over those ramps, vdd first (V)   1.129   1.129   1.101   1.130      
 vring peak over those ramps, vdd33 first (V) 1.128   1.127   1.100   1.130      at most 1.32
 vring peak, whole macro, vdd33 first (V)     1.122   1.128   1.113   1.114      at most 1.32
 vring peak, whole macro, vdd first (V)       1.122   1.125   1.113   1.117      at most 1.32
-vring with vdd never up (V)                  0.001   0.003   0.001   0.000      at most 0.1
+vring, vdd never up, 100 ns vdd33 ramp (V)   0.001   0.003   0.001   0.000      at most 0.1
 ============================================ ======= ======= ======= ======= ==========
 
 The reference figures come from the reference bench, which runs rc_bgr and rc_vring alone with vdd up and the ring's load drawn by a resistor, the ramp figures from the reference_ramps bench, which runs the same cells on vdd33 ramps of 0.1, 0.3, 1, 3, 10 and 20 us with vdd up throughout or ramped in 100 ns as vdd33 arrives, and the whole-macro peaks from the sequence bench at code 32 (clean-clone CI run of 6ced27a). A start-up time of 0 on the 20 us ramp means that vref had settled before the ramp ended. vref falls with temperature by design. The rail follows vref plus a drop that rises with it, so vring itself moves by 10.7 mV at tt. The reference is a self-biased loop without an amplifier whose positive-feedback gain is below one at its operating point, so it has no phase margin to show. A kick of 20 fC into its NMOS gate line lifts vref by about 27 mV, and vref returns on one side with a single time constant and no ringing at any corner. The follower is a unity-gain stage whose load steps settle as in the rail table, with at most 7.2 mV past the new level. Under mismatch (16 fixed-seed samples at tt, reference bench) vref has a sigma of 8.4 mV and vring at the operating point one of 14.6 mV. The reference's start-up feeds its NMOS gate line from a limited current through a small switch, and the switch opens once a copy of the core's own current outweighs a copy of the gate line's, so the injection ends on the core's current whatever the ramp. A capacitor from vdd33 to the core's resistor node cancels the ride of the gate line on a slow ramp. vref therefore comes up from below on every ramp and stays within 0.19 % of its level, where the former start-up took it 18 % high on a 1 us ramp at tt and vring to 1.37 V. The start-up is slower than before where its injection is weakest (2.23 us at ss_hot), hence the wait before the release of rst_n (section Supply order).
@@ -232,7 +232,7 @@ logic while calibrating                        434        flow's estimate, typic
 Supply order
 ------------
 
-vdd33 and the bias come up first, then vdd, and rst_n is released at least 2.5 us after vdd33 and the bias are within their ranges and once vdd is. The reference starts with vdd33 and settles within 0.5 % in up to 2.23 us (table in Ring rail), and a calibration that starts earlier runs its first trials on a slow rail. At ss_hot and ss_cold such a calibration, released 200 ns after a 100 ns vdd33 ramp, had not finished 3.8 us after release (design notes, "Calibration with the slower reference start"). The calibrate and startup benches therefore start with vdd33 and the bias at their levels and ramp the core supply from 100 to 200 ns, and the orders and ramps with the reference still starting are the sequence and reference_ramps benches'. With vdd off the rail's switch is open and the rail rests at ground, and the DAC is off, because its reference's dummy switch and the trim drivers are on vdd. The rail's vdd33-domain detector then closes a second switch beside the dummy, so the bench bias holds the DAC's gate line at its operating level (0.78 to 0.88 V) rather than at vdd33. When vdd rises, the rail charges through the follower's current limit, which shows as a surge on vdd33 with the ring briefly fast, inside the reset. If vdd comes up first, the rail stays at ground until vdd33 rises and then follows the reference's start-up, and the ring starts once the rail is up. Neither order harms the macro, and a calibration that starts before the ring runs is held back by the dead-trial rule.
+vdd33 and the bias come up first, then vdd, and rst_n is released at least 2.5 us after vdd33 and the bias are within their ranges and once vdd is. The reference starts with vdd33 and settles within 0.5 % in up to 2.23 us (table in Ring rail), and a calibration that starts earlier runs its first trials on a slow rail. At ss_hot and ss_cold such a calibration, released 200 ns after a 100 ns vdd33 ramp, had not finished 3.8 us after release (design notes, "Calibration with the slower reference start"). The calibrate and startup benches therefore start with vdd33 and the bias at their levels and ramp the core supply from 100 to 200 ns, and the orders and ramps with the reference still starting are the sequence and reference_ramps benches'. With vdd off the rail's switch is open and the rail rests at ground once vdd33 is in its range, and the DAC is off, because its reference's dummy switch and the trim drivers are on vdd. The rail's vdd33-domain detector then closes a second switch beside the dummy, so the bench bias holds the DAC's gate line at its operating level (0.78 to 0.88 V) rather than at vdd33. On a slow vdd33 ramp at high temperature the detector can lag while vdd33 passes mid-range, and the switch then lets vring rise toward its operating level for that part of the ramp, with vdd still off. When vdd rises, the rail charges through the follower's current limit, which shows as a surge on vdd33 with the ring briefly fast, inside the reset. If vdd comes up first, the rail stays at ground until vdd33 rises and then follows the reference's start-up, and the ring starts once the rail is up. Neither order harms the macro. A calibration that starts before the ring runs is held back by the dead-trial rule, but done can then rise later than 4 us after release (section Calibration).
 
 The sequence bench (rows vring_peak_vdd33_first, vring_peak_vdd_first and vring_vdd_off, code 32, 1.5 V control) gives these figures at tt in the clean-clone CI run of 6ced27a. With vdd33 and the bias up and vdd off, vdd33 draws 31.8 uA (the bias through the DAC's reference, the V-to-I and the reference) and the gate line sits at 0.80 V. When vdd then rises, vring peaks at 1.121 V, vdd33's current peaks at 314 uA, the largest sample of vdd's current during its ramp is 0.59 mA, and the ring briefly reaches 370 MHz, against 423 uA and 456 MHz with the gate line at vdd33. With vdd up and vdd33 off, vdd draws 0.49 uA (the DAC's leak bias) and the ring nodes rest at 11 mV and 2 mV. With vdd33 alone and 0 V of control, vdd33 draws 11.8 uA and vring stays at 1 mV. Once both supplies are up, the two orders give the same frequency within 0.25 %. The same bench repeats the vdd33-first order on a 10 us vdd33 ramp with the core ramp right after it, and ``make sequence-slow`` adds the vdd-first order on a 10 us ramp, whose ring runs through the ramp and which is therefore a recorded run (design notes, "Supply-order cases on a 10 us ramp"). The peaks at every corner are in the table of the section Ring rail.
 

@@ -120,7 +120,7 @@ With the 0.5/0.3 um tap driving the taper's first stage at 3/1.5 um, the calibra
 Done margin under one trial
 ---------------------------
 
-The first calibration logic discarded the first count window at code 32 on every start, so done rose 71 reference cycles (3.56 us) after reset release against the 4 us limit, and a single repeated trial of 0.5 us would have broken it. The ring-domain logic now records whether ring edges arrived while the counter was held clear before the window opened, and the reference domain reads that flag after the window has closed, when it is static. A first window that opened on a running ring is taken as the trial of the top bit, so done rises on the 62nd reference edge, 3.05 to 3.10 us after release in the logic test. A ring that starts inside the first window still has that window discarded, which brings done to 3.56 us, within the limit. Two logic test cases cover a ring already running at release and one that starts 2 ns into the settle cycle.
+The first calibration logic discarded the first count window at code 32 on every start, so done rose 71 reference cycles (3.56 us) after reset release against the 4 us limit, and a single repeated trial of 0.5 us would have broken it. The ring-domain logic now records whether ring edges arrived while the counter was held clear before the window opened, and the reference domain reads that flag after the window has closed, when it is static. A first window that opened on a running ring is taken as the trial of the top bit, so done rises on the 62nd reference edge, 3.05 to 3.10 us after release in the logic test. A ring that starts early enough to count 16 cycles in the first window still has that window discarded, which brings done to 3.56 us, within the limit. One that starts later, or after that window, costs two trials, because the next live window is then taken as the first and discarded as well, and done rises later than the specification's 4 us, so rst_n must be released with the ring running. Two logic test cases cover a ring already running at release and one that starts 2 ns into the settle cycle.
 
 Crossings of the specification's ranges
 ---------------------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, by reading and hand calculation only, against the specification. Each finding below gives the case that fails, its severity, the change made to the plan and the test or run that covers it. Two further cases were found by a second reading of the plan (R1 and R2), four by a review of the first design, each run or read on that design (R3 to R6), two by the logic bench around the model and the logic's flow (R7 and R8), five by a review of the signed-off design with runs at points that the project did not run (R9 to R13), three by a reading of the track-mode plan (E2, E4 and E5), and ten by a reading of the plan beyond the specification with runs on a schematic copy (R14 to R23), and four by a reading of the ring-rail landing with short runs on a copy of it (R24 to R27). No limit was eased. R16 and R19 to R21 are covered by the ring rail. R14 and R22, and R21's finger drains, are covered by spread spectrum, which is not built yet. R25 belongs to the sleep mode, which is not built yet either.
+The architecture was reviewed before any design work, by reading and hand calculation only, against the specification. Each finding below gives the case that fails, its severity, the change made to the plan and the test or run that covers it. Two further cases were found by a second reading of the plan (R1 and R2), four by a review of the first design, each run or read on that design (R3 to R6), two by the logic bench around the model and the logic's flow (R7 and R8), five by a review of the signed-off design with runs at points that the project did not run (R9 to R13), three by a reading of the track-mode plan (E2, E4 and E5), and ten by a reading of the plan beyond the specification with runs on a schematic copy (R14 to R23), and four by a reading of the ring-rail landing with short runs on a copy of it (R24 to R27), and one by runs of the logic and the macro at points that no bench reaches (R28). No limit was eased. R16 and R19 to R21 are covered by the ring rail. R14 and R22, and R21's finger drains, are covered by spread spectrum, which is not built yet. R25 belongs to the sleep mode, which is not built yet either.
 
 Findings
 --------
@@ -230,3 +230,8 @@ Findings
      - serious
      - The calibrate deck stops 150 ns after done, restores ngspice's trtol that d_cosim lowers, and runs trapezoidal steps of at most 75 ps. The command benches' point transients run trapezoidal steps of at most 50 ps. The DAC fault is one entry, the vbp fault is aimed at the 16-sample code-63 bench, and the slow vdd-first supply case is a recorded run. The README's bench table gives each bench's CPU-minutes.
      - the CPU time that .ci/run prints for ``make check`` (GNU time), and the run-time lines after each configuration
+   * - R28
+     - A ring counting under 16 cycles in the first window costs two trials, done passing 4 us. A slow, hot vdd33 ramp with vdd off lifts vring.
+     - minor
+     - Documents narrowed.
+     - none, documents only

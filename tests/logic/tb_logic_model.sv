@@ -8,8 +8,9 @@ module tb_logic_model;
   localparam real VCTRL_CAL = 1.5;
   localparam real VDD33_SAG = 2.0;  // under the model's 2.5 V ring limit
 
-  // A ring that starts inside the first window has that window discarded and run
-  // again, so its limit is the 4 us one plus one trial of ten reference cycles.
+  // A ring that starts 100 ns into the first window has that window discarded
+  // and run again, so its limit is the 4 us one plus one trial of ten reference
+  // cycles.
   localparam real LATE_DONE_LIMIT_NS = 4500.0;
 
   localparam real REF_PERIOD_NS = 50.0;

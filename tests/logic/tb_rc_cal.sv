@@ -665,7 +665,8 @@ module tb_rc_cal;
 
     held_at_reset_code("c_no_ring", 1'b0, 250.0, 400, "no ring");
 
-    // a ring that starts inside the first window costs exactly one trial
+    // a ring that starts 100 ns into the first window still counts over 16 cycles
+    // there, so it costs exactly one trial
     edge_started_ring("d_partial", FIRST_WINDOW_EDGE, 100.0, 220.4, 3.6,
                       SEQUENCE_EDGES + TRIAL_EDGES);
 

@@ -53,7 +53,7 @@ Every figure here comes from one run of `.ci/run` on a clean clone of commit 6ce
 | ramp_vring_peak_vdd33_first: the same with vdd ramped as each vdd33 ramp ends (V) | reference_ramps | 1.128 | 1.127 | 1.100 | 1.130 | at most 1.32 | 14.4 % |
 | vring_peak_vdd33_first: highest vring on the whole macro, vdd33 and bias ramped in 100 ns 2.3 us before the core ramp, or in 10 us with the core ramp right after (V) | sequence | 1.122 | 1.128 | 1.113 | 1.114 | at most 1.32 | 14.6 % |
 | vring_peak_vdd_first: highest vring on the whole macro, core supply 200 ns before a 100 ns vdd33 ramp (V) | sequence | 1.122 | 1.125 | 1.113 | 1.117 | at most 1.32 | 14.8 % |
-| vring_vdd_off: highest vring with vdd33 up and vdd never (V) | sequence | 0.001 | 0.003 | 0.001 | 0.000 | at most 0.1 | |
+| vring_vdd_off: highest vring with vdd33 ramped in 100 ns and vdd never up (V) | sequence | 0.001 | 0.003 | 0.001 | 0.000 | at most 0.1 | |
 | track_error: largest distance from 250 MHz with track high over a -40 to 125 C ramp at 50 C per ms, model (%) | track | 1.55 | 1.69 | 1.69 | 1.44 | at most 2 | 15.3 % |
 | track_frozen_drift: the same ramp with the code frozen at done, model (%) | track | 4.23 | 13.36 | 13.36 | 6.03 | stretch, no limit | |
 | power_track_uw (goal): row power plus the logic in track mode, flow's estimate (uW) | calibrate, flow | 291.1 | | | | at most 300 | 3.0 % |
@@ -102,7 +102,7 @@ signoff/rc_core.toml holds the core's own checks: the kit's DRC deck, LVS agains
 
 ## Calibration
 
-Reset holds the code at 32. After a two-flop release the first count window opens at code 32, which is the trial of the top bit. Each trial sets a bit, counts ring cycles over 8 reference cycles (400 ns, 100 cycles at 250 MHz), and clears the bit if the count exceeds 100. A trial lasts 10 reference cycles, so done rises on the 62nd reference edge after release (3.06 us). The first window counts as a trial only when the ring already ran while the counter was held clear before it opened. Otherwise it is discarded and run again, which brings done to 3.56 us. A trial under 16 counts is repeated with done held low, and takes back the decision before it. A trial whose counter fills at 255 is repeated too, because a reference that stopped inside the window reads that way. After done a synchronised copy of done shuts the ring domain's clock gate and done shuts the reference domain's, so only the gates and the track synchroniser see their clocks.
+Reset holds the code at 32. After a two-flop release the first count window opens at code 32, which is the trial of the top bit. Each trial sets a bit, counts ring cycles over 8 reference cycles (400 ns, 100 cycles at 250 MHz), and clears the bit if the count exceeds 100. A trial lasts 10 reference cycles, so done rises on the 62nd reference edge after release (3.06 us). The first window counts as a trial only when the ring already ran while the counter was held clear before it opened. Otherwise it is discarded and run again, which brings done to 3.56 us when the ring still counts 16 cycles in that first window. A ring that starts later, or after that window, costs two trials, because the next live window is then taken as the first and discarded as well, and done rises later than the specification's 4 us, so rst_n must be released with the ring running. A trial under 16 counts is repeated with done held low, and takes back the decision before it. A trial whose counter fills at 255 is repeated too, because a reference that stopped inside the window reads that way. After done a synchronised copy of done shuts the ring domain's clock gate and done shuts the reference domain's, so only the gates and the track synchroniser see their clocks.
 
 With track high the code follows drift after done. Every 1,024 reference cycles (51.2 us, the RTL parameter TRACK_INTERVAL) the logic counts ring cycles over 32 reference cycles at the present code, and when two windows in a row count above 404 or below 396 (99 to 101 for each 8 cycles) it steps the code by one toward the target. Steps saturate at 0 and 63, and a window under 64 counts or with a full counter changes nothing. Between windows only the interval counter runs, behind a third clock gate, with its upper six bits behind a fourth that opens once in sixteen reference cycles, and the counter's gate is reopened from the reference domain while count_clear still holds the counter. Track mode needs a running reference and vctrl at 1.5 V. With track low the logic behaves exactly as before.
 
